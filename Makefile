@@ -1,0 +1,11 @@
+TCLSH ?= tclsh
+
+.PHONY: all test lock
+
+all: test
+
+lock:
+	signoff lock
+
+test: lock
+	$(TCLSH) tests/all.tcl
