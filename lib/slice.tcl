@@ -1,0 +1,192 @@
+# Slice drawing procedures for Magic
+
+set slice_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $slice_root tech template.tcl]
+source [file join $slice_root lib netlist.tcl]
+
+namespace eval slice {
+    variable root $::slice_root
+    variable cell {}
+    variable width 0
+    variable height 0
+    variable ports {}
+}
+
+# Open a new slice
+proc slice::begin {name width} {
+    variable cell
+    variable ports
+    variable root
+    template::check_width $width
+    random seed 1
+    set slice::width $width
+    set slice::height $template::height
+    set cell $name
+    set ports {}
+    file mkdir [file join $root build mag]
+    cd [file join $root build mag]
+    file delete $name.mag
+    load $name -silent
+    box values 0 0 0 0
+}
+
+# Open an array of slices read from build/mag
+proc slice::array_begin {name width height} {
+    variable cell
+    variable ports
+    variable root
+    set slice::width $width
+    set slice::height $height
+    set cell $name
+    set ports {}
+    cd [file join $root build mag]
+    file delete $name.mag
+    load $name -silent
+    box values 0 0 0 0
+}
+
+# Place a slice by its lower-left corner
+proc slice::place {name x y} {
+    variable root
+    if {![file exists [file join $root build mag $name.mag]]} {
+        error "slice $name is not built; run make cell CELL=$name first"
+    }
+    box values 0 0 0 0
+    getcell $name child 0 0 parent $x $y
+}
+
+# Vertical Metal2 power strap with a Via1 on each rail it joins
+proc slice::strap {x ys} {
+    set ys [lsort -real $ys]
+    rect metal2 [expr {$x - 0.10}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.10}] [expr {[lindex $ys end] + 0.15}]
+    foreach y $ys {
+        via1 $x $y
+    }
+}
+
+# Paint a rectangle in um
+proc slice::rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Place a kit transistor by the centre of its diffusion
+proc slice::device {model w x y} {
+    set name [magic::gencell_makecell sg13g2::$model w $w l $netlist::length nf 1 m 1 \
+        guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0]
+    box values 0 0 0 0
+    getcell $name child 0 0 parent $x $y
+    return $name
+}
+
+# Place one transistor of a netlist cell with its diffusion edge on a band
+proc slice::transistor {cell device x edge side} {
+    set model [netlist::param $cell $device model]
+    set w [netlist::param $cell $device w]
+    if {$side eq "bottom"} {
+        set y [expr {$edge + $w / 2.0}]
+    } else {
+        set y [expr {$edge - $w / 2.0}]
+    }
+    slice::device $model $w $x $y
+    return $w
+}
+
+# Drop a Via1 with its Metal1 and Metal2 landing
+proc slice::via1 {x y} {
+    rect metal1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+    rect metal2 [expr {$x - 0.10}] [expr {$y - 0.15}] [expr {$x + 0.10}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# Drop a Via2 with its Metal2 and Metal3 landing
+proc slice::via2 {x y} {
+    rect metal2 [expr {$x - 0.10}] [expr {$y - 0.15}] [expr {$x + 0.10}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# Gate contact: poly pad, contact and Metal1 pad
+proc slice::gate_pad {x y {metal_half 0.15}} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect metal1 [expr {$x - $metal_half}] [expr {$y - 0.155}] [expr {$x + $metal_half}] [expr {$y + 0.155}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+# Rails, ties, wells and implants of both rows
+proc slice::frame {} {
+    variable width
+    set w $width
+    set h $template::height
+    set vt $template::vss_top
+    set dy [expr {$template::vdd_width / 2.0}]
+
+    # Supply rails
+    rect metal1 0 0 $w $vt
+    rect metal1 0 [expr {$h - $vt}] $w $h
+    rect metal1 0 [expr {$template::vdd_y - $dy}] $w [expr {$template::vdd_y + $dy}]
+
+    # Substrate ties under both VSS rails
+    foreach {bottom top} [list $template::ptap_bottom $template::ptap_top \
+            [template::upper $template::ptap_top] [template::upper $template::ptap_bottom]] {
+        set x1 $template::ptap_inset
+        set x2 [expr {$w - $template::ptap_inset}]
+        rect psd $x1 $bottom $x2 $top
+        rect psc [expr {$x1 + 0.07}] [expr {$bottom + 0.07}] [expr {$x2 - 0.07}] [expr {$top - 0.07}]
+    }
+
+    # NWell band and its tie under VDD
+    rect nwell 0 $template::nwell_bottom $w $template::nwell_top
+    set x1 $template::ntap_inset
+    set x2 [expr {$w - $template::ntap_inset}]
+    rect nsd $x1 $template::ntap_bottom $x2 $template::ntap_top
+    rect nsc [expr {$x1 + 0.07}] [expr {$template::ntap_bottom + 0.07}] \
+        [expr {$x2 - 0.07}] [expr {$template::ntap_top - 0.07}]
+}
+
+# Label a port on metal in the top cell
+proc slice::pin {name layer x1 y1 x2 y2 {direction inout} {use signal}} {
+    variable ports
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    if {[dict exists $ports $name]} {
+        set index [dict get $ports $name]
+    } else {
+        set index [expr {[dict size $ports] + 1}]
+        dict set ports $name $index
+    }
+    port make $index
+    port class $direction
+    port use $use
+}
+
+# Label the three rails inside the power column
+proc slice::supply_pins {} {
+    set h $template::height
+    set vt $template::vss_top
+    set dy [expr {$template::vdd_width / 2.0}]
+    set x2 [expr {$template::power_column - 0.08}]
+    pin VDD metal1 0.08 [expr {$template::vdd_y - $dy}] $x2 [expr {$template::vdd_y + $dy}] inout power
+    pin VSS metal1 0.08 0 $x2 $vt inout ground
+    pin VSS metal1 0.08 [expr {$h - $vt}] $x2 $h inout ground
+}
+
+# Save the layout, its GDS and its LEF
+proc slice::finish {} {
+    variable cell
+    variable width
+    variable root
+    select top cell
+    variable height
+    property FIXED_BBOX "0 0 $width $height"
+    writeall force
+    foreach folder {gds lef} {
+        file mkdir [file join $root build $folder]
+    }
+    gds write [file join $root build gds $cell.gds]
+    lef write [file join $root build lef $cell.lef]
+    puts "slice: $cell written, [format %.2f $width] x [format %.2f $height] um"
+}
