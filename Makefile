@@ -1,11 +1,33 @@
-TCLSH ?= tclsh
+TCLSH   ?= tclsh
+SIGNOFF ?= signoff
 
-.PHONY: all test lock
+# Slices first, then the arrays built from them
+SLICES = C2
+ARRAYS = ARRAY_C2
+CELLS  = $(SLICES) $(ARRAYS)
 
-all: test
+.PHONY: all views cell netlists signoff test unit lock clean
+
+all: views signoff
+
+views:
+	@for cell in $(CELLS); do $(MAKE) --no-print-directory cell CELL=$$cell || exit 1; done
+
+cell:
+	@test -n "$(CELL)" || { echo "make cell: give CELL=NAME" >&2; exit 1; }
+	$(TCLSH) lib/netlist.tcl $(CELL) build
+	tools/run_magic.sh $(CELL)
+
+signoff:
+	$(SIGNOFF) run signoff/ihp_async.toml
 
 lock:
-	signoff lock
+	$(SIGNOFF) lock
 
-test: lock
+unit:
 	$(TCLSH) tests/all.tcl
+
+test: lock unit views signoff
+
+clean:
+	rm -rf build

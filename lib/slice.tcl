@@ -27,6 +27,7 @@ proc slice::begin {name width} {
     cd [file join $root build mag]
     file delete $name.mag
     load $name -silent
+    drop_startup_cell
     box values 0 0 0 0
 }
 
@@ -42,7 +43,15 @@ proc slice::array_begin {name width height} {
     cd [file join $root build mag]
     file delete $name.mag
     load $name -silent
+    drop_startup_cell
     box values 0 0 0 0
+}
+
+# Remove Magic's unnamed start-up cell, which writeall would try to save
+proc slice::drop_startup_cell {} {
+    if {[lsearch -exact [cellname list allcells] (UNNAMED)] >= 0} {
+        cellname delete (UNNAMED)
+    }
 }
 
 # Place a slice by its lower-left corner
@@ -161,6 +170,19 @@ proc slice::pin {name layer x1 y1 x2 y2 {direction inout} {use signal}} {
     port make $index
     port class $direction
     port use $use
+}
+
+# Label a Metal2 pin where its track meets the bottom or top edge
+proc slice::edge_pin {name track edge direction} {
+    variable width
+    variable height
+    set x [template::track_x $track $width]
+    switch -- $edge {
+        bottom {set y1 0}
+        top {set y1 [expr {$height - 0.20}]}
+        default {error "pin $name: edge $edge is neither bottom nor top"}
+    }
+    pin $name metal2 [expr {$x - 0.10}] $y1 [expr {$x + 0.10}] [expr {$y1 + 0.20}] $direction
 }
 
 # Label the three rails inside the power column

@@ -132,13 +132,10 @@ slice::rect metal1 [expr {$usd(4) - 0.13}] [expr {$ut - 0.23}] [expr {$usd(6) + 
 slice::rect metal1 [expr {$usd(6) - 0.13}] [expr {$ut - 0.10}] [expr {$usd(6) + 0.13}] [expr {$vss_bottom + 0.05}]
 
 # Ports
-set edge 0.20
-set h $template::height
-slice::pin A metal2 [expr {$track_a - 0.10}] 0 [expr {$track_a + 0.10}] $edge input
-slice::pin B metal2 [expr {$track_b - 0.10}] 0 [expr {$track_b + 0.10}] $edge input
-slice::pin RESET_B metal2 [expr {$track_r - 0.10}] 0 [expr {$track_r + 0.10}] $edge input
-slice::pin RESET_B metal2 [expr {$track_r - 0.10}] [expr {$h - $edge}] [expr {$track_r + 0.10}] $h input
-slice::pin Q metal2 [expr {$track_q - 0.10}] [expr {$h - $edge}] [expr {$track_q + 0.10}] $h output
+source [file join $slice::root cells C2 pins.tcl]
+foreach {name track edge direction} $pins {
+    slice::edge_pin $name $track $edge $direction
+}
 slice::supply_pins
 
 slice::finish
