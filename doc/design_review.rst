@@ -1,26 +1,241 @@
 Design review
 =============
 
-Each finding of the first review of the plan is listed with its severity and the test or run that will
-cover it. No part is built yet, so every finding is open.
+This table lists every finding of the design review of the plan, R1 to R27, with its severity, the
+failing case, the fix that the plan took and the test or run that covers it. A finding whose part is not
+built yet is marked open, with the release or part that will cover it.
 
-===== ======== ================================================ ========================================
-id    severity failing case                                     covered by
-===== ======== ================================================ ========================================
-R1    critical pins placed by direction break stacking          open: ARRAY_C2 DRC and LVS, release 1
-R2    critical the ring holds no token after reset              open: ring bench, release 2
-R3    high     the macro's supply stays in pieces               open: FIFO8X4 LVS, release 2
-R4    critical CI time far over 60 minutes                      open: timed CI run, release 1
-R5    critical FIFO8X4 characterised like a leaf cell           open: fifo stage time, release 2
-R6    high     each fault rebuilds every view                   open: faults check time, release 1
-R7    high     one configuration holds every part               open: per-configuration times, release 1
-R8    medium   too many flow runs for the kit equivalents       open: kit_equiv stage time, release 2
-R9    high     kit_equiv lacks a fast corner                    open: kit_equiv at three corners
-R10   medium   the flow buffers and repairs the kit equivalents open: netlist-equality test, release 2
-R11   high     MUTEX2's logic check raises both requests        open: logic:MUTEX2, release 1
-R12   high     the cut filter node floats                       open: spec on the patched copy, release 1
-R13   medium   CSTORE written through one data path             open: upset study tests, release 3
-R14   low      tracks off the technology LEF's Metal2 grid      tests/template.test, with the block's
-                                                                routing check in release 2
-R15   medium   faults locked before their parts existed         open: the lock after each part lands
-===== ======== ================================================ ========================================
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan
+     - covered by
+   * - R1
+     - critical
+     - Pins placed by direction make a stack of STG slices pass the acknowledge the wrong way, so LVS of
+       any stack fails. RESET_B reached only the bottom stage.
+     - Pins are placed by channel, with the input channel (RIN, D, AIN) on the bottom edge and the
+       output channel (ROUT, Q, AOUT) on the top edge. RESET_B is a feed-through on both edges.
+     - For C2, ``ARRAY_C2`` is DRC and LVS clean in ``signoff run signoff/ihp_async.toml``, with
+       RESET_B on both edges. The stacked STG pair (``ARRAY_STG``) is open until STG lands in
+       release 1.
+   * - R2
+     - critical
+     - Every STG was empty after reset and DATALAT had no reset, so RING8 held no token and the words of
+       any token were undefined.
+     - STGF (reset full) and a DATALAT clear are added. RING8 is its own cell with STGF in K stated
+       positions, and its bench checks the words against the sequence from the reset word. The kit
+       ring uses sg13g2_dlhrq_1 with the same K, word and resets.
+     - Open. The ring bench at both corners, where a wrong word voids the figure (RING8, release 2).
+   * - R3
+     - high
+     - Metal5 straps run along the rails, so the VDD of FIFO8X4 stayed in eight pieces. The stock
+       ``pdn.tcl`` has no macro grid.
+     - A power column is reserved in every slice for vertical straps that join the rails, Metal4 in
+       the macro. The block's ``pdn.tcl`` adds a macro grid from TopMetal1 to Metal4.
+     - ``ARRAY_C2`` has Metal2 straps in the power column, and its LVS finds one VDD and one VSS. The
+       Metal4 straps of the macro are open, with FIFO8X4 LVS and the ``fifo_block`` grid and macros
+       checks (release 2).
+   * - R4
+     - critical
+     - Rebuilding and characterising every cell on each landing was estimated at 4.3 to 6.9 hours on two
+       cores, against the 60 minutes allowed.
+     - A budget of 120 CPU-minutes split by stage, 5 x 5 leaf tables, one ngspice run a table and the
+       upset study at typ only. A pending row stands while CI is over.
+     - CI prints the time of each stage. With C2 and ``ARRAY_C2`` built, ``taskset -c 0,1 .ci/run``
+       on a fresh clone took 40 s to build the views, sign off C2 and ``ARRAY_C2`` and run the
+       project's own tests. The budget is measured again at each release.
+   * - R5
+     - critical
+     - FIFO8X4 characterised like a leaf cell needs 1,568 points, or 5 to 7 CPU-hours.
+     - Only the channel arcs are characterised, in 2 x 2 tables at the slews and loads that the block
+       presents.
+     - Open. The ``fifo`` stage time in CI (FIFO8X4, release 2).
+   * - R6
+     - high
+     - Each planted fault rebuilt every view and ran the whole logic check again, which took hours a
+       fault.
+     - A fault builds through a per-cell make target and names the narrowest item that must fail (for
+       example ``logic:C2A``).
+     - ``make cell CELL=NAME`` is in place for the faults to use. No fault is built yet, so their time
+       in CI is open until C2A, MUTEX2 and STG land (release 1).
+   * - R7
+     - high
+     - One configuration held the leaves, the macro, the ring and the study. It could not meet its
+       budget, and every leaf change ran the macro again.
+     - The configurations are split into ``ihp_async``, ``fifo``, ``kit_equiv``, ``fifo_block`` and
+       ``seu``.
+     - The split is in place, and only ``signoff/ihp_async.toml`` exists. The times of the other
+       configurations are open (``kit_equiv`` in release 1, ``fifo`` and ``fifo_block`` in release 2,
+       ``seu`` in release 3).
+   * - R8
+     - medium
+     - Nine flow runs for the kit equivalents and one serial sweep of K over both rings ran past the
+       30-minute run limit of sign-off.
+     - Two flow runs (the leaf equivalents, then the FIFO ring), K fixed once by a study outside CI,
+       one run a ring and corner, and the ratio as a ``[[goal]]`` formula.
+     - Open. The ``kit_equiv`` stage time in CI (leaf run in release 1, ring run in release 2).
+   * - R9
+     - high
+     - ``kit_equiv`` is of kind analog, which needs a fast corner besides typ and slow, so it cannot
+       run.
+     - ``kit_equiv`` adds ``fast_1p32V_m40C``, where only benches run.
+     - Open. ``kit_equiv`` running at three corners (kit equivalents, release 1).
+   * - R10
+     - medium
+     - OpenROAD-flow-scripts buffers ports, repairs the design and inserts antenna diodes by default, so
+       the routed kit equivalents fail LVS against their Verilog and carry extra buffers.
+     - Port buffering, repair and antenna repair are turned off. Both sides are driven, loaded and reset
+       alike.
+     - Open. The netlist-equality test and ``kit_equiv`` LVS (kit equivalents, release 1).
+   * - R11
+     - high
+     - The logic check of MUTEX2 raises both requests together. The winner then depends on parasitics
+       and corner, and no fixed model matches.
+     - Own vectors raise the requests one at a time with ties marked ``?``. The request-to-grant arcs
+       carry a ``when`` condition with the other request low.
+     - Open. ``logic:MUTEX2`` at both corners (MUTEX2, release 1).
+   * - R12
+     - high
+     - The cut filter node could float on gates and crash ngspice, or escape at fixed separations. A
+       bisection without a bracket check gives a plausible but wrong tau.
+     - A bisection that checks its ends first finds the balance separation at each corner. Both rows
+       are measured on good and faulty cells, and the patch leaves the cut piece on a defined node.
+     - Open. ``signoff run --only spec`` on a patched copy, which must fail on a number (MUTEX2,
+       release 1).
+   * - R13
+     - medium
+     - CSTORE written through one data path recovers from its own write, and single-node pulses never
+       flip it, so an unbracketed search reports its range limit as the critical charge.
+     - CSTORE is written through transmission gates into two or more nodes, as in the lead reference.
+       Both ends are checked before bisecting, pairs and triples are searched, and any ngspice error
+       fails the run.
+     - Open. The study's tests of an unbracketed case and of a failed run (CSTORE, release 3).
+   * - R14
+     - low
+     - Tracks at x = 0.24 + 0.48 k sit half a pitch off the Metal2 grid of the technology LEF, so the
+       pins of the macro miss the tracks of the block.
+     - Tracks at x = 0.48 k, and none on the left or right edge of a slice.
+     - ``tests/template.test`` refuses a width just past the grid and a track on an edge.
+       ``tests/lef.test`` finds every pin of the committed C2 LEF on its track and edge, and fails a
+       copy with a pin moved one track. The routing check of the block is open (release 2).
+   * - R15
+     - medium
+     - The first plan locked all three faults before their parts existed and kept this table in
+       ``docs/review.md``.
+     - Each fault is added with its part and locked once tried. The table is kept in
+       ``doc/design_review.rst``.
+     - The table is this document. No fault is built yet, and each is listed in ``signoff/pending`` as
+       ``brief:fault/NAME``. The lock after each part lands is open (release 1).
+   * - R16
+     - critical
+     - AIN had no order against the latch closing, so a sender that changes D on AIN could store the
+       new word. The Liberty of the macro had no hold.
+     - D may change once AIN is high. EN returns from the far end of the DATALAT row as ENR, and STG
+       raises AIN from ENR only. The macro's Liberty has a D hold arc.
+     - Open. ``stg_hold`` (STG, release 1) and the FIFO8X4 bench with its margin row (release 2).
+   * - R17
+     - critical
+     - STG built as ROUT = AIN = C2(RIN, not AOUT) holds a word in every other stage only, so FIFO8X4
+       with AOUT low takes four words.
+     - STG is a decoupled four-phase latch controller. FIFO8X4 takes eight words and refuses the ninth.
+     - Open. ``stg_capacity`` (STG, release 1) and the FIFO8X4 bench (release 2).
+   * - R18
+     - high
+     - Only bit 0 was inverted on the return path of the ring, so a slow or stuck bit 3 latch left the
+       cycle time valid.
+     - All four bits are inverted on the return path of RING8 and of the kit ring, and all four bits
+       of each word are checked.
+     - Open. The four-bit word check of the ring bench (RING8, release 2).
+   * - R19
+     - high
+     - ``stg_hold`` could not fail, because ENR through the stand-in load lags EN by less than 1 ps.
+     - The STG bench delays ENR from EN by 100 ps, so an STG that takes AIN from EN shows a negative
+       margin. The real margin is a row of the FIFO8X4 bench.
+     - Open. ``stg_hold`` (STG, release 1) and the FIFO8X4 margin row (release 2).
+   * - R20
+     - high
+     - The STG bench carried no data, so an STG that reopens a latch while its stage still holds a word
+       passed.
+     - Each bench stage carries a data bit, D changes at the rise of AIN, and the words are compared on
+       drain.
+     - Open. ``stg_words`` (STG, release 1).
+   * - R21
+     - high
+     - The benches answered at once, so an STG whose AIN falls when its latch reopens passed. In the
+       block, whose producer holds RIN for clock cycles, AIN became a pulse or a word was taken twice.
+     - Benches run in a prompt and in a slow environment, with the sender and receiver 2 ns late, and
+       count and order the words.
+     - Open. ``stg_words`` in the slow run (STG, release 1) and the FIFO8X4 bench (release 2).
+   * - R22
+     - high
+     - FIFO8X4 needs own vectors, so sign-off does not simulate its setup and hold arcs. After reset a
+       model that holds 0000 fails the logic check, because the open latches pass D to Q.
+     - An own test changes D at the hold value and at 0.7 times it, with every bit checked. The model
+       drives Q as x while ROUT is low.
+     - Open. The own setup and hold test (FIFO8X4, release 2).
+   * - R23
+     - medium
+     - A simple kit controller cannot hold distinct tokens in adjacent stages, so the kit ring ran with
+       fewer than K tokens.
+     - The kit STG and STGF use the same decoupled controller, with AIN taken from the enable returned
+       from the far end of the kit latch row.
+     - Open. The kit ring bench and its count of K distinct tokens (release 2).
+   * - R24
+     - high
+     - The KLayout LVS deck appends to its log and the script reads the first verdict, so a broken C2
+       run in the folder of a good one reads PASS.
+     - The folder of each cell is emptied before the run, and the run fails unless the log holds exactly
+       one verdict.
+     - Open. A ``make klvs`` test that runs a good and then a mismatched case in one folder (the kit's
+       KLayout LVS run, ``brief:klvs``).
+   * - R25
+     - medium
+     - Tokens travel in runs of K equal words, so a window shorter than K periods sees no data change.
+       The slower return hop can bias a short mean.
+     - The bench settles for one lap, measures over whole laps, checks the words in that window and
+       bounds the spread of the periods.
+     - Open. The ring benches (RING8 and the kit ring, release 2).
+   * - R26
+     - medium
+     - The budget left no room for the ring comparison at three corners or for the kit's KLayout LVS,
+       and placing every pair side by side meant about 55 arrays.
+     - Both get their own budget rows. Each cell has one array, between two C2 slices and stacked on
+       itself. The extracted kit ring is timed at slow before the cycle counts are fixed.
+     - Open. The CI stage times of the ring comparison (release 2) and of the KLayout LVS
+       (``brief:klvs``).
+   * - R27
+     - high
+     - The budget rows added up to 138 CPU-minutes against a total of 120.
+     - The rows are rebalanced to 120.
+     - Open. The CI stage times at each release, once all stages exist (release 3).
+
+Cases from the second review
+----------------------------
+
+A second review of the plan raised the three cases below. Each one applied to the plan as written and
+became the finding named in the table. STG, FIFO8X4 and RING8 are not built yet, so all three are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 10 40
+
+   * - case
+     - finding
+     - will be covered by
+   * - The sender may change D once AIN is high, so STG must raise AIN from ENR.
+     - R16
+     - ``stg_hold`` and the FIFO8X4 bench
+   * - STG must hold a word in every stage, so FIFO8X4 takes eight words with AOUT low.
+     - R17
+     - ``stg_capacity`` and the FIFO8X4 bench
+   * - All four bits must be inverted on the return path of the ring.
+     - R18
+     - the four-bit word check of the ring bench

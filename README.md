@@ -1,24 +1,67 @@
 # ihp-async
 
-ihp-async is a library of transistor-level asynchronous handshake cells and a tiled bundled-data FIFO
-macro for IHP SG13G2 (ihp-sg13g2 0.3.0) at 1.2 V.
+ihp-async is a library of transistor-level asynchronous handshake cells for IHP SG13G2 (ihp-sg13g2
+0.3.0, sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um, 1.2 V), and later a tiled bundled-data FIFO macro
+built from them. Every cell is a pitch-matched slice, two kit rows (7.56 um) high, generated from Tcl:
+the schematic by `lib/netlist.tcl` and the layout in Magic around the kit's own device generators.
 
-## State
+## Cells
 
-Only the slice template constants and their tests exist so far. No cell is drawn yet, and every part
-of the statement of work stands in `signoff/pending`.
+| cell | function | size | views |
+|---|---|---|---|
+| C2 | 2-input C-element with active-low reset: Q follows A and B when they agree and holds otherwise; RESET_B low forces Q low | 3.84 x 7.56 um | schematic, layout, LEF, Verilog |
+| ARRAY_C2 | four C2 slices, two side by side and two stacked, for abutment checks | 7.68 x 15.12 um | schematic, layout, Verilog |
+
+C2 has its input pins on the bottom edge and its output on the top edge, all on Metal2 tracks at
+x = 0.48 k um. RESET_B is a feed-through with a pin on both edges, so a column of stacked slices shares
+one reset.
+
+| pin | track | edge | direction |
+|---|---|---|---|
+| A | 2 (x = 0.96 um) | bottom | input |
+| B | 3 (x = 1.44 um) | bottom | input |
+| RESET_B | 4 (x = 1.92 um) | bottom and top | input |
+| Q | 7 (x = 3.36 um) | top | output |
+| VDD | Metal1 rail on y = 3.78 um | | power |
+| VSS | Metal1 rails on both horizontal edges | | ground |
+
+The two VSS rails of a slice are joined by the level above. In ARRAY_C2 a Metal2 strap in the power
+column of the left slices joins the VDD rails, and one in the right slices joins the VSS rails. The
+slice template and the reason for each of its values are in `doc/template.rst`.
+
+Liberty files, Verilog delays and the datasheet of C2 are not built yet. `signoff/pending` lists every
+part of the library that is not built or not met.
 
 ## Tools
 
-You need Tcl 8.6 with tcllib, Magic 8.3, ngspice 45, KLayout and the `signoff` command. `signoff` is
-the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off.
+You need Tcl 8.6 with tcllib, Magic 8.3, Netgen, ngspice 45, KLayout, Icarus Verilog, GNU make,
+ihp-sg13g2 under `PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off: it runs the
+kit's DRC, LVS, extraction and the logic, LEF and view checks. Only a run whose last line is
+SIGNOFF PASS is signed off. Every package is served as it is, so nothing stands in for a missing one.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | the same as `make test` for now |
-| `make test` | compares the locked specification (`signoff lock`) and runs the project's tests |
+| `make` | builds the views of every cell and runs `signoff run signoff/ihp_async.toml` |
+| `make views` | writes `build/spice`, `build/cdl`, `build/gds`, `build/mag` and `build/lef` for every cell |
+| `make cell CELL=C2` | one cell's schematic, layout and LEF |
+| `make signoff` | the sign-off run alone, on views already built |
+| `make test` | `signoff lock`, the project's own tests, the views and the sign-off run |
 
-`.ci/run` installs what it uses, runs with an empty HOME, calls `make test` and prints
-`signoff/pending`.
+A layout run stops with an error when Magic prints anything on its error output, because Magic carries
+on after most command errors. Its log is in `build/log/<CELL>.magic.out` and `.err`.
+
+The committed views are `views/lef/C2.lef` and the Verilog models in `views/verilog/`. After a change
+to a layout, copy `build/lef/C2.lef` over the committed one; sign-off's `rebuilt` check holds the two
+equal.
+
+`.ci/run` checks the tools, installs Tcl and tcllib where they are missing, runs `make test` with an
+empty HOME, prints the time of each stage and `signoff/pending`, and ends with the count of the
+project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone took 40 s.
+
+## Sizing study
+
+`tools/c2_sizing.tcl` runs `benches/c2_sizing.sp` on the C2 schematic at the typical and slow corners
+and prints the switching delays, the input trip points and the node levels against the keeper. The
+sizes in `cells/C2/netlist.tcl` were chosen from its figures.
