@@ -27,7 +27,14 @@ lock:
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: lock unit views signoff
+# Print the time of every step, as CI reports it
+test:
+	@for step in lock unit views signoff; do \
+		start=$$(date +%s); \
+		echo "== $$step"; \
+		$(MAKE) --no-print-directory $$step || exit 1; \
+		echo "== $$step took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

@@ -9,6 +9,7 @@ namespace eval slice {
     variable cell {}
     variable width 0
     variable height 0
+    variable abstract 1
     variable ports {}
 }
 
@@ -21,6 +22,7 @@ proc slice::begin {name width} {
     random seed 1
     set slice::width $width
     set slice::height $template::height
+    set slice::abstract 1
     set cell $name
     set ports {}
     file mkdir [file join $root build mag]
@@ -38,6 +40,7 @@ proc slice::array_begin {name width height} {
     variable root
     set slice::width $width
     set slice::height $height
+    set slice::abstract 0
     set cell $name
     set ports {}
     cd [file join $root build mag]
@@ -209,6 +212,11 @@ proc slice::finish {} {
         file mkdir [file join $root build $folder]
     }
     gds write [file join $root build gds $cell.gds]
-    lef write [file join $root build lef $cell.lef]
+
+    # Write an abstract for slices only; arrays serve the abutment checks
+    variable abstract
+    if {$abstract} {
+        lef write [file join $root build lef $cell.lef]
+    }
     puts "slice: $cell written, [format %.2f $width] x [format %.2f $height] um"
 }
