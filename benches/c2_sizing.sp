@@ -20,8 +20,9 @@ Vrb rb 0 PWL(0 0 1n 0 {1n+slew} {vdd} 12n {vdd} {12n+slew} 0 13n 0 {13n+slew} {v
 X1 a b rb q vdd vss C2
 Cq q 0 {load}
 
-* Ramp both inputs slowly to find the trip points
-Vramp ramp 0 PWL(0 0 0.5n 0 10.5n {vdd} 20.5n 0)
+* Ramp both inputs slowly to find the trip points; at 12 mV/ns QN snaps within a few mV of the
+* DC trip point, where a 10 ns ramp overshot it by about 40 mV
+Vramp ramp 0 PWL(0 0 0.5n 0 100.5n {vdd} 200.5n 0)
 Xtrip ramp ramp vdd qtrip vdd vss C2
 Ctrip qtrip 0 {load}
 
@@ -31,7 +32,7 @@ Vqfall qfall 0 0
 Xrise vss vss vdd qrise vdd vss C2
 Vqrise qrise 0 {vdd}
 
-.tran 1p 21n 0 5p
+.tran 1p 201n 0 5p
 
 * Delay from the last input to Q
 .meas tran tp_rise_b TRIG v(b) VAL={vdd/2} TD=2.9n RISE=1 TARG v(q) VAL={vdd/2} TD=2.9n RISE=1
@@ -71,6 +72,14 @@ Vqrise qrise 0 {vdd}
 .control
 set num_threads=1
 run
+
+* Write the switching waveforms with one time column
+set wr_singlescale
+set wr_vecnames
+wrdata c2_sizing.data v(a) v(b) v(q) v(x1.qn)
+
+* Quit here, because ngspice -b runs the analysis a second time after the control block otherwise
+quit
 .endc
 
 .end

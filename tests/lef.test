@@ -35,6 +35,14 @@ test moved-left {a copy with Q moved one track left fails} {
     set path [edited moved_left.lef "RECT 3.260 5.465 3.460 7.560" "RECT 2.780 5.465 2.980 7.560"]
     expr {[llength [lef_pins::check $path C2 $pins]] > 0}
 } 1
+test nudged {a copy with A moved by one 0.005 um grid step fails} {
+    set path [edited nudged.lef "RECT 0.860 0.000 1.060 0.845" "RECT 0.865 0.000 1.065 0.845"]
+    expr {[llength [lef_pins::check $path C2 $pins]] > 0}
+} 1
+test lifted {a copy with B lifted off the bottom edge by 0.005 um fails} {
+    set path [edited lifted.lef "RECT 1.340 0.000 1.540 0.845" "RECT 1.340 0.005 1.540 0.845"]
+    expr {[llength [lef_pins::check $path C2 $pins]] > 0}
+} 1
 test wrong-edge {a pin listed on the top edge but drawn at the bottom fails} {
     set table [string map {"Q       7 top" "Q       7 bottom"} $pins]
     expr {[llength [lef_pins::check $committed C2 $table]] > 0}

@@ -1,62 +1,61 @@
 # C2 sizing runs
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set build [file normalize [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build]}]]
+namespace eval c2_sizing {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 
-# Corners of signoff/ihp_async.limits.toml
-set corners {
-    typ_1p20V_25C   tt 1.20 25
-    slow_1p08V_125C ss 1.08 125
-}
+    # Corners of signoff/ihp_async.limits.toml
+    variable corners {
+        typ_1p20V_25C   tt 1.20 25
+        slow_1p08V_125C ss 1.08 125
+    }
 
-set measures {
-    tp_rise_a tp_rise_b tp_fall_a tp_fall_b
-    qn_fall_a qn_fall_b qn_rise_a qn_rise_b q_rise q_fall
-    q_hold_low_a q_hold_low_b q_hold_high_a q_hold_high_b
-    q_reset_start t_reset_inputs t_reset_hold q_after_reset q_reset_low
-    vtrip_rise vtrip_fall qn_fight_low qn_fight_high
-}
-
-proc fail {message} {
-    puts stderr "c2_sizing: $message"
-    exit 1
-}
-
-proc show {name value unit} {
-    puts [format "  %-18s = %s %s" $name $value $unit]
-}
-
-proc ps {seconds} {
-    return [format %.1f [expr {$seconds * 1e12}]]
+    variable measures {
+        tp_rise_a tp_rise_b tp_fall_a tp_fall_b
+        qn_fall_a qn_fall_b qn_rise_a qn_rise_b q_rise q_fall
+        q_hold_low_a q_hold_low_b q_hold_high_a q_hold_high_b
+        q_reset_start t_reset_inputs t_reset_hold q_after_reset q_reset_low
+        vtrip_rise vtrip_fall qn_fight_low qn_fight_high
+    }
 }
 
 # Find the kit
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-    fail "PDK_ROOT is not set"
+proc c2_sizing::spiceinit {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file isfile $path]} {
+        error "no ngspice setup at $path"
+    }
+    return $path
 }
-set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-if {![file isfile $spiceinit]} {
-    fail "no ngspice setup at $spiceinit"
-}
-
-# Force PDK, because the kit's .spiceinit builds its model paths from it and the shell may name another kit
-set env(PDK) ihp-sg13g2
 
 # Write the C2 netlist
-if {[catch {exec [info nameofexecutable] [file join $root lib netlist.tcl] C2 $build 2>@1} message]} {
-    fail "netlist failed: $message"
+proc c2_sizing::write_netlist {build} {
+    variable root
+    set build [file normalize $build]
+    if {[catch {exec [info nameofexecutable] [file join $root lib netlist.tcl] C2 $build 2>@1} message]} {
+        error "netlist failed: $message"
+    }
+    puts $message
+    set netlist [file join $build spice C2.spice]
+    if {![file isfile $netlist]} {
+        error "no netlist at $netlist after lib/netlist.tcl"
+    }
+    return $netlist
 }
-puts $message
-set netlist [file join $build spice C2.spice]
 
-set failures {}
-foreach {corner process vdd temp} $corners {
-    # Prepare one folder per run
-    set folder [file join $build sizing $corner]
+# Prepare one folder per run
+proc c2_sizing::prepare {folder deck corner process vdd temp netlist} {
+    if {![file isfile $deck]} {
+        error "no deck at $deck"
+    }
+    set init [spiceinit]
     file delete -force $folder
     file mkdir $folder
-    file copy $spiceinit [file join $folder .spiceinit]
-    file copy [file join $root benches c2_sizing.sp] [file join $folder c2_sizing.sp]
+    file copy $init [file join $folder .spiceinit]
+    file copy $deck [file join $folder [file tail $deck]]
     set channel [open [file join $folder setup.sp] w]
     puts $channel "* C2 sizing setup for $corner, written by tools/c2_sizing.tcl"
     puts $channel ".lib cornerMOSlv.lib mos_$process"
@@ -64,67 +63,166 @@ foreach {corner process vdd temp} $corners {
     puts $channel ".param vdd=$vdd"
     puts $channel ".include $netlist"
     close $channel
+}
 
-    # Run ngspice in its folder
-    puts "c2_sizing: running $corner ($process, $vdd V, $temp C) in $folder"
+# Run ngspice in its folder and give its log
+proc c2_sizing::simulate {folder deck} {
+    global env
+
+    # Force PDK, because the kit's .spiceinit builds its model paths from it and the shell may name another kit
+    set env(PDK) ihp-sg13g2
+
     set log [file join $folder ngspice.log]
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b c2_sizing.sp >& $log} message]
-    cd $here
-    if {$status} {
-        fail "ngspice failed for $corner, see $log"
+    try {
+        exec ngspice -b [file tail $deck] >& ngspice.log
+    } trap CHILDSTATUS {- options} {
+        error "ngspice exited with status [lindex [dict get $options -errorcode] 2]"
+    } on error message {
+        error "ngspice failed: $message"
+    } finally {
+        cd $here
     }
-
-    # Collect the measures
     set channel [open $log]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Read the measures from an ngspice log
+proc c2_sizing::parse {text} {
+    variable measures
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set pattern "^(\\w+)\\s*=\\s*($number)((?:\\s+\\w+=\\s*$number)*)\\s*\$"
     set found [dict create]
-    foreach {line name value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)} $text] {
+    set count 0
+    foreach line [split $text \n] {
+        incr count
+        if {[regexp {^\s*\.meas\w*\s+\w+\s+(\w+)\s.*failed!\s*$} $line -> name]} {
+            error "measure $name failed"
+        }
+        if {![regexp {^\w+\s*=} $line]} {
+            continue
+        }
+        if {![regexp $pattern $line -> name value fields]} {
+            error "cannot read log line $count \"[string trim $line]\""
+        }
+
+        # Refuse a MIN or MAX over an empty window, because ngspice gives 0 at time 0 for a window
+        # outside the run and does not mark the measure failed
+        if {[regexp "\\mat=\\s*($number)" $fields -> at] && $at == 0 && $value == 0} {
+            error "measure $name has an empty window"
+        }
         dict set found $name $value
     }
     foreach name $measures {
-        if {![dict exists $found $name] || ![string is double -strict [dict get $found $name]]} {
-            fail "measure $name is missing for $corner, see $log"
+        if {![dict exists $found $name]} {
+            error "measure $name is missing"
         }
-        set $name [dict get $found $name]
     }
+    return $found
+}
 
-    # Report the figures
-    set half [expr {$vdd / 2.0}]
+# Pick the reported figures, delays in ps and levels in V
+proc c2_sizing::figures {measured vdd} {
+    dict with measured {}
+    set ps 1e12
+    return [dict create \
+        tp_rise       [list [expr {max($tp_rise_a, $tp_rise_b) * $ps}] ps] \
+        tp_fall       [list [expr {max($tp_fall_a, $tp_fall_b) * $ps}] ps] \
+        qn_rise       [list [expr {max($qn_rise_a, $qn_rise_b) * $ps}] ps] \
+        qn_fall       [list [expr {max($qn_fall_a, $qn_fall_b) * $ps}] ps] \
+        q_rise        [list [expr {$q_rise * $ps}] ps] \
+        q_fall        [list [expr {$q_fall * $ps}] ps] \
+        t_reset       [list [expr {max($t_reset_inputs, $t_reset_hold) * $ps}] ps] \
+        vtrip_rise    [list $vtrip_rise V] \
+        vtrip_fall    [list $vtrip_fall V] \
+        margin_rise   [list [expr {$vdd - $vtrip_rise}] V] \
+        margin_fall   [list $vtrip_fall V] \
+        qn_fight_low  [list $qn_fight_low V] \
+        qn_fight_high [list $qn_fight_high V]]
+}
+
+# Print the figures of one corner
+proc c2_sizing::report {corner figures} {
     puts "corner $corner"
-    show tp_rise        [ps [expr {max($tp_rise_a, $tp_rise_b)}]] ps
-    show tp_fall        [ps [expr {max($tp_fall_a, $tp_fall_b)}]] ps
-    show qn_rise        [ps [expr {max($qn_rise_a, $qn_rise_b)}]] ps
-    show qn_fall        [ps [expr {max($qn_fall_a, $qn_fall_b)}]] ps
-    show q_rise         [ps $q_rise] ps
-    show q_fall         [ps $q_fall] ps
-    show t_reset        [ps [expr {max($t_reset_inputs, $t_reset_hold)}]] ps
-    show vtrip_rise     [format %.3f $vtrip_rise] V
-    show vtrip_fall     [format %.3f $vtrip_fall] V
-    show margin_rise    [format %.3f [expr {$vdd - $vtrip_rise}]] V
-    show margin_fall    [format %.3f $vtrip_fall] V
-    show qn_fight_low   [format %.3f $qn_fight_low] V
-    show qn_fight_high  [format %.3f $qn_fight_high] V
+    dict for {name figure} $figures {
+        lassign $figure value unit
+        set digits [expr {$unit eq "ps" ? 1 : 3}]
+        puts [format "  %-18s = %.*f %s" $name $digits $value $unit]
+    }
+}
 
-    # Check the logic levels, 10 % of the supply from each rail
+# Check the logic levels, 10 % of the supply from each rail
+proc c2_sizing::check {corner measured vdd} {
+    set failures {}
     foreach name {q_hold_low_a q_hold_low_b q_reset_start q_after_reset q_reset_low} {
-        if {[set $name] > 0.1 * $vdd} {
-            lappend failures "$corner $name is [format %.3f [set $name]] V"
+        set level [dict get $measured $name]
+        if {$level > 0.1 * $vdd} {
+            lappend failures "$corner $name is [format %.3f $level] V"
         }
     }
     foreach name {q_hold_high_a q_hold_high_b} {
-        if {[set $name] < 0.9 * $vdd} {
-            lappend failures "$corner $name is [format %.3f [set $name]] V"
+        set level [dict get $measured $name]
+        if {$level < 0.9 * $vdd} {
+            lappend failures "$corner $name is [format %.3f $level] V"
         }
     }
-    if {$qn_fight_low > $half || $qn_fight_high < $half} {
-        lappend failures "$corner keeper wins a fight (QN at $qn_fight_low V and $qn_fight_high V)"
+
+    # Check that the stack wins both keeper fights
+    set half [expr {$vdd / 2.0}]
+    set low [dict get $measured qn_fight_low]
+    set high [dict get $measured qn_fight_high]
+    if {$low > $half || $high < $half} {
+        lappend failures "$corner keeper wins a fight (QN at $low V and $high V)"
+    }
+    return $failures
+}
+
+# Run the bench at one corner and give its measures
+proc c2_sizing::run_corner {build corner process vdd temp netlist} {
+    variable root
+    set folder [file join $build sizing $corner]
+    set deck [file join $root benches c2_sizing.sp]
+    prepare $folder $deck $corner $process $vdd $temp $netlist
+    puts "c2_sizing: running $corner ($process, $vdd V, $temp C) in $folder"
+    set log [file join $folder ngspice.log]
+    try {
+        return [parse [simulate $folder $deck]]
+    } on error message {
+        error "$message for $corner, see $log"
     }
 }
 
-if {[llength $failures] > 0} {
-    fail "checks failed: [join $failures {, }]"
+proc c2_sizing::main {arguments} {
+    variable root
+    variable corners
+    set build [file normalize [expr {[llength $arguments] > 0 ? [lindex $arguments 0] : [file join $root build]}]]
+
+    # Check the kit and the bench before the netlist
+    spiceinit
+    set deck [file join $root benches c2_sizing.sp]
+    if {![file isfile $deck]} {
+        error "no deck at $deck"
+    }
+    set netlist [write_netlist $build]
+
+    set failures {}
+    foreach {corner process vdd temp} $corners {
+        set measured [run_corner $build $corner $process $vdd $temp $netlist]
+        report $corner [figures $measured $vdd]
+        lappend failures {*}[check $corner $measured $vdd]
+    }
+    if {[llength $failures] > 0} {
+        error "checks failed: [join $failures {, }]"
+    }
+    puts "c2_sizing: [expr {[llength $corners] / 4}] corners run, all checks passed"
 }
-puts "c2_sizing: [expr {[llength $corners] / 4}] corners run, all checks passed"
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {c2_sizing::main $argv} message]} {
+        puts stderr "c2_sizing: $message"
+        exit 1
+    }
+}
