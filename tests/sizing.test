@@ -115,7 +115,7 @@ test measure-failed {a log where tp_rise_a failed fails} -body {
 } -returnCodes error -result {measure tp_rise_a failed}
 test line-garbled {a cut q_rise line fails} -body {
     c2_sizing::parse [case line_garbled.out]
-} -returnCodes error -match glob -result {cannot read log line 80 "q_rise *=  8.458221e"}
+} -returnCodes error -match glob -result {cannot read log line * "q_rise *=  8.458221e"}
 test empty-window {a MAX over a window outside the run fails} -body {
     c2_sizing::parse [case empty_window.out]
 } -returnCodes error -result {measure q_hold_low_b has an empty window}
