@@ -58,10 +58,13 @@ equal.
 
 `.ci/run` checks the tools, installs Tcl and tcllib where they are missing, runs `make test` with an
 empty HOME, prints the time of each stage and `signoff/pending`, and ends with the count of the
-project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone took 40 s.
+project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone of the commit that added
+the sizing tests took 66 s: 27 s for the own tests, 1 s for the views and 37 s for sign-off.
 
 ## Sizing study
 
 `tools/c2_sizing.tcl` runs `benches/c2_sizing.sp` on the C2 schematic at the typical and slow corners
 and prints the switching delays, the input trip points and the node levels against the keeper. The
-sizes in `cells/C2/netlist.tcl` were chosen from its figures.
+sizes in `cells/C2/netlist.tcl` were chosen from its figures. Both corners take about a minute on one
+core, because the trip points are taken from a 100 ns input ramp. `tests/sizing.test` checks its
+figures at the typical corner against a DC sweep, an operating point and the written waveforms.
