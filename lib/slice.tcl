@@ -121,14 +121,14 @@ proc slice::via2 {x y} {
     rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
-# Gate contact: poly pad, contact and Metal1 pad
-proc slice::gate_pad {x y {metal_half 0.15}} {
+# Gate contact with its poly and Metal1 pads
+proc slice::gate_pad {x y} {
     rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal1 [expr {$x - $metal_half}] [expr {$y - 0.155}] [expr {$x + $metal_half}] [expr {$y + 0.155}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.155}] [expr {$x + 0.15}] [expr {$y + 0.155}]
     rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
 }
 
-# Rails, ties, wells and implants of both rows
+# Rails, ties and wells of both rows; Magic derives pSD from the tie and PMOS diffusion
 proc slice::frame {} {
     variable width
     set w $width
