@@ -6,7 +6,7 @@ SLICES = C2
 ARRAYS = ARRAY_C2
 CELLS  = $(SLICES) $(ARRAYS)
 
-.PHONY: all views cell netlists signoff test unit lock clean
+.PHONY: all views cell signoff test unit lock clean
 
 all: views signoff
 

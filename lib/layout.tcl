@@ -10,7 +10,7 @@ if {![file exists $layout_source]} {
     exit 2
 }
 
-# Stop on the first Magic or Tcl error, because Magic carries on after one
+# Exit non-zero on a Tcl error; tools/run_magic.sh catches the Magic errors that only reach stderr
 if {[catch {source $layout_source} message]} {
     puts stderr "layout: $::env(CELL) failed: $message"
     exit 1

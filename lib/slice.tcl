@@ -15,16 +15,24 @@ namespace eval slice {
 
 # Open a new slice
 proc slice::begin {name width} {
-    variable cell
-    variable ports
-    variable root
     template::check_width $width
+    open_cell $name $width $template::height 1
+}
+
+# Open an array of slices read from build/mag
+proc slice::array_begin {name width height} {
+    open_cell $name $width $height 0
+}
+
+# Start an empty cell in build/mag; random seed 1 keeps the device cell names fixed
+proc slice::open_cell {name width height abstract} {
+    variable root
     random seed 1
+    set slice::cell $name
     set slice::width $width
-    set slice::height $template::height
-    set slice::abstract 1
-    set cell $name
-    set ports {}
+    set slice::height $height
+    set slice::abstract $abstract
+    set slice::ports {}
     file mkdir [file join $root build mag]
     cd [file join $root build mag]
     file delete $name.mag
@@ -33,21 +41,14 @@ proc slice::begin {name width} {
     box values 0 0 0 0
 }
 
-# Open an array of slices read from build/mag
-proc slice::array_begin {name width height} {
-    variable cell
-    variable ports
-    variable root
-    set slice::width $width
-    set slice::height $height
-    set slice::abstract 0
-    set cell $name
-    set ports {}
-    cd [file join $root build mag]
-    file delete $name.mag
-    load $name -silent
-    drop_startup_cell
-    box values 0 0 0 0
+# Give the track of a pin from a table of name, track, edge and direction
+proc slice::pin_track {pins name} {
+    foreach {pin track edge direction} $pins {
+        if {$pin eq $name} {
+            return $track
+        }
+    }
+    error "no pin $name in the pin table"
 }
 
 # Remove Magic's unnamed start-up cell, which writeall would try to save
@@ -203,9 +204,10 @@ proc slice::supply_pins {} {
 proc slice::finish {} {
     variable cell
     variable width
+    variable height
+    variable abstract
     variable root
     select top cell
-    variable height
     property FIXED_BBOX "0 0 $width $height"
     writeall force
     foreach folder {gds lef} {
@@ -214,7 +216,6 @@ proc slice::finish {} {
     gds write [file join $root build gds $cell.gds]
 
     # Write an abstract for slices only; arrays serve the abutment checks
-    variable abstract
     if {$abstract} {
         lef write [file join $root build lef $cell.lef]
     }

@@ -1,6 +1,7 @@
 # ARRAY_C2 layout
 
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib slice.tcl]
+source [file join $slice::root cells C2 pins.tcl]
 
 set slice_width 3.84
 set h $template::height
@@ -20,30 +21,26 @@ set x [expr {$slice_width + $template::power_column / 2.0}]
 set vss_y [expr {$template::vss_top / 2.0}]
 slice::strap $x [list $vss_y $h [expr {2 * $h - $vss_y}]]
 
-# Ports on the slices' own metal
-set track_a [template::track_x 2 $slice_width]
-set track_b [template::track_x 3 $slice_width]
-set track_r [template::track_x 4 $slice_width]
-set track_q [template::track_x 7 $slice_width]
-set edge 0.20
+# Ports on the slices' own metal; RESET_B only where its column meets the array edge
 foreach column {0 1} {
-    set left [expr {$column * $slice_width}]
     foreach row {0 1} {
-        set bottom [expr {$row * $h}]
-        set top [expr {$bottom + $h}]
-        foreach {name track} [list A $track_a B $track_b] {
-            set x [expr {$left + $track}]
-            slice::pin ${name}_${column}_$row metal2 [expr {$x - 0.10}] $bottom [expr {$x + 0.10}] [expr {$bottom + $edge}] input
+        foreach {name track edge direction} $pins {
+            set x [expr {$column * $slice_width + [template::track_x $track $slice_width]}]
+            set y [expr {($edge eq "bottom" ? $row : $row + 1) * $h}]
+            if {$name eq "RESET_B"} {
+                if {($edge eq "bottom") != ($row == 0)} continue
+                set port RESET_B_$column
+            } else {
+                set port ${name}_${column}_$row
+            }
+            set y1 [expr {$edge eq "bottom" ? $y : $y - 0.20}]
+            slice::pin $port metal2 [expr {$x - 0.10}] $y1 [expr {$x + 0.10}] [expr {$y1 + 0.20}] $direction
         }
-        set x [expr {$left + $track_q}]
-        slice::pin Q_${column}_$row metal2 [expr {$x - 0.10}] [expr {$top - $edge}] [expr {$x + 0.10}] $top output
     }
-    set x [expr {$left + $track_r}]
-    slice::pin RESET_B_$column metal2 [expr {$x - 0.10}] 0 [expr {$x + 0.10}] $edge input
-    slice::pin RESET_B_$column metal2 [expr {$x - 0.10}] [expr {2 * $h - $edge}] [expr {$x + 0.10}] [expr {2 * $h}] input
 }
-set array_width [expr {2 * $slice_width}]
-slice::pin VDD metal1 0.08 [expr {$template::vdd_y - 0.24}] 0.40 [expr {$template::vdd_y + 0.24}] inout power
-slice::pin VSS metal1 0.08 0 0.40 $template::vss_top inout ground
+set dy [expr {$template::vdd_width / 2.0}]
+set x2 [expr {$template::power_column - 0.08}]
+slice::pin VDD metal1 0.08 [expr {$template::vdd_y - $dy}] $x2 [expr {$template::vdd_y + $dy}] inout power
+slice::pin VSS metal1 0.08 0 $x2 $template::vss_top inout ground
 
 slice::finish

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib slice.tcl]
 source [file join $slice::root cells C2 netlist.tcl]
+source [file join $slice::root cells C2 pins.tcl]
 
 set width 3.84
 set pitch 0.51
@@ -12,10 +13,9 @@ set nb $template::nmos_bottom
 set pt $template::pmos_top
 set ub [template::upper $template::pmos_top]
 set ut [template::upper $template::nmos_bottom]
-set track_a  [template::track_x 2 $width]
-set track_b  [template::track_x 3 $width]
-set track_r  [template::track_x 4 $width]
-set track_q  [template::track_x 7 $width]
+foreach {name variable} {A track_a B track_b RESET_B track_r Q track_q} {
+    set $variable [template::track_x [slice::pin_track $pins $name] $width]
+}
 set track_qn $track_a
 
 # Lower row: core stacks on shared diffusion, gates A B RESET_B
@@ -42,7 +42,7 @@ foreach column {1 3 5} {
 }
 
 # Pins A and B, and the RESET_B feed-through
-foreach {column track} [list 1 $track_a 3 $track_b 5 $track_r] {
+foreach track [list $track_a $track_b $track_r] {
     slice::via1 $track $pad_y
 }
 slice::rect metal2 [expr {$track_a - 0.10}] 0 [expr {$track_a + 0.10}] [expr {$pad_y + 0.15}]
@@ -75,8 +75,6 @@ slice::transistor C2 nRK $ugate(3) $ut top
 set wnq [slice::transistor C2 nQ $ugate(7) $ut top]
 set wpk [slice::transistor C2 pK $ugate(1) $ub bottom]
 set wpq [slice::transistor C2 pQ $ugate(7) $ub bottom]
-set upper_pmos_top [expr {$ub + max($wpk, $wpq)}]
-set upper_nmos_bottom [expr {$ut - max($wk, $wnq)}]
 
 # Join the K and QN gates across the upper gap
 foreach {column wp wn} [list 1 $wpk $wk 7 $wpq $wnq] {
@@ -124,7 +122,7 @@ slice::rect metal1 [expr {$usd(2) - 0.13}] [expr {$ut - $wk - 0.20}] [expr {$usd
 
 # Upper supplies: PMOS sources down to VDD, NMOS sources up to VSS
 set vdd_top [expr {$template::vdd_y + $template::vdd_width / 2.0}]
-foreach {column wp} [list 2 $wpk 6 $wpq] {
+foreach column {2 6} {
     slice::rect metal1 [expr {$usd($column) - 0.13}] [expr {$vdd_top - 0.05}] [expr {$usd($column) + 0.13}] [expr {$ub + 0.10}]
 }
 set vss_bottom [template::upper $template::vss_top]
@@ -132,7 +130,6 @@ slice::rect metal1 [expr {$usd(4) - 0.13}] [expr {$ut - 0.23}] [expr {$usd(6) + 
 slice::rect metal1 [expr {$usd(6) - 0.13}] [expr {$ut - 0.10}] [expr {$usd(6) + 0.13}] [expr {$vss_bottom + 0.05}]
 
 # Ports
-source [file join $slice::root cells C2 pins.tcl]
 foreach {name track edge direction} $pins {
     slice::edge_pin $name $track $edge $direction
 }

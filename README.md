@@ -58,8 +58,8 @@ equal.
 
 `.ci/run` checks the tools, installs Tcl and tcllib where they are missing, runs `make test` with an
 empty HOME, prints the time of each stage and `signoff/pending`, and ends with the count of the
-project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone of the commit that added
-the sizing tests took 66 s: 27 s for the own tests, 1 s for the views and 37 s for sign-off.
+project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone of commit 6ebbc74
+took 66 s: 27 s for the own tests, 1 s for the views and 37 s for sign-off.
 
 ## Sizing study
 
