@@ -6,9 +6,14 @@ SLICES = C2
 ARRAYS = ARRAY_C2
 CELLS  = $(SLICES) $(ARRAYS)
 
-.PHONY: all views cell signoff test unit lock clean
+# Characterised cells and the corners of signoff/ihp_async.limits.toml
+CHAR_CELLS = C2
+CORNERS    = typ_1p20V_25C slow_1p08V_125C
+TYPICAL    = build/lib/ihp_async_typ_1p20V_25C.lib
 
-all: views signoff
+.PHONY: all views cell char signoff test unit lock publish clean
+
+all: views char signoff
 
 views:
 	@for cell in $(CELLS); do $(MAKE) --no-print-directory cell CELL=$$cell || exit 1; done
@@ -18,8 +23,22 @@ cell:
 	$(TCLSH) lib/netlist.tcl $(CELL) build
 	tools/run_magic.sh $(CELL)
 
+# Characterise the extracted cells, then write Liberty and Verilog delays; times gives the CPU time of the runs
+char:
+	$(SIGNOFF) extract signoff/ihp_async.toml
+	@bash -c '$(TCLSH) char/char.tcl build $(CHAR_CELLS) || exit 1; \
+		echo "char: CPU time of this process and its runs:"; times'
+	$(TCLSH) char/liberty.tcl build $(CHAR_CELLS) $(foreach corner,$(CORNERS),-corner $(corner))
+	$(TCLSH) char/verilog.tcl build $(TYPICAL) $(CHAR_CELLS)
+
 signoff:
 	$(SIGNOFF) run signoff/ihp_async.toml
+
+# Copy the views just built over the committed ones
+publish:
+	cp build/lef/C2.lef views/lef/
+	cp $(foreach corner,$(CORNERS),build/lib/ihp_async_$(corner).lib) views/lib/
+	cp $(foreach cell,$(CHAR_CELLS),build/verilog/$(cell).v) views/verilog/
 
 lock:
 	$(SIGNOFF) lock
@@ -29,7 +48,7 @@ unit:
 
 # Print the time of every step, as CI reports it
 test:
-	@for step in lock unit views signoff; do \
+	@for step in lock unit views char signoff; do \
 		start=$$(date +%s); \
 		echo "== $$step"; \
 		$(MAKE) --no-print-directory $$step || exit 1; \

@@ -24,7 +24,7 @@ proc scratch_project {name} {
     set project [file join $scratch $name]
     file delete -force $project
     file mkdir [file join $project cells]
-    foreach folder {lib tools benches} {
+    foreach folder {lib tools benches char} {
         file copy [file join $root $folder] [file join $project $folder]
     }
     file copy [file join $root cells C2] [file join $project cells C2]
@@ -74,7 +74,7 @@ test missing-netlist {a netlist writer that writes no file stops the driver} {
 test no-kit {a PDK_ROOT without the kit stops the driver} {
     set project [scratch_project no_kit]
     lassign [sizing $project PDK_ROOT=[file join $scratch nokit]] status output
-    list $status [string match "*no ngspice setup*" $output]
+    list $status [string match "*no kit setup*" $output]
 } {1 1}
 test no-ngspice {a PATH without ngspice stops the driver} {
     set project [scratch_project no_ngspice]

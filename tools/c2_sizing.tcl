@@ -2,6 +2,7 @@
 
 namespace eval c2_sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $root char ngspice.tcl]
 
     # Corners of signoff/ihp_async.limits.toml
     variable corners {
@@ -16,19 +17,6 @@ namespace eval c2_sizing {
         q_reset_start t_reset_inputs t_reset_hold q_after_reset q_reset_low
         vtrip_rise vtrip_fall qn_fight_low qn_fight_high
     }
-}
-
-# Find the kit
-proc c2_sizing::spiceinit {} {
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $path]} {
-        error "no ngspice setup at $path"
-    }
-    return $path
 }
 
 # Write the C2 netlist
@@ -51,7 +39,7 @@ proc c2_sizing::prepare {folder deck corner process vdd temp netlist} {
     if {![file isfile $deck]} {
         error "no deck at $deck"
     }
-    set init [spiceinit]
+    set init [ngspice::spiceinit]
     file delete -force $folder
     file mkdir $folder
     file copy $init [file join $folder .spiceinit]
@@ -201,7 +189,7 @@ proc c2_sizing::main {arguments} {
     set build [file normalize [expr {[llength $arguments] > 0 ? [lindex $arguments 0] : [file join $root build]}]]
 
     # Check the kit and the bench before the netlist
-    spiceinit
+    ngspice::spiceinit
     set deck [file join $root benches c2_sizing.sp]
     if {![file isfile $deck]} {
         error "no deck at $deck"

@@ -1,4 +1,4 @@
-// C2 functional model, written for ihp-async; specify delays follow from the typical Liberty
+// C2 functional model, specify delays written by char/verilog.tcl from ihp_async_typ_1p20V_25C.lib
 `timescale 1ns / 1ps
 
 module C2 (A, B, RESET_B, Q);
@@ -14,4 +14,13 @@ module C2 (A, B, RESET_B, Q);
         else if (!A && !B)
             Q = 1'b0;
     end
+
+    specify
+        (A => Q) = (0.1989, 0.2181);
+        (B => Q) = (0.20093, 0.21653);
+        (RESET_B => Q) = (0.2061, 0.11727);
+        $width(negedge RESET_B, 0.052706);
+        $recrem(posedge RESET_B, negedge A, 0.1416, -0.10596);
+        $recrem(posedge RESET_B, negedge B, 0.14453, -0.10596);
+    endspecify
 endmodule

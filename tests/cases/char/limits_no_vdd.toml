@@ -1,0 +1,4 @@
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+temp = 25

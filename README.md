@@ -9,7 +9,7 @@ the schematic by `lib/netlist.tcl` and the layout in Magic around the kit's own 
 
 | cell | function | size | views |
 |---|---|---|---|
-| C2 | 2-input C-element with active-low reset: Q follows A and B when they agree and holds otherwise; RESET_B low forces Q low | 3.84 x 7.56 um | schematic, layout, LEF, Verilog |
+| C2 | 2-input C-element with active-low reset: Q follows A and B when they agree and holds otherwise; RESET_B low forces Q low | 3.84 x 7.56 um | schematic, layout, LEF, Liberty, Verilog with delays |
 | ARRAY_C2 | four C2 slices, two side by side and two stacked, for abutment checks | 7.68 x 15.12 um | schematic, layout, Verilog |
 
 C2 has its input pins on the bottom edge and its output on the top edge, all on Metal2 tracks at
@@ -29,8 +29,7 @@ The two VSS rails of a slice are joined by the level above. In ARRAY_C2 a Metal2
 column of the left slices joins the VDD rails, and one in the right slices joins the VSS rails. The
 slice template and the reason for each of its values are in `doc/template.rst`.
 
-Liberty files, Verilog delays and the datasheet of C2 are not built yet. `signoff/pending` lists every
-part of the library that is not built or not met.
+`signoff/pending` lists every part of the library that is not built or not met.
 
 ## Tools
 
@@ -43,18 +42,29 @@ SIGNOFF PASS is signed off. Every package is served as it is, so nothing stands 
 
 | command | what it does |
 |---|---|
-| `make` | builds the views of every cell and runs `signoff run signoff/ihp_async.toml` |
+| `make` | builds the views of every cell, characterises them and runs `signoff run signoff/ihp_async.toml` |
 | `make views` | writes `build/spice`, `build/cdl`, `build/gds`, `build/mag` and `build/lef` for every cell |
 | `make cell CELL=C2` | one cell's schematic, layout and LEF |
+| `make char` | `signoff extract`, then the characterisation, the Liberty files and the Verilog delays |
 | `make signoff` | the sign-off run alone, on views already built |
-| `make test` | `signoff lock`, the project's own tests, the views and the sign-off run |
+| `make publish` | copies the LEF, Liberty and Verilog views just built over the committed ones |
+| `make test` | `signoff lock`, the project's own tests, the views, the characterisation and the sign-off run |
 
 A layout run stops with an error when Magic prints anything on its error output, because Magic carries
 on after most command errors. Its log is in `build/log/<CELL>.magic.out` and `.err`.
 
-The committed views are `views/lef/C2.lef` and the Verilog models in `views/verilog/`. After a change
-to a layout, copy `build/lef/C2.lef` over the committed one; sign-off's `rebuilt` check holds the two
-equal.
+The committed views are `views/lef/C2.lef`, the Liberty files in `views/lib/` and the Verilog models
+in `views/verilog/`. After a change to a cell, run `make views char publish` and commit the views.
+Sign-off's `rebuilt` check holds each committed view equal to the one just built.
+
+## Characterisation
+
+`char/char.tcl` simulates the netlist that `signoff extract` writes (`build/extracted/<CELL>.spice`) at
+both corners of `signoff/ihp_async.limits.toml`. The arcs, side states, races and leakage states of a
+cell are listed in `cells/<CELL>/char.tcl`. Each table is one ngspice run, and the runs share the cores
+through a pool of workers (`CHAR_WORKERS` sets their count, which is otherwise the number of cores).
+`char/liberty.tcl` writes `build/lib/ihp_async_<corner>.lib`, and `char/verilog.tcl` writes the specify
+block of `build/verilog/<CELL>.v` from the typical library, at 80 ps input slew and 5 fF load.
 
 `.ci/run` checks the tools, installs Tcl and tcllib where they are missing, runs `make test` with an
 empty HOME, prints the time of each stage and `signoff/pending`, and ends with the count of the
