@@ -10,8 +10,11 @@ CELLS  = $(SLICES) $(ARRAYS)
 CHAR_CELLS = C2
 CORNERS    = typ_1p20V_25C slow_1p08V_125C
 TYPICAL    = build/lib/ihp_async_typ_1p20V_25C.lib
+LIBS       = $(foreach corner,$(CORNERS),views/lib/ihp_async_$(corner).lib)
+PYTHON_EXE ?= python3
+RUN        ?= make char at commit $(shell git rev-parse --short HEAD)
 
-.PHONY: all views cell char signoff test unit lock publish clean
+.PHONY: all views cell char check-char signoff test unit lock publish datasheets check-datasheets clean
 
 all: views char signoff
 
@@ -31,8 +34,32 @@ char:
 	$(TCLSH) char/liberty.tcl build $(CHAR_CELLS) $(foreach corner,$(CORNERS),-corner $(corner))
 	$(TCLSH) char/verilog.tcl build $(TYPICAL) $(CHAR_CELLS)
 
+# Compare the typical library with a second simulation and hand figures
+check-char:
+	$(TCLSH) tools/char_check.tcl build
+
 signoff:
 	$(SIGNOFF) run signoff/ihp_async.toml
+
+# Draw the layout pictures and write the datasheets from the committed Liberty files
+datasheets:
+	@for cell in $(CHAR_CELLS); do \
+		$(PYTHON_EXE) tools/layout_picture.py build/gds/$$cell.gds doc/datasheets/$$cell.png || exit 1; \
+		$(TCLSH) tools/datasheet.tcl $$cell doc/datasheets/$$cell.rst $(LIBS) -run "$(RUN)" || exit 1; \
+	done
+
+# Write each datasheet again and compare it with the committed page, leaving out the run that made it
+check-datasheets:
+	@mkdir -p build/datasheets
+	@for cell in $(CHAR_CELLS); do \
+		cp doc/datasheets/$$cell.png build/datasheets/ || exit 1; \
+		$(TCLSH) tools/datasheet.tcl $$cell build/datasheets/$$cell.rst $(LIBS) -run "check" || exit 1; \
+		grep -v -e '- make char at commit' -e '- check$$' doc/datasheets/$$cell.rst > build/datasheets/$$cell.committed; \
+		grep -v -e '- make char at commit' -e '- check$$' build/datasheets/$$cell.rst > build/datasheets/$$cell.built; \
+		diff build/datasheets/$$cell.committed build/datasheets/$$cell.built \
+			|| { echo "check-datasheets: doc/datasheets/$$cell.rst is not the page that its Liberty files give"; exit 1; }; \
+		echo "check-datasheets: doc/datasheets/$$cell.rst agrees with $(LIBS)"; \
+	done
 
 # Copy the views just built over the committed ones
 publish:
@@ -48,7 +75,7 @@ unit:
 
 # Print the time of every step, as CI reports it
 test:
-	@for step in lock unit views char signoff; do \
+	@for step in lock unit views char check-char check-datasheets signoff; do \
 		start=$$(date +%s); \
 		echo "== $$step"; \
 		$(MAKE) --no-print-directory $$step || exit 1; \

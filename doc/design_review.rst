@@ -239,3 +239,72 @@ became the finding named in the table. STG, FIFO8X4 and RING8 are not built yet,
    * - All four bits must be inverted on the return path of the ring.
      - R18
      - the four-bit word check of the ring bench
+
+Findings of the C2 characterisation
+-----------------------------------
+
+These findings came up while the characteriser in ``char/`` was built and run against sign-off's
+``liberty`` and ``arcs`` checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - high
+     - A trial Liberty gave RESET_B recovery and removal against the rising edge of A and B. The
+       ``arcs`` check refused them, because by the function the falling edge of an input is the one
+       that decides whether a release of RESET_B sets Q.
+     - ``recovery_falling`` and ``removal_falling`` against A and B, each with the other input high,
+       searched in ``jobs::race_step``.
+     - The ``arcs`` items ``recovery/A-RESET_B`` to ``removal/B-RESET_B`` at both corners of
+       ``signoff run signoff/ihp_async.toml``.
+   * - C2
+     - high
+     - With its largest time step a tenth of the input ramp, capped at 20 ps, a table run gave output
+       slews up to 11% high at 1 fF, against a run with a fixed 0.5 ps step.
+     - The largest step is a tenth of the lesser of the input ramp and a guessed output slew
+       (``jobs::steps``, ``jobs::slew_guess``).
+     - The ``arcs`` delay and slew items at both corners, and the second simulation of
+       ``tools/char_check.tcl``.
+   * - C3
+     - medium
+     - The first gathered figures gave every edge of a pin the same capacitance, because the charges
+       were appended under the pin alone and read back by pin and edge.
+     - The charges are kept under the pin and edge together (``char::gather``).
+     - The ``arcs`` capacitance items and the hand calculation of ``tools/char_check.tcl``.
+   * - C4
+     - low
+     - The quiet-edge energy of each input (0.25 fJ for A at typ, rise plus fall) is about half of
+       the figure that the ``arcs`` check simulates (0.46 fJ). The item passes only through the check's
+       allowance for small energies. The Liberty figure is the mean over the two quiet states listed
+       for each pin in ``cells/C2/char.tcl``.
+     - None. The figure is under 2% of the 30 fJ that a full cycle of Q takes.
+     - Listed here. The ``arcs`` items ``energy/A``, ``energy/B`` and ``energy/RESET_B``.
+   * - C5
+     - medium
+     - The first characteriser took 151 CPU-seconds for C2 at one corner, with a 3 x 3 constraint grid,
+       a bracket of 4 ns and 12 halvings.
+     - A 2 x 2 constraint grid (20 ps and 600 ps), a bracket from -0.5 to 1.0 ns with two widenings
+       and 10 halvings, and shorter runs.
+     - The ``char`` stage time that CI prints.
+   * - C6
+     - low
+     - An input's charge depends on whether Q switches. A takes 3.07 fF to 3.14 fF on edges that switch
+       Q and 2.00 fF to 2.11 fF on edges that leave it alone, and the library gives the mean of both
+       kinds (2.81 fF at typ).
+     - None. The ranges are written as ``rise_capacitance_range`` and ``fall_capacitance_range``, and
+       ``doc/characterisation.rst`` gives both kinds.
+     - The hand calculation of ``tools/char_check.tcl`` and the ``arcs`` capacitance items.
+   * - C7
+     - low
+     - Where an arc has several side states (the clear arc from RESET_B), each table takes its worst
+       state separately, so one table point can mix the delay of one state with the slew of another.
+     - None. Each table is bounded by its worst state, which is the pessimistic reading for timing.
+     - The ``arcs`` items ``delay/RESET_B-Q`` and ``slew/RESET_B-Q`` at both corners, which compare
+       against the slowest state.

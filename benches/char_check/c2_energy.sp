@@ -1,0 +1,55 @@
+C2 B to Q switching energy check at 20 ps and 1 fF
+
+* The corner is typ_1p20V_25C. C2.spice is the extracted netlist, copied beside this deck by
+* tools/char_check.tcl.
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.include C2.spice
+
+.param vdd=1.2 slew=20p load=1f
+.param ramp={slew/0.6}
+
+* Supplies
+Vvdd vdd 0 {vdd}
+Vvss vss 0 0
+
+* Release reset, then move A ahead of each B edge and let the floating stack nodes settle for 2.3 ns
+Vreset reset_b 0 PWL(0 0 50p 0 {50p+ramp} {vdd})
+Va a 0 PWL(0 0 200p 0 {200p+ramp} {vdd} 3.7n {vdd} {3.7n+ramp} 0)
+Vb b 0 PWL(0 0 2.5n 0 {2.5n+ramp} {vdd} 6n {vdd} {6n+ramp} 0)
+X1 a b reset_b q vdd vss C2
+Cload q 0 {load}
+
+* Keep the currents of the keeper and the output inverter. The device names are those of the extracted
+* netlist (X3 pK, X4 nK, X2 nQ, X5 pQ), and tools/char_check.tcl checks them before each run.
+.save all @n.x1.x3.nsg13_lv_pmos[ids] @n.x1.x4.nsg13_lv_nmos[ids] @n.x1.x2.nsg13_lv_nmos[ids]
++ @n.x1.x5.nsg13_lv_pmos[ids]
+
+.tran 1p 7n 0 1p
+
+* Check the side states before each B edge
+.meas tran q_low MAX v(q) FROM=2n TO=2.49n
+.meas tran q_high MIN v(q) FROM=5.5n TO=5.99n
+
+* Supply charge over each edge, and the supply current just before it
+.meas tran charge_rise INTEG i(Vvdd) FROM=2.5n TO=3.5n
+.meas tran leakage_rise AVG i(Vvdd) FROM=2.3n TO=2.48n
+.meas tran charge_fall INTEG i(Vvdd) FROM=6n TO=7n
+.meas tran leakage_fall AVG i(Vvdd) FROM=5.8n TO=5.98n
+
+* Charge through the keeper fighting QN, and through the output inverter while both its devices conduct
+.meas tran keeper_rise INTEG @n.x1.x3.nsg13_lv_pmos[ids] FROM=2.5n TO=3.5n
+.meas tran crowbar_rise INTEG @n.x1.x2.nsg13_lv_nmos[ids] FROM=2.5n TO=3.5n
+.meas tran keeper_fall INTEG @n.x1.x4.nsg13_lv_nmos[ids] FROM=6n TO=7n
+.meas tran crowbar_fall INTEG @n.x1.x5.nsg13_lv_pmos[ids] FROM=6n TO=7n
+
+.control
+set num_threads=1
+run
+echo "char_check run complete"
+
+* Quit here, because ngspice -b runs the analysis a second time after the control block otherwise
+quit
+.endc
+
+.end

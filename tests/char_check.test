@@ -1,0 +1,325 @@
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {pass error}
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools char_check.tcl]
+set cases [file join $root tests cases char_check]
+set fixtures [file join $root tests fixtures char_check]
+set scratch [file join $root build tests char_check]
+file delete -force $scratch
+file mkdir $scratch
+
+# Find a case file, or a fixture taken from the extraction
+proc located {name} {
+    global cases fixtures
+    set path [file join $fixtures $name]
+    if {[file exists $path]} {
+        return $path
+    }
+    return [file join $cases $name]
+}
+
+# Read a case file
+proc case {name} {
+    return [char_check::slurp [located $name] case]
+}
+
+# Write a scratch copy of a case with one piece of text replaced
+proc edited {name from to} {
+    global scratch
+    set text [case $name]
+    if {[string first $from $text] < 0} {
+        error "edit '$from' not found in $name"
+    }
+    set path [file join $scratch edited_$name]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $path
+}
+
+# Make a scratch build folder holding the given case files
+proc build_folder {name files} {
+    global scratch
+    set build [file join $scratch $name]
+    file delete -force $build
+    foreach {case target} $files {
+        file mkdir [file dirname [file join $build $target]]
+        file copy [located $case] [file join $build $target]
+    }
+    return $build
+}
+
+# Run the tool and give its exit status and output
+proc run_tool {args} {
+    global root
+    set environment {}
+    if {[lindex $args 0] eq "-env"} {
+        set environment [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
+    set command [list env {*}$environment [info nameofexecutable] [file join $root tools char_check.tcl] {*}$args]
+    set status [catch {exec {*}$command 2>@1} output]
+    return [list $status $output]
+}
+
+# Give a comparison's verdict
+proc verdict {liberty check tolerance} {
+    dict get [char_check::compare test $liberty $check $tolerance fF] pass
+}
+
+puts "char_check.test: tolerances, a figure above and below the check figure"
+dict for {kind tolerance} $char_check::tolerances {
+    set inside [expr {$tolerance - 0.0001}]
+    set past [expr {$tolerance + 0.0001}]
+    test $kind-above-inside "$kind: a Liberty figure just inside [expr {$tolerance * 100}]% above passes" {
+        verdict [expr {100.0 * (1 + $inside)}] 100.0 $tolerance
+    } 1
+    test $kind-above-past "$kind: a Liberty figure just past [expr {$tolerance * 100}]% above fails" {
+        verdict [expr {100.0 * (1 + $past)}] 100.0 $tolerance
+    } 0
+    test $kind-below-inside "$kind: a Liberty figure just inside [expr {$tolerance * 100}]% below passes" {
+        verdict [expr {100.0 * (1 - $inside)}] 100.0 $tolerance
+    } 1
+    test $kind-below-past "$kind: a Liberty figure just past [expr {$tolerance * 100}]% below fails" {
+        verdict [expr {100.0 * (1 - $past)}] 100.0 $tolerance
+    } 0
+}
+test compare-word {a Liberty figure that is not a number fails} -body {
+    char_check::compare test fast 100.0 0.02 ps
+} -returnCodes error -result {test: "fast" is not a number}
+test compare-zero {a check figure of zero fails} -body {
+    char_check::compare test 1.0 0.0 0.20 fJ
+} -returnCodes error -result {test: the check figure 0.0 fJ is not above zero}
+test conclude-past {one comparison past its tolerance fails the run} -body {
+    char_check::conclude [list [char_check::compare inside 101.9 100.0 0.02 ps] \
+        [char_check::compare past 102.1 100.0 0.02 ps]]
+} -returnCodes error -result {1 of 2 comparisons are beyond their tolerance} -match glob -output {*past*FAIL*}
+test conclude-inside {comparisons inside their tolerance pass} -body {
+    char_check::conclude [list [char_check::compare inside 101.9 100.0 0.02 ps]]
+} -match glob -output {*inside*+1.90%*pass*all 1 comparisons within their tolerance*}
+test conclude-empty {no comparison at all fails} -body {
+    char_check::conclude {}
+} -returnCodes error -result {no comparison was made}
+
+puts "char_check.test: reading ngspice output"
+set delay_measures [dict get $char_check::runs delay measures]
+set energy_measures [dict get $char_check::runs energy measures]
+test log-delay {the delay log gives both delays} {
+    set measured [char_check::parse [case delay_good.out] $delay_measures]
+    list [dict get $measured delay_rise] [dict get $measured delay_fall]
+} {1.993194e-10 2.186596e-10}
+test log-energy {the energy log gives every measure and its window} {
+    set measured [char_check::parse [case energy_good.out] $energy_measures]
+    list [llength [lmap name $energy_measures {dict get $measured $name}]] \
+        [dict get $measured charge_rise.from] [dict get $measured charge_rise.to]
+} {10 2.50000e-09 3.50000e-09}
+test log-missing {a log without delay_fall fails} -body {
+    char_check::parse [case delay_missing.out] $delay_measures
+} -returnCodes error -result {measure delay_fall is missing}
+test log-failed {a log where delay_fall failed fails} -body {
+    char_check::parse [case delay_failed.out] $delay_measures
+} -returnCodes error -result {measure delay_fall failed}
+test log-garbled {a garbled delay_fall line fails} -body {
+    char_check::parse [case delay_garbled.out] $delay_measures
+} -returnCodes error -match glob -result {cannot read log line 40 "delay_fall *=  2.18x6596e-10 *"}
+test log-truncated {a log cut short fails} -body {
+    char_check::parse [case delay_truncated.out] $delay_measures
+} -returnCodes error -result {the log ends before "char_check run complete", so the run was cut short}
+test log-kit {a log of a run without the kit fails} -body {
+    char_check::parse [case kit_error.out] $delay_measures
+} -returnCodes error -match glob -result {ngspice error at log line 1: Error opening osdi lib*nokit*}
+test log-window {a MAX or MIN over a window outside the run fails} -body {
+    char_check::parse [case delay_empty_window.out] $delay_measures
+} -returnCodes error -result {measure q_high has an empty window}
+test log-empty {an empty log fails} -body {
+    char_check::parse "" $delay_measures
+} -returnCodes error -match glob -result {the log ends before*}
+
+puts "char_check.test: reading the Liberty"
+set delay_point {related A slew 0.08 load 0.005000000000000001}
+set energy_point {related B slew 0.02 load 0.001}
+test liberty-figures {the Liberty gives the figures at both points} {
+    set published [char_check::liberty_figures [file join $cases c2_typ.lib] C2 Q {A B RESET_B} \
+        $delay_point $energy_point]
+    lmap figure {{delay rise} {delay fall} {capacitance RESET_B rise} {capacitance RESET_B fall} {energy rise}
+            {energy fall}} {format %.5g [dict get $published {*}$figure]}
+} {198.9 218.1 4.5163 4.4645 12.167 17.75}
+test liberty-missing {a missing Liberty file fails} -body {
+    char_check::liberty_figures [file join $scratch none.lib] C2 Q {A} $delay_point $energy_point
+} -returnCodes error -match glob -result {libparse: no Liberty file at *none.lib}
+test liberty-point {a point off the grid fails} -body {
+    char_check::liberty_figures [file join $cases c2_typ.lib] C2 Q {A} {related A slew 0.1 load 0.005} \
+        $energy_point
+} -returnCodes error -result {cell_rise has no grid point at slew 0.1 ns and load 0.005 pF}
+test liberty-power {a Liberty without the B internal power fails} -body {
+    set path [edited c2_typ.lib "internal_power () \{\n        related_pin : \"B\";" \
+        "internal_power () \{\n        related_pin : \"A\";"]
+    char_check::liberty_figures $path C2 Q {A} $delay_point $energy_point
+} -returnCodes error -result {the Liberty has 0 internal_power groups of Q related to B where one belongs}
+test liberty-capacitance {a capacitance that is not a number fails} -body {
+    set path [edited c2_typ.lib "rise_capacitance : 0.0027892;" "rise_capacitance : high;"]
+    char_check::liberty_figures $path C2 Q {A B} $delay_point $energy_point
+} -returnCodes error -result {rise_capacitance of B is "high", not a number}
+
+puts "char_check.test: hand figures"
+set c2 [char_check::read_netlist [located C2.spice] C2]
+
+# lp_cox, lp_cgov and lp_cfr that ngspice prints for X9 (NMOS, w=0.70) and X6 (PMOS, w=1.00) of the
+# extracted C2 at an operating point at mos_tt
+foreach {name channel overlap fringe} {
+    X9 4.096385e-16 2.234939e-16 1.380000e-16
+    X6 4.294904e-16 2.831685e-16 1.015000e-16
+} {
+    test gate-$name "the gate capacitance of $name matches the kit's local parameters" {
+        set gate [char_check::gate [dict get $c2 devices $name]]
+        list [format %.5g [dict get $gate channel]] [format %.5g [dict get $gate side]]
+    } [list [format %.5g $channel] [format %.5g [expr {$overlap + $fringe}]]]
+}
+set c2_branches [char_check::branches $c2 1.2]
+set switched [char_check::switched $c2_branches 1.2]
+test hand-c2 {the C2 netlist gives the hand capacitances and switched capacitance} {
+    list [lmap pin {A B RESET_B} {format %.2f [char_check::input_capacitance $c2_branches $pin]}] \
+        [format %.2f [dict get $switched capacitance rise]] [format %.2f [dict get $switched capacitance fall]]
+} {{2.93 3.09 4.69} 3.47 8.02}
+test netlist-inverter {an input's capacitance adds its gates and wiring, VDD included} {
+    set inverter [char_check::read_netlist [file join $cases inverter.spice] INV]
+    set gates 0.0
+    foreach name {X0 X1} {
+        set gate [char_check::gate [dict get $inverter devices $name]]
+        set gates [expr {$gates + [dict get $gate channel] + 2 * [dict get $gate side]}]
+    }
+    set capacitance [char_check::input_capacitance [char_check::branches $inverter 1.2] A]
+    list [dict get $inverter ports] [dict get $inverter devices X1 as] \
+        [format %.4g [expr {$capacitance - $gates * 1e15}]]
+} {{A Y VDD VSS} 2e-13 1.5}
+test netlist-vdd {a capacitance to VDD is left out unless asked for} {
+    set inverter [char_check::read_netlist [file join $cases inverter.spice] INV]
+    set branches [dict get $inverter capacitors]
+    list [char_check::between $branches Y] [char_check::between $branches Y VDD]
+} {5e-16 2e-15}
+test netlist-schematic {a device not marked pre_layout=0 fails} -body {
+    char_check::read_netlist [edited inverter.spice "w=0.5u l=0.13u pre_layout=0" "w=0.5u l=0.13u"] INV
+} -returnCodes error -result {line 3 of */edited_inverter.spice: X0 is not marked pre_layout=0} -match glob
+test netlist-garbled {a line the checks cannot read fails} -body {
+    char_check::read_netlist [edited inverter.spice "Cw2 Y VDD 2e-15" "R0 Y VDD 10"] INV
+} -returnCodes error -match glob -result {line 8 of */edited_inverter.spice: cannot read "R0 Y VDD 10"}
+test netlist-number {a capacitor value that is not a number fails} -body {
+    char_check::read_netlist [edited inverter.spice "Cw1 A Y 0.5f" "Cw1 A Y 0.5ff"] INV
+} -returnCodes error -result {"0.5ff" is not a SPICE number}
+test netlist-cell {a netlist without the cell fails} -body {
+    char_check::read_netlist [file join $cases inverter.spice] C2
+} -returnCodes error -match glob -result {no subcircuit C2 in *inverter.spice}
+test netlist-node {a node the netlist does not have fails} -body {
+    char_check::between [dict get $c2 capacitors] QN
+} -returnCodes error -result {node QN is not in the extracted netlist}
+
+puts "char_check.test: energy"
+set measured [char_check::parse [case energy_good.out] $energy_measures]
+set energy [char_check::simulated_energy $measured 1.2 1e-15]
+test energy-log {the energy log gives each edge and its short-circuit shares} {
+    lmap key {rise fall keeper_rise keeper_fall inverter_rise inverter_fall} {
+        format %.2f [dict get $energy $key]
+    }
+} {12.16 17.63 6.01 7.37 0.61 0.71}
+test energy-window {a charge without its window fails} -body {
+    char_check::simulated_energy [dict remove $measured charge_fall.to] 1.2 1e-15
+} -returnCodes error -result {measure charge_fall has no window}
+
+# Compare energies as the tool does
+proc energy_rows {rise fall} {
+    global switched energy
+    set rows {}
+    foreach edge {rise fall} published [list $rise $fall] {
+        set expected [expr {[dict get $switched energy $edge] + [dict get $energy keeper_$edge] \
+            + [dict get $energy inverter_$edge]}]
+        lappend rows [dict get [char_check::compare $edge $published [dict get $energy $edge] \
+            [dict get $char_check::tolerances energy] fJ] pass]
+        lappend rows [dict get [char_check::compare $edge $published $expected \
+            [dict get $char_check::tolerances cv2] fJ] pass]
+    }
+    return $rows
+}
+test energy-liberty {the Liberty energies pass both checks} {
+    energy_rows 12.167 17.75
+} {1 1 1 1}
+test energy-swapped {rise and fall energies swapped fail both checks} {
+    energy_rows 17.75 12.167
+} {0 0 0 0}
+test energy-double {energies twice as large fail both checks} {
+    energy_rows 24.334 35.5
+} {0 0 0 0}
+test energy-half {energies half as large fail both checks} {
+    energy_rows 6.0835 8.875
+} {0 0 0 0}
+foreach {name factor} {double 2.0 half 0.5} {
+    test capacitance-$name "Liberty capacitances $factor times the hand figures fail" {
+        lmap pin {A B RESET_B} {
+            set hand [char_check::input_capacitance $c2_branches $pin]
+            verdict [expr {$factor * $hand}] $hand [dict get $char_check::tolerances capacitance]
+        }
+    } {0 0 0}
+}
+foreach {name value} {q_low 0.121 q_high 1.079} {
+    test levels-$name "$name 1 mV past 10% of the supply fails" -body {
+        char_check::check_levels delay [dict replace {q_low 0.0 q_high 1.2} $name $value] 1.2
+    } -returnCodes error -match glob -result {Q moved before the edges of the delay run*}
+}
+test levels-held {Q held at both rails passes} {
+    char_check::check_levels delay {q_low 0.119 q_high 1.081} 1.2
+} {}
+
+puts "char_check.test: decks"
+set benches [file join $root benches char_check]
+test deck-points {the decks run at the supply and the points the checks read} {
+    lmap deck {c2_delay.sp c2_energy.sp} {
+        set point [char_check::deck_point [file join $benches $deck]]
+        lmap key {vdd slew load} {format %.4g [dict get $point $key]}
+    }
+} {{1.2 0.08 0.005} {1.2 0.02 0.001}}
+test deck-probes {the energy deck probes the keeper and output inverter of the netlist} {
+    char_check::check_probes [file join $benches c2_energy.sp] $c2
+} {}
+test deck-probes-moved {a netlist that numbers the devices otherwise fails} -body {
+    set path [edited C2.spice "X3 VDD Q qn VDD sg13_lv_pmos" "X13 VDD Q qn VDD sg13_lv_pmos"]
+    char_check::check_probes [file join $benches c2_energy.sp] [char_check::read_netlist $path C2]
+} -returnCodes error -match glob -result {*probes x3 for keeper_rise, which the extracted netlist does not have}
+test deck-probes-swapped {a netlist with pK and pQ named the other way round fails} -body {
+    set text [string map {"X3 VDD Q qn" "X5 VDD Q qn" "X5 Q qn VDD" "X3 Q qn VDD"} [case C2.spice]]
+    set path [file join $scratch swapped.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    char_check::check_probes [file join $benches c2_energy.sp] [char_check::read_netlist $path C2]
+} -returnCodes error -match glob -result {*probes x3 for keeper_rise, but the sg13_lv_pmos with gate Q*}
+
+puts "char_check.test: tool runs that must fail before ngspice"
+test tool-usage {the tool without a build folder fails} {
+    lassign [run_tool] status output
+    list $status [string match "usage:*" $output]
+} {1 1}
+test tool-no-liberty {a build without the Liberty file fails} {
+    set build [build_folder no_liberty {C2.spice extracted/C2.spice}]
+    lassign [run_tool $build] status output
+    list $status [string match "*no Liberty file at*ihp_async_typ_1p20V_25C.lib*" $output]
+} {1 1}
+test tool-no-netlist {a build without the extracted netlist fails} {
+    set build [build_folder no_netlist {c2_typ.lib lib/ihp_async_typ_1p20V_25C.lib}]
+    lassign [run_tool $build] status output
+    list $status [string match "*no extracted netlist at*C2.spice*" $output]
+} {1 1}
+test tool-no-kit {a PDK_ROOT without the kit fails} {
+    set build [build_folder no_kit {C2.spice extracted/C2.spice c2_typ.lib lib/ihp_async_typ_1p20V_25C.lib}]
+    lassign [run_tool -env [list PDK_ROOT=[file join $scratch nokit]] $build] status output
+    list $status [string match "*no kit setup at*nokit*" $output]
+} {1 1}
+test tool-ports {an extracted netlist with its ports in another order fails} {
+    set build [build_folder ports {c2_typ.lib lib/ihp_async_typ_1p20V_25C.lib}]
+    file mkdir [file join $build extracted]
+    file copy [edited C2.spice ".subckt C2 A B RESET_B Q VDD VSS" ".subckt C2 B A RESET_B Q VDD VSS"] \
+        [file join $build extracted C2.spice]
+    lassign [run_tool $build] status output
+    list $status [string match "*gives C2 the ports B A RESET_B Q VDD VSS, where the decks expect*" $output]
+} {1 1}
+
+cleanupTests

@@ -1,0 +1,598 @@
+# Datasheet page
+
+namespace eval datasheet {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Table points shown on the page, in Liberty units
+    variable slew 0.08
+    variable loads {0.005 0.04}
+    variable units {time_unit 1ns capacitive_load_unit {1 pf} leakage_power_unit 1pW}
+    variable moves {rise rising fall falling}
+
+    variable about [dict create C2 [join {
+        "C2 is a Muller C-element with an active-low reset."
+        "Q rises when A and B are both high, falls when both are low, and holds its value while they differ."
+        "RESET_B low clears Q whatever A and B are."
+    }]]
+}
+source [file join $datasheet::root char libparse.tcl]
+source [file join $datasheet::root tech template.tcl]
+
+# Give a path relative to the project when it lies inside it
+proc datasheet::relative {path} {
+    variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# Find the position of a value in a table index
+proc datasheet::position {numbers value where} {
+    foreach number $numbers position [lsearch -all $numbers *] {
+        if {abs($number - $value) < 1e-9} {
+            return $position
+        }
+    }
+    error "$where has no point at $value in its index ($numbers)"
+}
+
+# Give one table value at one or two index points
+proc datasheet::value {group where args} {
+    set rows [libparse::table $group]
+    set first [libparse::index $group 1]
+    if {[llength $args] == 1} {
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength $first]} {
+            error "$where has values that do not fit its index"
+        }
+        return [lindex $rows 0 [position $first [lindex $args 0] "$where index_1"]]
+    }
+    set second [libparse::index $group 2]
+    if {[llength $rows] != [llength $first]} {
+        error "$where has [llength $rows] rows for [llength $first] points of index_1"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $second]} {
+            error "$where has a row of [llength $row] values for [llength $second] points of index_2"
+        }
+    }
+    lassign $args one two
+    return [lindex $rows [position $first $one "$where index_1"] [position $second $two "$where index_2"]]
+}
+
+# Give an optional attribute
+proc datasheet::optional {group name} {
+    if {[dict exists $group attrs $name]} {
+        return [dict get $group attrs $name]
+    }
+    return ""
+}
+
+# Give a number attribute
+proc datasheet::number {group name} {
+    set value [libparse::attr $group $name]
+    if {![string is double -strict $value]} {
+        error "$name of [dict get $group type] ([dict get $group args]) is \"$value\", not a number"
+    }
+    return $value
+}
+
+# Split a statetable into its rows of inputs, state and next state
+proc datasheet::statetable {group} {
+    set inputs [lindex [dict get $group args] 0]
+    set node [lindex [dict get $group args] 1]
+    set rows {}
+    foreach line [split [libparse::attr $group table] ,] {
+        set parts [split $line :]
+        if {[llength $parts] != 3 || [llength [lindex $parts 0]] != [llength $inputs]
+                || [llength [lindex $parts 1]] != 1 || [llength [lindex $parts 2]] != 1} {
+            error "statetable row \"[string trim $line]\" does not fit inputs ($inputs) and node $node"
+        }
+        foreach symbol [concat {*}$parts] {
+            if {$symbol ni {L H - N}} {
+                error "statetable row \"[string trim $line]\" holds \"$symbol\", which the page cannot show"
+            }
+        }
+        lappend rows [concat {*}$parts]
+    }
+    return [dict create inputs $inputs node $node rows $rows]
+}
+
+# Read one corner's figures of a cell
+proc datasheet::corner {path cell} {
+    variable slew
+    variable loads
+    variable units
+    variable moves
+    set library [libparse::read_file $path]
+
+    # Check the units that the page converts
+    foreach {name unit} $units {
+        if {[libparse::attr $library $name] ne $unit} {
+            error "$name is [libparse::attr $library $name], where $unit belongs"
+        }
+    }
+    set derate [optional $library slew_derate_from_library]
+    if {$derate ne "" && $derate != 1} {
+        error "slew_derate_from_library is $derate, so table slews are not measured slews"
+    }
+
+    # Check that rise and fall share every threshold
+    set thresholds {}
+    foreach kind {input_threshold output_threshold slew_lower_threshold slew_upper_threshold} {
+        set rise [number $library ${kind}_pct_rise]
+        if {[number $library ${kind}_pct_fall] != $rise} {
+            error "${kind}_pct_rise and ${kind}_pct_fall differ"
+        }
+        lappend thresholds $rise
+    }
+
+    # Corner from the operating conditions
+    set conditions [libparse::one $library operating_conditions]
+    set name [lindex [dict get $conditions args] 0]
+    set figures [dict create path $path library [lindex [dict get $library args] 0] corner $name \
+        short [lindex [split $name _] 0] voltage [number $conditions voltage] \
+        temperature [number $conditions temperature] thresholds $thresholds]
+
+    set found [libparse::find $library cell $cell]
+    if {[llength $found] != 1} {
+        error "[llength $found] cells $cell where one belongs"
+    }
+    set group [lindex $found 0]
+    dict set figures area [number $group area]
+
+    # Pins and state
+    set pins {}
+    set outputs {}
+    foreach pin [libparse::find $group pin] {
+        set pin_name [lindex [dict get $pin args] 0]
+        set direction [libparse::attr $pin direction]
+        switch -- $direction {
+            input {lappend pins [list $pin_name input [number $pin capacitance]]}
+            output {
+                lappend pins [list $pin_name output ""]
+                lappend outputs $pin_name $pin
+            }
+            internal {}
+            default {error "pin $pin_name has direction $direction"}
+        }
+    }
+    dict set figures pins $pins
+    set state [statetable [libparse::one $group statetable]]
+    dict set state output [dict get $state node]
+    foreach {pin_name pin} $outputs {
+        if {[optional $pin state_function] eq [dict get $state node]} {
+            dict set state output $pin_name
+        }
+    }
+    dict set figures statetable $state
+
+    # Delay, slew and energy of every output arc
+    set arcs {}
+    set energies {}
+    foreach {output pin} $outputs {
+        foreach timing [libparse::find $pin timing] {
+            set related [libparse::attr $timing related_pin]
+            set type [optional $timing timing_type]
+            set when [optional $timing when]
+            foreach edge {rise fall} {
+                if {[llength [libparse::find $timing cell_$edge]] == 0} {
+                    continue
+                }
+                set label "$related to $output [dict get $moves $edge]"
+                if {$type in {clear preset}} {
+                    append label " ($type)"
+                }
+                if {$when ne ""} {
+                    append label ", when ``$when``"
+                }
+                if {[dict exists $arcs $label]} {
+                    error "two timing groups of $label"
+                }
+                set delay [libparse::one $timing cell_$edge]
+                set transition [libparse::one $timing ${edge}_transition]
+                lappend arcs $label [dict create \
+                    delay [lmap load $loads {value $delay "cell_$edge of $label" $slew $load}] \
+                    slew [lmap load $loads {value $transition "${edge}_transition of $label" $slew $load}]]
+            }
+        }
+        foreach power [libparse::find $pin internal_power] {
+            set related [libparse::attr $power related_pin]
+            foreach edge {rise fall} {
+                foreach table [libparse::find $power ${edge}_power] {
+                    set label "$related to $output [dict get $moves $edge]"
+                    if {[dict exists $energies $label]} {
+                        error "two internal_power tables of $label"
+                    }
+                    lappend energies $label \
+                        [lmap load $loads {value $table "${edge}_power of $label" $slew $load}]
+                }
+            }
+        }
+    }
+    if {[llength $arcs] == 0} {
+        error "cell $cell has no delay tables"
+    }
+    dict set figures arcs $arcs
+    dict set figures energies $energies
+
+    # Quiet input edges and constraints
+    set quiet {}
+    set checks {}
+    set check_slews {}
+    foreach pin [libparse::find $group pin] {
+        set pin_name [lindex [dict get $pin args] 0]
+        if {[libparse::attr $pin direction] ne "input"} {
+            continue
+        }
+        foreach power [libparse::find $pin internal_power] {
+            foreach edge {rise fall} {
+                foreach table [libparse::find $power ${edge}_power] {
+                    set label "$pin_name [dict get $moves $edge]"
+                    lappend quiet $label [value $table "${edge}_power of $label" $slew]
+                }
+            }
+        }
+        foreach timing [libparse::find $pin timing] {
+            set related [libparse::attr $timing related_pin]
+            set type [libparse::attr $timing timing_type]
+            foreach edge {rise fall} {
+                foreach table [libparse::find $timing ${edge}_constraint] {
+                    set where "$type ${edge}_constraint of $pin_name to $related"
+                    set index [libparse::index $table 1]
+                    if {$check_slews eq ""} {
+                        set check_slews $index
+                    } elseif {$index ne $check_slews} {
+                        error "$where has index ($index), where ($check_slews) belongs"
+                    }
+                    if {$type eq "min_pulse_width"} {
+                        set label [list "$pin_name [expr {$edge eq "rise" ? "high" : "low"}]" \
+                            "least pulse width" ""]
+                        set values [lmap point $index {value $table $where $point}]
+                    } elseif {[regexp {^(recovery|removal)_(rising|falling)$} $type -> check related_edge]} {
+                        if {[libparse::index $table 2] ne $index} {
+                            error "$where has other slews in index_2 than in index_1"
+                        }
+                        set label [list "$pin_name [dict get $moves $edge]" \
+                            $check "$related $related_edge"]
+                        set values [lmap point $index {value $table $where $point $point}]
+                    } else {
+                        error "$where is a check that the page cannot show"
+                    }
+                    lappend checks $label $values
+                }
+            }
+        }
+    }
+    dict set figures quiet $quiet
+    dict set figures checks $checks
+    dict set figures check_slews $check_slews
+
+    # Leakage of every state
+    set leakage {}
+    foreach power [libparse::find $group leakage_power] {
+        lappend leakage [optional $power when] [number $power value]
+    }
+    if {[llength $leakage] == 0} {
+        error "cell $cell has no leakage_power"
+    }
+    dict set figures leakage $leakage
+    return $figures
+}
+
+# Read every corner, naming the file in any error
+proc datasheet::corners {cell paths} {
+    set corners {}
+    foreach path $paths {
+        if {[catch {corner $path $cell} figures]} {
+            error "datasheet: [relative $path]: $figures"
+        }
+        lappend corners $figures
+    }
+
+    # Check that the corners can share every table
+    set first [lindex $corners 0]
+    set shorts {}
+    foreach figures $corners {
+        set where "datasheet: [relative [dict get $figures path]]"
+        if {[dict get $figures short] in $shorts} {
+            error "$where: a second corner named [dict get $figures short]"
+        }
+        lappend shorts [dict get $figures short]
+        if {[dict get $figures area] != [dict get $first area]} {
+            error "$where: area differs from that of [relative [dict get $first path]]"
+        }
+        foreach key {thresholds check_slews} {
+            if {[dict get $figures $key] ne [dict get $first $key]} {
+                error "$where: $key differ from those of [relative [dict get $first path]]"
+            }
+        }
+        foreach key {arcs energies quiet checks leakage} {
+            if {[dict keys [dict get $figures $key]] ne [dict keys [dict get $first $key]]} {
+                error "$where: its $key differ from those of [relative [dict get $first path]]"
+            }
+        }
+        set pins [lmap pin [dict get $figures pins] {lrange $pin 0 1}]
+        if {$pins ne [lmap pin [dict get $first pins] {lrange $pin 0 1}]} {
+            error "$where: its pins differ from those of [relative [dict get $first path]]"
+        }
+        if {[dict get $figures statetable] ne [dict get $first statetable]} {
+            error "$where: its statetable differs from that of [relative [dict get $first path]]"
+        }
+    }
+    return $corners
+}
+
+# Write an rst list table
+proc datasheet::table {header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $header] {
+        set bullet "*"
+        foreach cell $row {
+            lappend lines [string trimright "   $bullet - $cell"]
+            set bullet " "
+        }
+    }
+    return [join $lines \n]
+}
+
+# Write a heading
+proc datasheet::heading {text mark} {
+    return "$text\n[string repeat $mark [string length $text]]"
+}
+
+# Format Liberty values in page units
+proc datasheet::scaled {values format {factor 1000}} {
+    return [lmap value $values {format $format [expr {$value * $factor}]}]
+}
+
+# Join words as an English list
+proc datasheet::words {items} {
+    if {[llength $items] < 3} {
+        return [join $items " and "]
+    }
+    return "[join [lrange $items 0 end-1] ", "], and [lindex $items end]"
+}
+
+# Wrap a paragraph line at 100 columns
+proc datasheet::wrap {line} {
+    set lines {}
+    set current ""
+    foreach word [split $line " "] {
+        if {$current ne "" && [string length "$current $word"] > 100} {
+            lappend lines $current
+            set current $word
+        } elseif {$current eq ""} {
+            set current $word
+        } else {
+            append current " $word"
+        }
+    }
+    lappend lines $current
+    return [join $lines \n]
+}
+
+# Write the page text
+proc datasheet::page {cell corners run picture} {
+    variable about
+    variable slew
+    variable loads
+    set first [lindex $corners 0]
+    set paths [lmap figures $corners {relative [dict get $figures path]}]
+    set lines [list ".. Written by tools/datasheet.tcl from [words $paths]; do not edit." ""]
+
+    # Column heads
+    set shorts [lmap figures $corners {dict get $figures short}]
+    set point_heads {}
+    foreach short $shorts {
+        foreach load $loads {
+            lappend point_heads "$short, [scaled $load %g] fF"
+        }
+    }
+    set check_heads {}
+    foreach short $shorts {
+        foreach point [dict get $first check_slews] {
+            lappend check_heads "$short, [scaled $point %g] ps"
+        }
+    }
+
+    # Design
+    set area [dict get $first area]
+    set width [expr {$area / $template::height}]
+    if {[catch {template::check_width $width} message]} {
+        error "datasheet: the area of $cell, $area um2, is not that of a slice ($message)"
+    }
+    if {[dict exists $about $cell]} {
+        set text [dict get $about $cell]
+    } else {
+        set text "$cell is a cell of the [dict get $first library] library."
+    }
+    lappend lines [heading $cell =] "" \
+        "$text The cell is a slice [format %.2f $width] um wide and [format %.2f $template::height] um high,\
+        with an area of [format %.2f $area] um2." "" \
+        ".. image:: $picture" "   :alt: Layout of $cell" "" \
+        "The picture is drawn from ``build/gds/$cell.gds`` by ``tools/layout_picture.py`` in the kit's layer\
+        colours."
+
+    # Function
+    set table [dict get $first statetable]
+    set output [dict get $table output]
+    set show_state 0
+    foreach row [dict get $table rows] {
+        if {[lindex $row end-1] ne "-"} {
+            set show_state 1
+        }
+    }
+    set header [dict get $table inputs]
+    if {$show_state} {
+        lappend header "$output before"
+    }
+    lappend header $output
+    set rows {}
+    foreach row [dict get $table rows] {
+        set symbols [lrange $row 0 end-2]
+        if {$show_state} {
+            lappend symbols [lindex $row end-1]
+        }
+        lappend symbols [lindex $row end]
+        lappend rows [string map {L 0 H 1 - x N holds} $symbols]
+    }
+    set text ""
+    if {$output ne [dict get $table node]} {
+        set text "$output is driven from the internal node [dict get $table node]. "
+    }
+    lappend lines "" [heading Function -] "" "${text}The next value of $output is given by the state table\
+        below, in which x stands for any value and \"holds\" means that $output keeps its value." "" \
+        [table $header $rows]
+
+    # Pins
+    set rows {}
+    foreach pin [dict get $first pins] index [lsearch -all [dict get $first pins] *] {
+        set row [lrange $pin 0 1]
+        foreach figures $corners {
+            set capacitance [lindex [dict get $figures pins] $index 2]
+            if {$capacitance ne ""} {
+                set capacitance [scaled $capacitance %.2f]
+            }
+            lappend row $capacitance
+        }
+        lappend rows $row
+    }
+    lappend rows [concat VDD power [lrepeat [llength $corners] ""]] \
+        [concat VSS ground [lrepeat [llength $corners] ""]]
+    lappend lines "" [heading Pins -] "" \
+        "The capacitance of an input is the mean of its rising and falling capacitance." "" \
+        [table [concat pin direction [lmap short $shorts {string cat "$short capacitance (fF)"}]] $rows]
+
+    # Sources
+    set rows {}
+    foreach figures $corners path $paths {
+        lappend rows [list [dict get $figures short] [dict get $figures corner] \
+            "[format %.2f [dict get $figures voltage]] V, [format %g [dict get $figures temperature]] C" \
+            "``$path``" $run]
+    }
+    lassign [dict get $first thresholds] input_pct output_pct lower_pct upper_pct
+    lappend lines "" [heading Characterisation -] "" \
+        "Every figure on this page is read from the Liberty file of its corner. ``make char`` writes these\
+        files by running ``char/char.tcl`` and then ``char/liberty.tcl`` on the netlist extracted by\
+        ``signoff extract``." "" \
+        [table {corner name conditions "Liberty file" run} $rows] "" \
+        "Delay is measured from [format %g $input_pct] % of the input swing to [format %g $output_pct] %\
+        of the output swing, and slew from [format %g $lower_pct] % to [format %g $upper_pct] %.\
+        Figures are taken at an input slew of [scaled $slew %g] ps with loads of\
+        [words [lmap load $loads {string cat [scaled $load %g] " fF"}]]. These are points of the\
+        Liberty tables, so no figure is interpolated."
+
+    # Delay and slew
+    foreach {title key} {Delay delay "Output slew" slew} {
+        set rows {}
+        foreach label [dict keys [dict get $first arcs]] {
+            set row [list $label]
+            foreach figures $corners {
+                lappend row {*}[scaled [dict get $figures arcs $label $key] %.1f]
+            }
+            lappend rows $row
+        }
+        lappend lines "" [heading $title -] "" \
+            [table [concat arc [lmap head $point_heads {string cat "$head (ps)"}]] $rows]
+    }
+
+    # Constraints
+    if {[llength [dict get $first checks]] > 0} {
+        set rows {}
+        foreach label [dict keys [dict get $first checks]] {
+            set row $label
+            foreach figures $corners {
+                lappend row {*}[scaled [dict get $figures checks $label] %.1f]
+            }
+            lappend rows $row
+        }
+        lappend lines "" [heading "Recovery, removal and pulse width" -] "" \
+            "A pin must change at least the recovery time before the edge of its related pin, or at least\
+            the removal time after it. A negative removal time means that the change may come that much\
+            before the edge. Figures are given for equal slews on both pins." "" \
+            [table [list pin check "related pin" {*}[lmap head $check_heads {string cat "$head (ps)"}]] $rows]
+    }
+
+    # Energy
+    set rows {}
+    foreach label [dict keys [dict get $first energies]] {
+        set row [list $label]
+        foreach figures $corners {
+            lappend row {*}[scaled [dict get $figures energies $label] %.2f]
+        }
+        lappend rows $row
+    }
+    lappend lines "" [heading Energy -] "" \
+        "Energy is drawn from VDD by one output edge, less leakage and less the charge of the load on a\
+        rising output." "" [table [concat arc [lmap head $point_heads {string cat "$head (fJ)"}]] $rows]
+    if {[llength [dict get $first quiet]] > 0} {
+        set rows {}
+        foreach label [dict keys [dict get $first quiet]] {
+            set row [list $label]
+            foreach figures $corners {
+                lappend row [scaled [dict get $figures quiet $label] %.2f]
+            }
+            lappend rows $row
+        }
+        lappend lines "" "Input edges that leave the outputs unchanged draw the energy below at an input\
+            slew of [scaled $slew %g] ps. A negative energy means that the edge returned charge to VDD." "" \
+            [table [concat edge [lmap short $shorts {string cat "$short (fJ)"}]] $rows]
+    }
+
+    # Leakage
+    set rows {}
+    foreach figures $corners {
+        set values [lmap {when value} [dict get $figures leakage] {set value}]
+        set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        lappend rows [list [dict get $figures short] [format %.1f $mean] \
+            [format %.1f [tcl::mathfunc::min {*}$values]] [format %.1f [tcl::mathfunc::max {*}$values]]]
+    }
+    lappend lines "" [heading Leakage -] "" \
+        "Leakage is taken over the [llength $values] states that the cell can hold." "" \
+        [table {corner "mean (pW)" "least (pW)" "greatest (pW)"} $rows]
+    set text {}
+    foreach line [split [join $lines \n] \n] {
+        if {[regexp {^[A-Za-z]} $line]} {
+            set line [wrap $line]
+        }
+        lappend text $line
+    }
+    return "[join $text \n]\n"
+}
+
+# Write the page of a cell from its Liberty files
+proc datasheet::write {cell page paths {run "make char"}} {
+    set picture [file rootname $page].png
+    if {![file isfile $picture]} {
+        error "datasheet: no layout picture at [relative $picture]; run tools/layout_picture.py first"
+    }
+    set text [page $cell [corners $cell $paths] $run [file tail $picture]]
+    file mkdir [file dirname $page]
+    set channel [open $page w]
+    puts -nonewline $channel $text
+    close $channel
+    puts "datasheet: wrote [relative $page] from [words [lmap path $paths {relative $path}]]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set run "make char"
+    set words {}
+    for {set index 0} {$index < [llength $argv]} {incr index} {
+        set word [lindex $argv $index]
+        if {$word eq "-run" && $index + 1 < [llength $argv]} {
+            set run [lindex $argv [incr index]]
+        } else {
+            lappend words $word
+        }
+    }
+    if {[llength $words] < 3} {
+        puts stderr "usage: tclsh tools/datasheet.tcl CELL PAGE LIBERTY... ?-run TEXT?"
+        exit 2
+    }
+    if {[catch {datasheet::write [lindex $words 0] [lindex $words 1] [lrange $words 2 end] $run} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -46,9 +46,12 @@ SIGNOFF PASS is signed off. Every package is served as it is, so nothing stands 
 | `make views` | writes `build/spice`, `build/cdl`, `build/gds`, `build/mag` and `build/lef` for every cell |
 | `make cell CELL=C2` | one cell's schematic, layout and LEF |
 | `make char` | `signoff extract`, then the characterisation, the Liberty files and the Verilog delays |
+| `make check-char` | compares the typical library with a second simulation and hand figures (`tools/char_check.tcl`) |
+| `make datasheets` | draws the layout pictures and writes `doc/datasheets/<CELL>.rst` from the committed Liberty files |
+| `make check-datasheets` | writes each datasheet again and fails when it differs from the committed page |
 | `make signoff` | the sign-off run alone, on views already built |
 | `make publish` | copies the LEF, Liberty and Verilog views just built over the committed ones |
-| `make test` | `signoff lock`, the project's own tests, the views, the characterisation and the sign-off run |
+| `make test` | `signoff lock`, the project's own tests, the views, the characterisation, its cross-checks, the datasheet check and the sign-off run |
 
 A layout run stops with an error when Magic prints anything on its error output, because Magic carries
 on after most command errors. Its log is in `build/log/<CELL>.magic.out` and `.err`.
@@ -64,7 +67,10 @@ both corners of `signoff/ihp_async.limits.toml`. The arcs, side states, races an
 cell are listed in `cells/<CELL>/char.tcl`. Each table is one ngspice run, and the runs share the cores
 through a pool of workers (`CHAR_WORKERS` sets their count, which is otherwise the number of cores).
 `char/liberty.tcl` writes `build/lib/ihp_async_<corner>.lib`, and `char/verilog.tcl` writes the specify
-block of `build/verilog/<CELL>.v` from the typical library, at 80 ps input slew and 5 fF load.
+block of `build/verilog/<CELL>.v` from the typical library, at 80 ps input slew and 5 fF load. The
+definitions behind each figure and the cross-checks are in `doc/characterisation.rst`, and the
+datasheet of C2 is `doc/datasheets/C2.rst`. After `make publish`, run `make datasheets` and commit the
+page and its picture, because CI holds the page equal to the committed Liberty files.
 
 `.ci/run` checks the tools, installs Tcl and tcllib where they are missing, runs `make test` with an
 empty HOME, prints the time of each stage and `signoff/pending`, and ends with the count of the
