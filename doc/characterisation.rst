@@ -154,10 +154,11 @@ measure, an ngspice error or an unreadable log line also stop it with an error. 
 the energy deck probes are checked against the extracted netlist before the runs.
 
 The difference is (Liberty - check) / check. Every check figure below comes from
-``tclsh tools/char_check.tcl build`` at commit COMMIT. That run took 2.5 to 2.8 CPU-seconds with its
-two ngspice runs in three repeats, as ``times`` in bash gave it. The figures named "Liberty" come from
-``build/lib/ihp_async_typ_1p20V_25C.lib``, written by the commands under `Building the libraries`_ at
-commit COMMIT.
+``tclsh tools/char_check.tcl build`` at commit 25dab62, run by ``make check-char`` in
+``taskset -c 0,1 .ci/run`` on a fresh clone, where the stage took 2 s. The figures named "Liberty" come from
+``build/lib/ihp_async_typ_1p20V_25C.lib``, written by the commands under `Building the libraries`_ in
+the same run. They equal the committed libraries of commit 08c519a, as sign-off's ``rebuilt`` check
+found in that run.
 
 .. list-table:: Tolerances
    :header-rows: 1
@@ -272,7 +273,7 @@ of the model.
 
 The library figures are lower because the channel term is mostly absent below threshold and the
 overlap region depletes. The charge of A depends on whether Q switches, because QN on the drains of nA
-and pA then moves against A. In the runs of ``tclsh char/char.tcl build C2`` at commit COMMIT, A takes
+and pA then moves against A. In the runs of ``tclsh char/char.tcl build C2`` at commit 25dab62, A takes
 3.07 fF to 3.14 fF on the 25 points of each A to Q table and 2.00 fF to 2.11 fF on the 10 quiet edges
 of each direction. The library gives the mean of the 35 edges, so you should take the range into
 account when an input sees mostly one kind of edge.
@@ -365,7 +366,7 @@ the delay of the output inverter. Only 1.3 fJ passes the output inverter.
 
 A slower Q keeps the keeper on for longer, so the Q energy of the library rises with the load although
 the load's C V^2 is taken out. For Q rising after B at 20 ps it is 12.2 fJ at 1 fF and 30.7 fJ at
-100 fF. The energy deck run with ``load=100f`` and a 1.5 ns rise window at commit COMMIT gives
+100 fF. The energy deck run with ``load=100f`` and a 1.5 ns rise window at commit 25dab62 gives
 24.1 fJ in the keeper, against 6.0 fJ at 1 fF, which accounts for the rise.
 
 The hand figure of the fall is 9.6% high. The stack node starts from 0.38 V rather than from ground,

@@ -74,8 +74,9 @@ page and its picture, because CI holds the page equal to the committed Liberty f
 
 `.ci/run` checks the tools, installs Tcl and tcllib where they are missing, runs `make test` with an
 empty HOME, prints the time of each stage and `signoff/pending`, and ends with the count of the
-project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone of commit 6ebbc74
-took 66 s: 27 s for the own tests, 1 s for the views and 37 s for sign-off.
+project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone of commit 25dab62
+took 132 s: 28 s for the own tests, 1 s for the views, 63 s for the characterisation (121 CPU-seconds
+for C2 at both corners), 2 s for its cross-checks and 37 s for sign-off.
 
 ## Sizing study
 
