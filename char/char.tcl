@@ -57,7 +57,7 @@ proc char::queue {build corner_name corner cell} {
     foreach pulse [dict get $cell pulses] p [lsearch -all [dict get $cell pulses] *] {
         set searches [dict create]
         foreach i [indices $jobs::constraint_slews] {
-            dict set searches $i [search::new 0.001 1.0 0 $jobs::steps]
+            dict set searches $i [search::new {*}$jobs::pulse_bracket 0 $jobs::steps]
         }
         pulse_next $key $corner $netlist $cell $pulse [file join $folder pulse$p] $p 0 $searches
     }

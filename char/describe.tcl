@@ -132,12 +132,24 @@ proc describe::check {} {
             }
         }
     }
+    # Races and pulses are run one way only: release rising against a falling input, with the
+    # output starting low, and a low pulse that clears a stored one
     foreach race [dict get $cell races] {
-        state [dict get $race start]
+        set start [dict get $race start]
+        state $start
+        if {[dict get $start [dict get $race constrained]] != 0 || [dict get $start [dict get $race related]] != 1
+                || [dict get $start [dict get $race output]] != 0} {
+            error "describe: race [dict get $race constrained] [dict get $race related] must start with\
+                [dict get $race constrained] low, [dict get $race related] high and [dict get $race output] low"
+        }
     }
     foreach pulse [dict get $cell pulses] {
         foreach state [dict get $pulse states] {
             state $state
+            if {[dict get $state [dict get $pulse pin]] != 1 || [dict get $state [dict get $pulse output]] != 1} {
+                error "describe: pulse [dict get $pulse pin] must start from states with\
+                    [dict get $pulse pin] and [dict get $pulse output] high"
+            }
         }
     }
     dict for {pin states} [dict get $cell quiet] {

@@ -15,8 +15,9 @@ namespace eval jobs {
     # Pull strength in siemens
     variable pull 0.01
 
-    # Searches: bracket in ns, widenings and halvings
+    # Searches: brackets in ns, widenings and halvings
     variable bracket {-0.5 1.0}
+    variable pulse_bracket {0.001 1.0}
     variable widen 2
     variable steps 10
 }

@@ -248,6 +248,17 @@ test describe-extra {a state naming another pin fails} -body {
     describe::state {A 1 B 0 Q 0 C 1}
 } -returnCodes error -match glob -result {*names a pin the cell does not have}
 
+test describe-race {a race that starts with the release already high fails} -body {
+    set describe::cell {name T inputs {A R} outputs {Q} arcs {} races {} pulses {} quiet {} leakage {}}
+    dict set describe::cell races [list {constrained R related A start {A 1 R 1 Q 0} output Q}]
+    describe::check
+} -returnCodes error -result {describe: race R A must start with R low, A high and Q low}
+test describe-pulse {a pulse from a state with the output low fails} -body {
+    set describe::cell {name T inputs {A R} outputs {Q} arcs {} races {} quiet {} leakage {}}
+    dict set describe::cell pulses [list {pin R output Q states {{A 1 R 1 Q 0}}}]
+    describe::check
+} -returnCodes error -result {describe: pulse R must start from states with R and Q high}
+
 puts "char.test: Liberty"
 test liberty-size {a table of the wrong size fails} -body {
     liberty::table 0 cell_rise delay_2x2 {1 2 3} {0.1 0.2} {0.001 0.002}
