@@ -63,7 +63,7 @@ check-datasheets:
 
 # Copy the views just built over the committed ones
 publish:
-	cp build/lef/C2.lef views/lef/
+	cp $(foreach cell,$(SLICES),build/lef/$(cell).lef) views/lef/
 	cp $(foreach corner,$(CORNERS),build/lib/ihp_async_$(corner).lib) views/lib/
 	cp $(foreach cell,$(CHAR_CELLS),build/verilog/$(cell).v) views/verilog/
 

@@ -94,6 +94,30 @@ proc ngspice::spiceinit {} {
     return $path
 }
 
+# Run ngspice in a prepared folder and give its log
+proc ngspice::simulate {folder deck} {
+    global env
+
+    # Force PDK, because the kit's .spiceinit builds its model paths from it and the shell may name another kit
+    set env(PDK) ihp-sg13g2
+
+    set here [pwd]
+    cd $folder
+    try {
+        exec ngspice -b [file tail $deck] >& ngspice.log
+    } trap CHILDSTATUS {- options} {
+        error "ngspice exited with status [lindex [dict get $options -errorcode] 2]"
+    } on error message {
+        error "ngspice failed: $message"
+    } finally {
+        cd $here
+    }
+    set channel [open [file join $folder ngspice.log]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Read the port order of a subcircuit
 proc ngspice::ports {netlist cell} {
     if {![file isfile $netlist]} {

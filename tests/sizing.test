@@ -236,7 +236,7 @@ try {
     foreach deck {trip_dc keeper_op} {
         set folder [file join $build $deck]
         c2_sizing::prepare $folder [file join $cases $deck.sp] $corner $process $supply $temp $netlist
-        set log($deck) [c2_sizing::simulate $folder [file join $cases $deck.sp]]
+        set log($deck) [ngspice::simulate $folder [file join $cases $deck.sp]]
     }
     set sweep [waveforms [file join $build trip_dc trip_dc.data]]
     set dc_trip [crossing [dict get $sweep v-sweep] [dict get $sweep v(xtrip.qn)] [expr {$supply / 2}] fall -1]

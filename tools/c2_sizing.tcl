@@ -2,7 +2,6 @@
 
 namespace eval c2_sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    source [file join $root char ngspice.tcl]
 
     # Corners of signoff/ihp_async.limits.toml
     variable corners {
@@ -18,6 +17,7 @@ namespace eval c2_sizing {
         vtrip_rise vtrip_fall qn_fight_low qn_fight_high
     }
 }
+source [file join $c2_sizing::root char ngspice.tcl]
 
 # Write the C2 netlist
 proc c2_sizing::write_netlist {build} {
@@ -51,31 +51,6 @@ proc c2_sizing::prepare {folder deck corner process vdd temp netlist} {
     puts $channel ".param vdd=$vdd"
     puts $channel ".include $netlist"
     close $channel
-}
-
-# Run ngspice in its folder and give its log
-proc c2_sizing::simulate {folder deck} {
-    global env
-
-    # Force PDK, because the kit's .spiceinit builds its model paths from it and the shell may name another kit
-    set env(PDK) ihp-sg13g2
-
-    set log [file join $folder ngspice.log]
-    set here [pwd]
-    cd $folder
-    try {
-        exec ngspice -b [file tail $deck] >& ngspice.log
-    } trap CHILDSTATUS {- options} {
-        error "ngspice exited with status [lindex [dict get $options -errorcode] 2]"
-    } on error message {
-        error "ngspice failed: $message"
-    } finally {
-        cd $here
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Read the measures from an ngspice log
@@ -177,7 +152,7 @@ proc c2_sizing::run_corner {build corner process vdd temp netlist} {
     puts "c2_sizing: running $corner ($process, $vdd V, $temp C) in $folder"
     set log [file join $folder ngspice.log]
     try {
-        return [parse [simulate $folder $deck]]
+        return [parse [ngspice::simulate $folder $deck]]
     } on error message {
         error "$message for $corner, see $log"
     }

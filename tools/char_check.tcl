@@ -350,27 +350,6 @@ proc char_check::prepare {folder deck netlist} {
     file copy $netlist [file join $folder [file tail $netlist]]
 }
 
-# Run ngspice in its folder and give its log
-proc char_check::simulate {folder deck} {
-    global env
-
-    # Force PDK, because the kit's .spiceinit builds its model paths from it and the shell may name another kit
-    set env(PDK) ihp-sg13g2
-
-    set here [pwd]
-    cd $folder
-    try {
-        exec ngspice -b [file tail $deck] >& ngspice.log
-    } trap CHILDSTATUS {- options} {
-        error "ngspice exited with status [lindex [dict get $options -errorcode] 2]"
-    } on error message {
-        error "ngspice failed: $message"
-    } finally {
-        cd $here
-    }
-    return [slurp [file join $folder ngspice.log] "ngspice log"]
-}
-
 # Read the measures of an ngspice log, each with its fields such as charge_rise.from
 proc char_check::parse {text expected} {
     variable number
@@ -597,7 +576,7 @@ proc char_check::main {build liberty} {
         prepare $folder $deck $netlist_path
         puts "char_check: running [dict get $setup deck] in $folder"
         try {
-            set results [parse [simulate $folder $deck] [dict get $setup measures]]
+            set results [parse [ngspice::simulate $folder $deck] [dict get $setup measures]]
         } on error message {
             error "$message in the $run run, see [file join $folder ngspice.log]"
         }
