@@ -2,19 +2,19 @@ TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 
 # Slices first, then the arrays built from them
-SLICES = C2
-ARRAYS = ARRAY_C2
+SLICES = C2 C2A
+ARRAYS = ARRAY_C2 ARRAY_C2A
 CELLS  = $(SLICES) $(ARRAYS)
 
 # Characterised cells and the corners of signoff/ihp_async.limits.toml
-CHAR_CELLS = C2
+CHAR_CELLS = C2 C2A
 CORNERS    = typ_1p20V_25C slow_1p08V_125C
 TYPICAL    = build/lib/ihp_async_typ_1p20V_25C.lib
 LIBS       = $(foreach corner,$(CORNERS),views/lib/ihp_async_$(corner).lib)
 PYTHON_EXE ?= python3
 RUN        ?= make char at commit $(shell git rev-parse --short HEAD)
 
-.PHONY: all views cell char check-char signoff test unit lock publish datasheets check-datasheets clean
+.PHONY: all views cell klvs char check-char signoff test unit lock publish datasheets check-datasheets clean
 
 all: views char signoff
 
@@ -25,6 +25,10 @@ cell:
 	@test -n "$(CELL)" || { echo "make cell: give CELL=NAME" >&2; exit 1; }
 	$(TCLSH) lib/netlist.tcl $(CELL) build
 	tools/run_magic.sh $(CELL)
+
+# Run the kit's KLayout LVS on every cell built
+klvs:
+	PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) tools/klvs.tcl build $(CELLS)
 
 # Characterise the extracted cells, then write Liberty and Verilog delays; times gives the CPU time of the runs
 char:
@@ -75,7 +79,7 @@ unit:
 
 # Print the time of every step, as CI reports it
 test:
-	@for step in lock unit views char check-char check-datasheets signoff; do \
+	@for step in lock unit views klvs char check-char check-datasheets signoff; do \
 		start=$$(date +%s); \
 		echo "== $$step"; \
 		$(MAKE) --no-print-directory $$step || exit 1; \

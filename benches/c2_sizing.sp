@@ -1,6 +1,6 @@
 C2 sizing bench
 
-* setup.sp is written beside this deck by tools/c2_sizing.tcl. It loads the corner library, sets the
+* setup.sp is written beside this deck by tools/sizing.tcl. It loads the corner library, sets the
 * temperature and the parameter vdd, and includes the C2 netlist.
 .include setup.sp
 

@@ -41,13 +41,13 @@ proc verilog::specify {cell} {
                 }
             }
         }
+        # Give a path that moves the output one way only its one delay (C2A's P raises Q, never lowers it)
         dict for {related edges} $delays {
-            foreach edge {rise fall} {
-                if {![dict exists $edges $edge]} {
-                    error "verilog: $name has no $edge delay from $related to $output"
-                }
+            if {[dict size $edges] == 2} {
+                lappend lines "        ($related => $output) = ([dict get $edges rise], [dict get $edges fall]);"
+            } else {
+                lappend lines "        ($related => $output) = [lindex $edges 1];"
             }
-            lappend lines "        ($related => $output) = ([dict get $edges rise], [dict get $edges fall]);"
         }
     }
 

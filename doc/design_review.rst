@@ -132,8 +132,9 @@ Findings
        ``docs/review.md``.
      - Each fault is added with its part and locked once tried. The table is kept in
        ``doc/design_review.rst``.
-     - The table is this document. No fault is built yet, and each is listed in ``signoff/pending`` as
-       ``brief:fault/NAME``. The lock after each part lands is open (release 1).
+     - The table is this document. ``c2a_inputs_swapped`` landed with C2A and was tried on a copy with
+       ``signoff run --only faults`` before it was committed. The other two faults are listed in
+       ``signoff/pending`` as ``brief:fault/NAME`` until MUTEX2 and STG land.
    * - R16
      - critical
      - AIN had no order against the latch closing, so a sender that changes D on AIN could store the
@@ -194,8 +195,9 @@ Findings
        run in the folder of a good one reads PASS.
      - The folder of each cell is emptied before the run, and the run fails unless the log holds exactly
        one verdict.
-     - Open. A ``make klvs`` test that runs a good and then a mismatched case in one folder (the kit's
-       KLayout LVS run, ``brief:klvs``).
+     - The test ``rerun-mismatch`` in ``tests/klvs.test`` runs a good C2 and then C2 with one device
+       widened in one folder, and the second run fails. ``make klvs`` runs in CI on every cell and
+       array.
    * - R25
      - medium
      - Tokens travel in runs of K equal words, so a window shorter than K periods sees no data change.
@@ -308,3 +310,58 @@ These findings came up while the characteriser in ``char/`` was built and run ag
      - None. Each table is bounded by its worst state, which is the pessimistic reading for timing.
      - The ``arcs`` items ``delay/RESET_B-Q`` and ``slew/RESET_B-Q`` at both corners, which compare
        against the slowest state.
+
+Findings of the C2A work
+------------------------
+
+These findings came up while C2A, its array, its fault and the kit's KLayout LVS run were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - A1
+     - high
+     - Every slice starts Magic's random generator from the same seed, so C2 and C2A named their device
+       cells alike. The widths happen to agree today, but a later slice with another width under the
+       same name would replace the device cells of C2 in ``build/mag``, and every array read after it
+       would be wrong.
+     - Each device cell takes the name of its slice as a prefix (``slice::device``).
+     - The test ``device-names`` in ``tests/generator.test``, which fails on the previous generator.
+   * - A2
+     - high
+     - An array saved every cell it had read with ``writeall force``. After C2 and C2A, ARRAY_C2
+       wrote the shared device cells again without their ``magscale`` line, and ARRAY_C2A then read
+       every device at half size (L = 0.12 um in LVS, and Gat.a and CntB errors in DRC). The views of
+       the working tree had been built in another order, so only a clean build in CI's order showed it.
+     - An array saves only its own top cell (``slice::finish``).
+     - The test ``array-keeps-slices`` in ``tests/generator.test``, which fails on the previous
+       generator, and the DRC and LVS of ARRAY_C2A after the clean build in CI.
+   * - A3
+     - medium
+     - The kit's ``run_lvs.py`` in its default flat mode failed every cell on port names alone
+       (``Port mismatch 'D,S,VDD' vs. 'VDD'``), because the device cells that Magic writes carry D and
+       S labels, which a flat run merges into the nets of the top cell.
+     - ``tools/klvs.tcl`` runs the kit's deep mode (``--run_mode=deep``), which keeps its strict port
+       comparison. Dropping the labels from the device cells would allow a flat run again.
+     - ``make klvs`` in CI on every cell and array, and the tests ``real-pass`` and
+       ``rerun-mismatch`` in ``tests/klvs.test``.
+   * - A4
+     - low
+     - ``char/verilog.tcl`` refused an output with only a rising delay from one input, but P of C2A
+       only ever raises Q.
+     - A path with one edge is written with one delay, ``(P => Q) = d``.
+     - The test ``verilog-edge`` in ``tests/char.test`` and the liberty item ``C2A/specify`` of
+       ``signoff run signoff/ihp_async.toml``.
+   * - A5
+     - medium
+     - With A and P swapped, C2A still passes DRC and LVS, so only the function can show the fault.
+     - ``c2a_inputs_swapped`` names ``logic:C2A``. Sign-off's own vectors take Q high and then drop
+       A with P high, and the faulty cell keeps Q at 1.2 V where the model says 0, so no own
+       ``vectors`` were needed.
+     - The ``faults`` check of ``signoff run signoff/ihp_async.toml``.

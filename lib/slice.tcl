@@ -11,6 +11,7 @@ namespace eval slice {
     variable height 0
     variable abstract 1
     variable ports {}
+    variable devices {}
 }
 
 # Open a new slice
@@ -33,6 +34,7 @@ proc slice::open_cell {name width height abstract} {
     set slice::height $height
     set slice::abstract $abstract
     set slice::ports {}
+    set slice::devices {}
     file mkdir [file join $root build mag]
     cd [file join $root build mag]
     file delete $name.mag
@@ -88,8 +90,20 @@ proc slice::rect {layer x1 y1 x2 y2} {
 
 # Place a kit transistor by the centre of its diffusion
 proc slice::device {model w x y} {
-    set name [magic::gencell_makecell sg13g2::$model w $w l $netlist::length nf 1 m 1 \
-        guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0]
+    variable cell
+    variable devices
+
+    # Prefix each device cell with the slice name, because every slice starts from the same random
+    # seed and a device cell of another slice with the same name but another width would replace it
+    if {[dict exists $devices $model $w]} {
+        set name [dict get $devices $model $w]
+    } else {
+        set made [magic::gencell_makecell sg13g2::$model w $w l $netlist::length nf 1 m 1 \
+            guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0]
+        set name ${cell}_$made
+        cellname rename $made $name
+        dict set devices $model $w $name
+    }
     box values 0 0 0 0
     getcell $name child 0 0 parent $x $y
     return $name
@@ -209,7 +223,14 @@ proc slice::finish {} {
     variable root
     select top cell
     property FIXED_BBOX "0 0 $width $height"
-    writeall force
+
+    # Save only the top cell of an array: writing its slices and device cells again drops their
+    # magscale line, and the next array then reads every device at half size
+    if {$abstract} {
+        writeall force
+    } else {
+        save $cell
+    }
     foreach folder {gds lef} {
         file mkdir [file join $root build $folder]
     }

@@ -283,11 +283,11 @@ test libparse-value {a table entry that is not a number fails} -body {
 } -returnCodes error -result {libparse: table cell_rise holds "x", which is not a number}
 
 puts "char.test: Verilog delays"
-test verilog-edge {an arc with only a rising delay fails} -body {
+test verilog-edge {an arc with only a rising delay gives one delay} -body {
     set text "library (t) \{ cell (X) \{ pin (Y) \{ direction : output; timing () \{ related_pin : \"A\";\
-        [liberty::table 0 cell_rise d {1 2 3 4} {0.1 0.2} {0.001 0.002}] \} \} \} \}"
-    verilog::specify [libparse::one [libparse::parse $text] cell X]
-} -returnCodes error -result {verilog: X has no fall delay from A to Y}
+        [liberty::table 0 cell_rise d {1 2 3 4} {0.02 0.08} {0.001 0.005}] \} \} \} \}"
+    lindex [split [verilog::specify [libparse::one [libparse::parse $text] cell X]] \n] 1
+} -result {        (A => Y) = 4;}
 test verilog-point {the delay is the entry at 80 ps and 5 fF} -body {
     set text "library (t) \{ cell (X) \{ pin (Y) \{ direction : output; timing () \{ related_pin : \"A\";\
         [liberty::table 0 cell_rise d {1 2 3 4} {0.02 0.08} {0.001 0.005}]\

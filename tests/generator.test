@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set scratch [file join $root build tests generator]
 
 # Copy the generator sources into a scratch project
-proc scratch_project {name} {
+proc scratch_project {name {cells C2}} {
     global root scratch
     set project [file join $scratch $name]
     file delete -force $project
@@ -12,8 +12,18 @@ proc scratch_project {name} {
     foreach folder {lib tech tools} {
         file copy [file join $root $folder] [file join $project $folder]
     }
-    file copy [file join $root cells C2] [file join $project cells C2]
+    foreach cell $cells {
+        file copy [file join $root cells $cell] [file join $project cells $cell]
+    }
     return $project
+}
+
+# Read a saved Magic cell
+proc mag_text {project name} {
+    set channel [open [file join $project build mag $name.mag]]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # Run one layout and give its exit status and error text
@@ -51,4 +61,40 @@ test no-cell {an unknown cell stops the run} {
     lassign [draw [scratch_project no_cell] NOCELL] status output
     list $status [string match "*no layout source*" $output]
 } {1 1}
+puts "generator.test: slices and arrays sharing build/mag"
+test device-names {each slice keeps device cells of its own} {
+    set project [scratch_project device_names {C2 C2A}]
+    foreach cell {C2 C2A} {
+        lassign [draw $project $cell] status output
+        if {$status} {
+            error "$cell did not draw: $output"
+        }
+    }
+    set strays {}
+    foreach path [glob -directory [file join $project build mag] *.mag] {
+        set name [file rootname [file tail $path]]
+        if {$name ni {C2 C2A} && ![regexp {^(C2|C2A)_sg13_lv_[np]mos_} $name]} {
+            lappend strays $name
+        }
+    }
+    set strays
+} {}
+test array-keeps-slices {an array run leaves its slices and their device cells as they were saved} {
+    set project [scratch_project array_keeps {C2 C2A ARRAY_C2}]
+    foreach cell {C2 C2A} {
+        lassign [draw $project $cell] status output
+        if {$status} {
+            error "$cell did not draw: $output"
+        }
+    }
+    set names [lmap path [glob -directory [file join $project build mag] *.mag] {file rootname [file tail $path]}]
+    set before [lmap name $names {mag_text $project $name}]
+    lassign [draw $project ARRAY_C2] status output
+    if {$status} {
+        error "ARRAY_C2 did not draw: $output"
+    }
+    set after [lmap name $names {mag_text $project $name}]
+    list [expr {$before eq $after}] [llength [lsearch -all -not -glob $after "*magscale 1 2*"]]
+} {1 0}
+
 cleanupTests

@@ -13,6 +13,10 @@ namespace eval datasheet {
         "C2 is a Muller C-element with an active-low reset."
         "Q rises when A and B are both high, falls when both are low, and holds its value while they differ."
         "RESET_B low clears Q whatever A and B are."
+    }] C2A [join {
+        "C2A is an asymmetric C-element with A as its common input and P as its plus-only input."
+        "Q rises when A and P are both high and falls when A falls, whatever P is, so P acts on the rising edge only."
+        "The cell has no reset, because A low clears it."
     }]]
 }
 source [file join $datasheet::root char libparse.tcl]

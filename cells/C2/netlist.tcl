@@ -2,7 +2,7 @@
 
 netlist::subckt C2 {A B RESET_B Q VDD VSS} {
     # The switching stacks are at their widest and the keeper at its narrowest because the keeper
-    # fight sets the margin. At slow_1p08V_125C, tools/c2_sizing.tcl gives input trip points of
+    # fight sets the margin. At slow_1p08V_125C, tools/sizing.tcl gives input trip points of
     # 0.896 V and 0.185 V, and QN reaches 0.215 V and 0.867 V against the keeper held fully on.
     # The output inverter balances the delay from the last input to Q into 5 fF at that corner
     # (269.3 ps rising and 270.3 ps falling).

@@ -405,4 +405,174 @@ library (ihp_async_slow_1p08V_125C) {
                L H H : - : N";
     }
   }
+  cell (C2A) {
+    area : 25.4016;
+    cell_leakage_power : 554.26;
+    leakage_power () {
+      value : 454.2;
+      when : "!A&!P&!Q";
+    }
+    leakage_power () {
+      value : 545.99;
+      when : "!A&P&!Q";
+    }
+    leakage_power () {
+      value : 526.07;
+      when : "A&!P&!Q";
+    }
+    leakage_power () {
+      value : 620.67;
+      when : "A&!P&Q";
+    }
+    leakage_power () {
+      value : 624.4;
+      when : "A&P&Q";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0028506;
+      rise_capacitance : 0.0028115;
+      rise_capacitance_range (0.0019398, 0.0029902);
+      fall_capacitance : 0.0028897;
+      fall_capacitance_range (0.0020404, 0.0029895);
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("-0.0011598, -0.0011569, -0.0011546, -0.0011526, -0.0011487");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("0.0015542, 0.0015569, 0.0015613, 0.0015625, 0.0015652");
+        }
+      }
+    }
+    pin (P) {
+      direction : input;
+      capacitance : 0.0014685;
+      rise_capacitance : 0.0015768;
+      rise_capacitance_range (0.0013776, 0.0016587);
+      fall_capacitance : 0.0013602;
+      fall_capacitance_range (0.0013256, 0.0013831);
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("-1.5802e-05, -1.4855e-05, -1.4762e-05, -1.4712e-05, -1.4664e-05");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("3.8484e-05, 2.9312e-05, 2.6539e-05, 2.524e-05, 2.4323e-05");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      state_function : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.1421, 0.17293, 0.23863, 0.39453, 0.76508", \
+            "0.16866, 0.19909, 0.26474, 0.42103, 0.79182", \
+            "0.25896, 0.28951, 0.35579, 0.51235, 0.88346", \
+            "0.43673, 0.47135, 0.54128, 0.70036, 1.0732", \
+            "0.83165, 0.87718, 0.96112, 1.1359, 1.5224");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.047436, 0.076563, 0.15257, 0.34793, 0.81991", \
+            "0.047607, 0.076921, 0.15319, 0.34823, 0.82004", \
+            "0.048024, 0.077179, 0.15322, 0.34899, 0.82042", \
+            "0.054607, 0.0818, 0.15522, 0.34897, 0.82041", \
+            "0.066293, 0.092008, 0.16261, 0.3542, 0.82166");
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.13523, 0.16694, 0.23519, 0.39946, 0.79136", \
+            "0.166, 0.19752, 0.26598, 0.43087, 0.82302", \
+            "0.26906, 0.30073, 0.37057, 0.53605, 0.92874", \
+            "0.48109, 0.51576, 0.58805, 0.75561, 1.15", \
+            "0.9739, 1.0195, 1.1075, 1.2926, 1.7005");
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.043562, 0.071165, 0.14157, 0.32069, 0.75271", \
+            "0.043715, 0.071494, 0.14225, 0.32097, 0.75283", \
+            "0.043844, 0.071599, 0.14226, 0.32197, 0.75326", \
+            "0.047096, 0.073358, 0.14257, 0.32207, 0.75315", \
+            "0.054454, 0.080612, 0.14868, 0.32463, 0.75313");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.14494, 0.1756, 0.24129, 0.39733, 0.76798", \
+            "0.17189, 0.20247, 0.26812, 0.42437, 0.79515", \
+            "0.25094, 0.28161, 0.34794, 0.50461, 0.87556", \
+            "0.40741, 0.44168, 0.51138, 0.67052, 1.0433", \
+            "0.75984, 0.80296, 0.88408, 1.0562, 1.4417");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.047445, 0.07656, 0.15258, 0.34793, 0.81991", \
+            "0.047639, 0.076944, 0.15318, 0.34825, 0.82003", \
+            "0.048009, 0.07717, 0.15322, 0.34874, 0.82036", \
+            "0.054258, 0.081769, 0.15525, 0.34894, 0.82037", \
+            "0.06455, 0.091552, 0.16317, 0.3545, 0.82219");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.007499, 0.0082612, 0.0095626, 0.012275, 0.018508", \
+            "0.007627, 0.0083462, 0.0096551, 0.012419, 0.018682", \
+            "0.0092048, 0.0099112, 0.011255, 0.01407, 0.020386", \
+            "0.012771, 0.013609, 0.015116, 0.018057, 0.024527", \
+            "0.020867, 0.022005, 0.02396, 0.027482, 0.034545");
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.012615, 0.01382, 0.01601, 0.021059, 0.03303", \
+            "0.013009, 0.01419, 0.01641, 0.021522, 0.033516", \
+            "0.016091, 0.017277, 0.019638, 0.024804, 0.036881", \
+            "0.023017, 0.024422, 0.02703, 0.032468, 0.044738", \
+            "0.038783, 0.040729, 0.044196, 0.050734, 0.064046");
+        }
+      }
+      internal_power () {
+        related_pin : "P";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0084002, 0.0091442, 0.010441, 0.013167, 0.019412", \
+            "0.0084759, 0.0092034, 0.010502, 0.013262, 0.019524", \
+            "0.0094946, 0.010216, 0.01156, 0.014344, 0.020642", \
+            "0.012233, 0.013063, 0.014546, 0.017499, 0.02396", \
+            "0.018795, 0.01985, 0.021691, 0.025114, 0.032102");
+        }
+      }
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+    statetable ("A P", "IQ") {
+      table : "L - : - : L, \
+               H H : - : H, \
+               H L : - : N";
+    }
+  }
 }

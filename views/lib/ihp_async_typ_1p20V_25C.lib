@@ -405,4 +405,174 @@ library (ihp_async_typ_1p20V_25C) {
                L H H : - : N";
     }
   }
+  cell (C2A) {
+    area : 25.4016;
+    cell_leakage_power : 114.37;
+    leakage_power () {
+      value : 91.853;
+      when : "!A&!P&!Q";
+    }
+    leakage_power () {
+      value : 127.55;
+      when : "!A&P&!Q";
+    }
+    leakage_power () {
+      value : 87.279;
+      when : "A&!P&!Q";
+    }
+    leakage_power () {
+      value : 121.53;
+      when : "A&!P&Q";
+    }
+    leakage_power () {
+      value : 143.61;
+      when : "A&P&Q";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0029528;
+      rise_capacitance : 0.0029105;
+      rise_capacitance_range (0.0019903, 0.0030967);
+      fall_capacitance : 0.0029952;
+      fall_capacitance_range (0.0020951, 0.0031007);
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("-0.0015139, -0.0015093, -0.0015065, -0.0015049, -0.0015019");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("0.0019967, 0.0020001, 0.0020055, 0.0020066, 0.0020086");
+        }
+      }
+    }
+    pin (P) {
+      direction : input;
+      capacitance : 0.0015235;
+      rise_capacitance : 0.0016372;
+      rise_capacitance_range (0.0014278, 0.0017267);
+      fall_capacitance : 0.0014098;
+      fall_capacitance_range (0.0013751, 0.0014341);
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("-1.9881e-05, -1.8918e-05, -1.88e-05, -1.8744e-05, -1.8716e-05");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("4.0302e-05, 3.3045e-05, 3.0934e-05, 2.9849e-05, 2.8993e-05");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      state_function : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.087101, 0.10676, 0.14891, 0.24873, 0.4857", \
+            "0.11549, 0.13496, 0.17751, 0.27767, 0.5148", \
+            "0.20144, 0.2219, 0.26485, 0.36498, 0.60277", \
+            "0.3525, 0.37744, 0.42588, 0.53164, 0.7731", \
+            "0.69383, 0.72735, 0.78797, 0.90873, 1.1684");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.030405, 0.049317, 0.098642, 0.22544, 0.53168", \
+            "0.030734, 0.049876, 0.099426, 0.22591, 0.53185", \
+            "0.033365, 0.051526, 0.10004, 0.22713, 0.53224", \
+            "0.039595, 0.056873, 0.10389, 0.22886, 0.53231", \
+            "0.047662, 0.064851, 0.11018, 0.23372, 0.53632");
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.090066, 0.11089, 0.15458, 0.2578, 0.50284", \
+            "0.12272, 0.14325, 0.18732, 0.2913, 0.53666", \
+            "0.22712, 0.24804, 0.29287, 0.39675, 0.64293", \
+            "0.428, 0.45369, 0.50407, 0.61282, 0.86255", \
+            "0.90153, 0.93611, 1.0011, 1.131, 1.4035");
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.02805, 0.04486, 0.08749, 0.19602, 0.45813", \
+            "0.028329, 0.045304, 0.088525, 0.1966, 0.4584", \
+            "0.028737, 0.045661, 0.088517, 0.19782, 0.45911", \
+            "0.032803, 0.048982, 0.090507, 0.19775, 0.4591", \
+            "0.037255, 0.05388, 0.095386, 0.20344, 0.46009");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.089142, 0.10873, 0.15084, 0.25071, 0.48773", \
+            "0.11464, 0.13429, 0.17712, 0.27723, 0.51431", \
+            "0.18689, 0.20748, 0.25055, 0.35122, 0.58899", \
+            "0.31618, 0.3405, 0.38828, 0.49379, 0.73506", \
+            "0.60874, 0.64, 0.69768, 0.81521, 1.0724");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.03045, 0.049306, 0.09865, 0.22544, 0.53168", \
+            "0.030754, 0.04984, 0.099457, 0.22591, 0.53184", \
+            "0.03332, 0.051492, 0.10001, 0.22701, 0.53243", \
+            "0.038886, 0.056708, 0.10412, 0.22882, 0.53244", \
+            "0.046309, 0.064356, 0.11019, 0.2344, 0.53729");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0089205, 0.0099244, 0.011697, 0.015392, 0.023859", \
+            "0.0095866, 0.010542, 0.012435, 0.016243, 0.024769", \
+            "0.012973, 0.013974, 0.015807, 0.019459, 0.028122", \
+            "0.019396, 0.02062, 0.022844, 0.027028, 0.036158", \
+            "0.034112, 0.035745, 0.03863, 0.043853, 0.054087");
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.016239, 0.018023, 0.021243, 0.028416, 0.045237", \
+            "0.017789, 0.019506, 0.022782, 0.030096, 0.046984", \
+            "0.025114, 0.026891, 0.030348, 0.037716, 0.05484", \
+            "0.039311, 0.041616, 0.045778, 0.053982, 0.071739", \
+            "0.072201, 0.075388, 0.081103, 0.091644, 0.11236");
+        }
+      }
+      internal_power () {
+        related_pin : "P";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.01009, 0.011082, 0.012845, 0.01655, 0.025029", \
+            "0.010484, 0.011472, 0.013395, 0.01716, 0.025674", \
+            "0.012864, 0.013837, 0.015701, 0.019433, 0.028089", \
+            "0.017929, 0.019106, 0.021279, 0.025444, 0.034556", \
+            "0.02978, 0.03128, 0.033968, 0.038948, 0.049011");
+        }
+      }
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+    statetable ("A P", "IQ") {
+      table : "L - : - : L, \
+               H H : - : H, \
+               H L : - : N";
+    }
+  }
 }

@@ -1,6 +1,6 @@
 C2 keeper fight levels from an operating point
 
-* setup.sp is written beside this deck by c2_sizing::prepare, as for the bench
+* setup.sp is written beside this deck by sizing::prepare, as for the bench
 .include setup.sp
 
 * Supplies

@@ -10,24 +10,29 @@ the schematic by `lib/netlist.tcl` and the layout in Magic around the kit's own 
 | cell | function | size | views |
 |---|---|---|---|
 | C2 | 2-input C-element with active-low reset: Q follows A and B when they agree and holds otherwise; RESET_B low forces Q low | 3.84 x 7.56 um | schematic, layout, LEF, Liberty, Verilog with delays |
+| C2A | asymmetric C-element: Q rises when A and P are both high and falls when A falls, whatever P is | 3.36 x 7.56 um | schematic, layout, LEF, Liberty, Verilog with delays |
 | ARRAY_C2 | four C2 slices, two side by side and two stacked, for abutment checks | 7.68 x 15.12 um | schematic, layout, Verilog |
+| ARRAY_C2A | C2A between two C2 slices, stacked on a C2 and under another, in a frame of C2 slices | 11.04 x 22.68 um | schematic, layout, Verilog |
 
-C2 has its input pins on the bottom edge and its output on the top edge, all on Metal2 tracks at
-x = 0.48 k um. RESET_B is a feed-through with a pin on both edges, so a column of stacked slices shares
-one reset.
+Each cell has its input pins on the bottom edge and its output on the top edge, all on Metal2 tracks
+at x = 0.48 k um. RESET_B of C2 is a feed-through with a pin on both edges, so a column of stacked
+slices shares one reset. C2A has no reset, because A low clears it.
 
-| pin | track | edge | direction |
-|---|---|---|---|
-| A | 2 (x = 0.96 um) | bottom | input |
-| B | 3 (x = 1.44 um) | bottom | input |
-| RESET_B | 4 (x = 1.92 um) | bottom and top | input |
-| Q | 7 (x = 3.36 um) | top | output |
-| VDD | Metal1 rail on y = 3.78 um | | power |
-| VSS | Metal1 rails on both horizontal edges | | ground |
+| pin | C2 track | C2A track | edge | direction |
+|---|---|---|---|---|
+| A | 2 (x = 0.96 um) | 2 (x = 0.96 um) | bottom | input |
+| B | 3 (x = 1.44 um) | | bottom | input |
+| P | | 3 (x = 1.44 um) | bottom | input |
+| RESET_B | 4 (x = 1.92 um) | | bottom and top | input |
+| Q | 7 (x = 3.36 um) | 6 (x = 2.88 um) | top | output |
+| VDD | Metal1 rail on y = 3.78 um | as C2 | | power |
+| VSS | Metal1 rails on both horizontal edges | as C2 | | ground |
 
 The two VSS rails of a slice are joined by the level above. In ARRAY_C2 a Metal2 strap in the power
-column of the left slices joins the VDD rails, and one in the right slices joins the VSS rails. The
-slice template and the reason for each of its values are in `doc/template.rst`.
+column of the left slices joins the VDD rails, and one in the right slices joins the VSS rails. In
+ARRAY_C2A the slices of column 0 and column 1 run through all three rows, so the VSS strap lies in the
+power column of column 0 and the VDD strap in that of column 1. The slice template and the reason for
+each of its values are in `doc/template.rst`.
 
 `signoff/pending` lists every part of the library that is not built or not met.
 
@@ -45,18 +50,31 @@ SIGNOFF PASS is signed off. Every package is served as it is, so nothing stands 
 | `make` | builds the views of every cell, characterises them and runs `signoff run signoff/ihp_async.toml` |
 | `make views` | writes `build/spice`, `build/cdl`, `build/gds`, `build/mag` and `build/lef` for every cell |
 | `make cell CELL=C2` | one cell's schematic, layout and LEF |
+| `make klvs` | runs the kit's KLayout LVS on every cell built (`tools/klvs.tcl`), one folder a cell in `build/klvs`, and fails unless each cell reads PASS |
 | `make char` | `signoff extract`, then the characterisation, the Liberty files and the Verilog delays |
 | `make check-char` | compares the typical library with a second simulation and hand figures (`tools/char_check.tcl`) |
 | `make datasheets` | draws the layout pictures and writes `doc/datasheets/<CELL>.rst` from the committed Liberty files |
 | `make check-datasheets` | writes each datasheet again and fails when it differs from the committed page |
 | `make signoff` | the sign-off run alone, on views already built |
 | `make publish` | copies the LEF, Liberty and Verilog views just built over the committed ones |
-| `make test` | `signoff lock`, the project's own tests, the views, the characterisation, its cross-checks, the datasheet check and the sign-off run |
+| `make test` | `signoff lock`, the project's own tests, the views, the kit's KLayout LVS, the characterisation, its cross-checks, the datasheet check and the sign-off run |
 
 A layout run stops with an error when Magic prints anything on its error output, because Magic carries
 on after most command errors. Its log is in `build/log/<CELL>.magic.out` and `.err`.
 
-The committed views are `views/lef/C2.lef`, the Liberty files in `views/lib/` and the Verilog models
+Sign-off's lvs check runs Magic and Netgen. `make klvs` also runs the kit's KLayout LVS
+(`run_lvs.py`) on the GDS of every cell and array against its CDL netlist (`build/cdl/<CELL>.cdl`, with
+`M` devices). It runs in the kit's deep mode, because the device cells that Magic writes carry D and S
+labels, which a flat run merges into the names of the top cell's ports. The kit's script exits 0 on a
+mismatch and reads the first result in a log that its deck appends to, so `tools/klvs.tcl` empties each
+cell's folder before the run and passes a cell only when its summary reads PASS and its deck log holds
+exactly one result, which agrees.
+
+Each fault of `signoff/ihp_async.toml` is a patch in `tests/faults/` that sign-off plants in a copy of
+the project before it rebuilds the cell and runs the named check. `c2a_inputs_swapped.patch` swaps A
+and P of C2A in its schematic and on its pin tracks, and `logic:C2A` must fail on it.
+
+The committed views are the LEF files in `views/lef/`, the Liberty files in `views/lib/` and the Verilog models
 in `views/verilog/`. After a change to a cell, run `make views char publish` and commit the views.
 Sign-off's `rebuilt` check holds each committed view equal to the one just built.
 
@@ -80,8 +98,11 @@ for C2 at both corners), 2 s for its cross-checks and 37 s for sign-off.
 
 ## Sizing study
 
-`tools/c2_sizing.tcl` runs `benches/c2_sizing.sp` on the C2 schematic at the typical and slow corners
-and prints the switching delays, the input trip points and the node levels against the keeper. The
-sizes in `cells/C2/netlist.tcl` were chosen from its figures. Both corners take about a minute on one
-core, because the trip points are taken from a 100 ns input ramp. `tests/sizing.test` checks its
-figures at the typical corner against a DC sweep, an operating point and the written waveforms.
+`tclsh tools/sizing.tcl CELL` runs the cell's bench (`benches/c2_sizing.sp` for C2,
+`benches/c2a_sizing.sp` for C2A) on its schematic at the typical and slow corners and prints the
+switching delays, the input trip points and the node levels against the keeper. Each cell lists its
+measures, reported figures and level checks in `cells/CELL/sizing.tcl`, and the tool fails when a logic
+level or a keeper fight misses its limit. The sizes in `cells/C2/netlist.tcl` were chosen from these
+figures. Both corners take about a minute on one core for C2 and about half of that for C2A, because
+the trip points are taken from a 100 ns input ramp. `tests/sizing.test` checks the figures of both
+cells at the typical corner against a DC sweep, an operating point and the written waveforms.
