@@ -87,8 +87,8 @@ through a pool of workers (`CHAR_WORKERS` sets their count, which is otherwise t
 `char/liberty.tcl` writes `build/lib/ihp_async_<corner>.lib`, and `char/verilog.tcl` writes the specify
 block of `build/verilog/<CELL>.v` from the typical library, at 80 ps input slew and 5 fF load. The
 definitions behind each figure and the cross-checks are in `doc/characterisation.rst`, and the
-datasheet of C2 is `doc/datasheets/C2.rst`. After `make publish`, run `make datasheets` and commit the
-page and its picture, because CI holds the page equal to the committed Liberty files.
+datasheet of each cell is `doc/datasheets/<CELL>.rst`. After `make publish`, run `make datasheets` and
+commit the page and its picture, because CI holds the page equal to the committed Liberty files.
 
 `.ci/run` checks the tools, installs Tcl and tcllib where they are missing, runs `make test` with an
 empty HOME, prints the time of each stage and `signoff/pending`, and ends with the count of the
