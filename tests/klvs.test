@@ -26,14 +26,30 @@ proc run_folder {name files} {
     return $folder
 }
 
+# Draw C2 in a scratch project, because the unit tests run before the views are built
+proc draw_c2 {} {
+    global root scratch
+    set project [file join $scratch project]
+    file mkdir [file join $project cells]
+    foreach folder {lib tech tools} {
+        file copy [file join $root $folder] [file join $project $folder]
+    }
+    file copy [file join $root cells C2] [file join $project cells C2]
+    exec [info nameofexecutable] [file join $project lib netlist.tcl] C2 [file join $project build]
+    exec [file join $project tools run_magic.sh] C2
+    return [file join $project build]
+}
+puts "klvs.test: drawing C2"
+set drawn [draw_c2]
+
 # Make a build folder holding the GDS and CDL of C2
 proc build_folder {name {views {gds cdl}}} {
-    global root scratch
+    global drawn scratch
     set build [file join $scratch $name]
     file delete -force $build
     foreach view $views {
         file mkdir [file join $build $view]
-        file copy [file join $root build $view C2.$view] [file join $build $view C2.$view]
+        file copy [file join $drawn $view C2.$view] [file join $build $view C2.$view]
     }
     return $build
 }
