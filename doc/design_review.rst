@@ -49,9 +49,10 @@ Findings
        cores, against the 60 minutes allowed.
      - A budget of 120 CPU-minutes split by stage, 5 x 5 leaf tables, one ngspice run a table and the
        upset study at typ only. A pending row stands while CI is over.
-     - CI prints the time of each stage. With C2 characterised, ``taskset -c 0,1 .ci/run`` on a fresh
-       clone of commit 25dab62 took 132 s, of which the characterisation of C2 at both corners took
-       63 s and 121 CPU-seconds. The budget is measured again at each release.
+     - CI prints the time of each stage. With C2 and C2A characterised, ``taskset -c 0,1 .ci/run`` on
+       a fresh clone of commit cf574fd took 252 s, of which the characterisation of both cells at both
+       corners took 71 s and 136 CPU-seconds, and the kit's KLayout LVS of four cells 21 s. The
+       budget is measured again at each release.
    * - R5
      - critical
      - FIFO8X4 characterised like a leaf cell needs 1,568 points, or 5 to 7 CPU-hours.
