@@ -26,7 +26,7 @@ proc scratch_project {name {cell C2}} {
     set project [file join $scratch $name]
     file delete -force $project
     file mkdir [file join $project cells]
-    foreach folder {lib tools benches char} {
+    foreach folder {lib tools benches char signoff} {
         file copy [file join $root $folder] [file join $project $folder]
     }
     file copy [file join $root cells $cell] [file join $project cells $cell]
@@ -61,6 +61,13 @@ test missing-deck {a missing bench deck stops the driver} {
     lassign [sizing $project C2] status output
     list $status [string match "*no deck at*c2_sizing.sp*" $output]
 } {1 1}
+test missing-limits {a missing limits file stops the driver before any run} {
+    set project [scratch_project missing_limits]
+    file delete [file join $project signoff ihp_async.limits.toml]
+    lassign [sizing $project C2] status output
+    list $status [string match "*no limits file at*ihp_async.limits.toml*" $output] \
+        [file exists [file join $project build sizing]]
+} {1 1 0}
 test missing-source {a missing cells/C2/netlist.tcl stops the driver} {
     set project [scratch_project missing_source]
     file delete [file join $project cells C2 netlist.tcl]
@@ -340,7 +347,7 @@ proc compare {value reference} {
 # Run the bench and the second decks of a cell at the typical corner
 proc typical_runs {cell decks} {
     global cases scratch
-    lassign [lrange $sizing::corners 0 3] corner process supply temp
+    lassign [lrange [sizing::corners] 0 3] corner process supply temp
     set build [file join $scratch typical $cell]
     set netlist [sizing::write_netlist $cell $build]
     set runs [dict create]
@@ -365,7 +372,7 @@ proc typical_runs {cell decks} {
 }
 
 puts "sizing.test: typical corner against a second method"
-lassign [lrange $sizing::corners 0 3] - - supply -
+lassign [lrange [sizing::corners] 0 3] - - supply -
 foreach {cell decks} {
     C2  {trip_dc trip_dc.sp keeper_op keeper_op.sp}
     C2A {trip_dc c2a_trip_dc.sp keeper_op c2a_keeper_op.sp}

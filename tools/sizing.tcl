@@ -3,16 +3,20 @@
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Corners of signoff/ihp_async.limits.toml
-    variable corners {
-        typ_1p20V_25C   tt 1.20 25
-        slow_1p08V_125C ss 1.08 125
-    }
-
     variable units {ps 1e12 V 1}
     variable tables [dict create]
 }
 source [file join $sizing::root char ngspice.tcl]
+
+# Give the corners of the locked limits as name, process, supply and temperature
+proc sizing::corners {} {
+    variable root
+    set result {}
+    dict for {name corner} [ngspice::corners [file join $root signoff ihp_async.limits.toml]] {
+        lappend result $name [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]
+    }
+    return $result
+}
 
 # Record the sizing table of a cell
 proc sizing::table {cell body} {
@@ -239,7 +243,6 @@ proc sizing::run_corner {cell build corner process vdd temp netlist} {
 
 proc sizing::main {arguments} {
     variable root
-    variable corners
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
         error "usage: tools/sizing.tcl CELL ?BUILD?"
     }
@@ -249,8 +252,9 @@ proc sizing::main {arguments} {
     }
     set build [file normalize $build]
 
-    # Check the table, the kit and the bench before the netlist
+    # Check the table, the corners, the kit and the bench before the netlist
     load $cell
+    set corners [corners]
     ngspice::spiceinit
     set deck [deck $cell]
     if {![file isfile $deck]} {
