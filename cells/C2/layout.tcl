@@ -91,31 +91,10 @@ foreach column {1 3} {
 }
 slice::via1 $track_r $upad_y
 
-# QN lane in the upper gap, with the inverter gate contact at its end
-set ulane [expr {($ub + $wpq + $ut - $wnq) / 2.0}]
-set qn_pad [expr {$usd(8) - 0.13 - 0.18 - 0.08}]
-slice::rect poly [expr {$qn_pad - 0.15}] [expr {$ulane - 0.15}] [expr {$ugate(7) + 0.065}] [expr {$ulane + 0.15}]
-slice::rect pc [expr {$qn_pad - 0.08}] [expr {$ulane - 0.08}] [expr {$qn_pad + 0.08}] [expr {$ulane + 0.08}]
-slice::rect metal1 [expr {$track_qn - 0.12}] [expr {$ulane - 0.145}] [expr {$qn_pad + 0.08}] [expr {$ulane + 0.145}]
-slice::rect metal1 [expr {$usd(0) - 0.13}] [expr {$ub + $wpk - 0.10}] [expr {$usd(0) + 0.13}] [expr {$ut - $wk + 0.10}]
-
-# Q across the upper gap and out on its track
-slice::rect metal1 [expr {$usd(8) - 0.13}] [expr {$ub + $wpq - 0.10}] [expr {$usd(8) + 0.13}] [expr {$ut - $wnq + 0.10}]
-slice::rect metal1 [expr {$usd(8) - 0.13}] [expr {$ulane - 0.145}] [expr {$track_q + 0.105}] [expr {$ulane + 0.145}]
-slice::via1 $track_q $ulane
-slice::rect metal2 [expr {$track_q - 0.10}] [expr {$ulane - 0.15}] [expr {$track_q + 0.10}] $template::height
-
-# QN riser from the lower lane to the upper lane
-slice::via1 $track_qn $lane
-slice::via1 $track_qn $ulane
-slice::rect metal2 [expr {$track_qn - 0.10}] [expr {$lane - 0.15}] [expr {$track_qn + 0.10}] [expr {$ulane + 0.15}]
-
-# K to Q over the RESET_B track on Metal3
-slice::via1 $ugate(1) $upad_y
-slice::rect metal2 [expr {$ugate(1) - 0.10}] [expr {$upad_y - 0.38}] [expr {$ugate(1) + 0.10}] [expr {$upad_y + 0.38}]
-slice::via2 $ugate(1) $upad_y
-slice::via2 $track_q $upad_y
-slice::rect metal3 [expr {$ugate(1) - 0.15}] [expr {$upad_y - 0.105}] [expr {$track_q + 0.15}] [expr {$upad_y + 0.105}]
+# Keeper and output inverter wiring
+slice::output_stage [dict create keeper_x $usd(0) keeper_gate $ugate(1) inverter_gate $ugate(7) output_x $usd(8) \
+    keeper_p $wpk keeper_n $wk inverter_p $wpq inverter_n $wnq track_qn $track_qn track_q $track_q \
+    lane $lane pad_y $upad_y]
 
 # Widen the keeper's inner node to the least Metal1 area
 slice::rect metal1 [expr {$usd(2) - 0.13}] [expr {$ut - $wk - 0.20}] [expr {$usd(2) + 0.13}] [expr {$ut - 0.07}]

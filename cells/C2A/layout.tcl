@@ -89,31 +89,10 @@ set x $ugate(1)
 slice::rect poly [expr {$x - 0.065}] [expr {$ut + 0.02}] [expr {$x + 0.065}] $upad_y
 slice::gate_pad $x $upad_y
 
-# QN lane in the upper gap, with the inverter gate contact at its end
-set ulane [expr {($ub + $wpq + $ut - $wnq) / 2.0}]
-set qn_pad [expr {$usd(8) - 0.13 - 0.18 - 0.08}]
-slice::rect poly [expr {$qn_pad - 0.15}] [expr {$ulane - 0.15}] [expr {$ugate(7) + 0.065}] [expr {$ulane + 0.15}]
-slice::rect pc [expr {$qn_pad - 0.08}] [expr {$ulane - 0.08}] [expr {$qn_pad + 0.08}] [expr {$ulane + 0.08}]
-slice::rect metal1 [expr {min($track_qn - 0.12, $usd(0) - 0.13)}] [expr {$ulane - 0.145}] [expr {$qn_pad + 0.08}] [expr {$ulane + 0.145}]
-slice::rect metal1 [expr {$usd(0) - 0.13}] [expr {$ub + $wpk - 0.10}] [expr {$usd(0) + 0.13}] [expr {$ut - $wk + 0.10}]
-
-# Q across the upper gap and out on its track
-slice::rect metal1 [expr {$usd(8) - 0.13}] [expr {$ub + $wpq - 0.10}] [expr {$usd(8) + 0.13}] [expr {$ut - $wnq + 0.10}]
-slice::rect metal1 [expr {$usd(8) - 0.13}] [expr {$ulane - 0.145}] [expr {$track_q + 0.105}] [expr {$ulane + 0.145}]
-slice::via1 $track_q $ulane
-slice::rect metal2 [expr {$track_q - 0.10}] [expr {$ulane - 0.15}] [expr {$track_q + 0.10}] $template::height
-
-# QN riser from the lower lane to the upper lane
-slice::via1 $track_qn $lane
-slice::via1 $track_qn $ulane
-slice::rect metal2 [expr {$track_qn - 0.10}] [expr {$lane - 0.15}] [expr {$track_qn + 0.10}] [expr {$ulane + 0.15}]
-
-# K to Q on Metal3, clear of the Metal2 tracks
-slice::via1 $ugate(1) $upad_y
-slice::rect metal2 [expr {$ugate(1) - 0.10}] [expr {$upad_y - 0.38}] [expr {$ugate(1) + 0.10}] [expr {$upad_y + 0.38}]
-slice::via2 $ugate(1) $upad_y
-slice::via2 $track_q $upad_y
-slice::rect metal3 [expr {$ugate(1) - 0.15}] [expr {$upad_y - 0.105}] [expr {$track_q + 0.15}] [expr {$upad_y + 0.105}]
+# Keeper and output inverter wiring
+slice::output_stage [dict create keeper_x $usd(0) keeper_gate $ugate(1) inverter_gate $ugate(7) output_x $usd(8) \
+    keeper_p $wpk keeper_n $wk inverter_p $wpq inverter_n $wnq track_qn $track_qn track_q $track_q \
+    lane $lane pad_y $upad_y]
 
 # Upper supplies: PMOS sources down to VDD, NMOS sources joined and up to VSS
 set vdd_top [expr {$template::vdd_y + $template::vdd_width / 2.0}]
