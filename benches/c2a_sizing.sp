@@ -4,56 +4,54 @@ C2A sizing bench
 * temperature and the parameter vdd, and includes the C2A netlist.
 .include setup.sp
 
-.param slew=60p load=5f
+* The 20 to 80 % input slew is 80 ps, so a full swing takes slew / 0.6
+.param slew=80p load=5f
+.param ramp={slew/0.6}
 
 * Supplies
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* Drive the switching sequence
-Va a 0 PWL(0 0 2n 0 {2n+slew} {vdd} 5n {vdd} {5n+slew} 0 7n 0 {7n+slew} {vdd} 8n {vdd} {8n+slew} 0)
-Vp p 0 PWL(0 0 3n 0 {3n+slew} {vdd} 4n {vdd} {4n+slew} 0 6n 0 {6n+slew} {vdd})
+* Drive the switching sequence, one edge every 2 ns
+Va a 0 PWL(0 0 1n 0 {1n+ramp} {vdd} 7n {vdd} {7n+ramp} 0 11n 0 {11n+ramp} {vdd} 13n {vdd}
++ {13n+ramp} 0)
+Vp p 0 PWL(0 0 3n 0 {3n+ramp} {vdd} 5n {vdd} {5n+ramp} 0 9n 0 {9n+ramp} {vdd} 15n {vdd}
++ {15n+ramp} 0)
 X1 a p q vdd vss C2A
 Cq q 0 {load}
 
-* Ramp A slowly with P high to find the trip points, as in the C2 bench
-Vramp ramp 0 PWL(0 0 0.5n 0 100.5n {vdd} 200.5n 0)
-Xtrip ramp vdd qtrip vdd vss C2A
-Ctrip qtrip 0 {load}
-
-* Hold Q at its old value so the keeper stays fully on against the switching stack
-Xfall vdd vdd qfall vdd vss C2A
-Vqfall qfall 0 0
-Xrise vss vss qrise vdd vss C2A
-Vqrise qrise 0 {vdd}
-
-.tran 1p 201n 0 5p
+.tran 1p 17n 0 5p
 
 * Delay from the last input to Q
 .meas tran tp_rise_p TRIG v(p) VAL={vdd/2} TD=2.9n RISE=1 TARG v(q) VAL={vdd/2} TD=2.9n RISE=1
-.meas tran tp_fall_p_low TRIG v(a) VAL={vdd/2} TD=4.9n FALL=1 TARG v(q) VAL={vdd/2} TD=4.9n FALL=1
-.meas tran tp_rise_a TRIG v(a) VAL={vdd/2} TD=6.9n RISE=1 TARG v(q) VAL={vdd/2} TD=6.9n RISE=1
-.meas tran tp_fall_p_high TRIG v(a) VAL={vdd/2} TD=7.9n FALL=1 TARG v(q) VAL={vdd/2} TD=7.9n FALL=1
+.meas tran tp_fall_p_low TRIG v(a) VAL={vdd/2} TD=6.9n FALL=1 TARG v(q) VAL={vdd/2} TD=6.9n FALL=1
+.meas tran tp_rise_a TRIG v(a) VAL={vdd/2} TD=10.9n RISE=1 TARG v(q) VAL={vdd/2} TD=10.9n RISE=1
+.meas tran tp_fall_p_high TRIG v(a) VAL={vdd/2} TD=12.9n FALL=1 TARG v(q) VAL={vdd/2} TD=12.9n FALL=1
 
-* Time QN through the keeper fight
-.meas tran qn_fall_p TRIG v(x1.qn) VAL={0.9*vdd} TD=2.9n FALL=1 TARG v(x1.qn) VAL={0.1*vdd} TD=2.9n FALL=1
-.meas tran qn_rise_p_low TRIG v(x1.qn) VAL={0.1*vdd} TD=4.9n RISE=1 TARG v(x1.qn) VAL={0.9*vdd} TD=4.9n RISE=1
-.meas tran qn_fall_a TRIG v(x1.qn) VAL={0.9*vdd} TD=6.9n FALL=1 TARG v(x1.qn) VAL={0.1*vdd} TD=6.9n FALL=1
-.meas tran qn_rise_p_high TRIG v(x1.qn) VAL={0.1*vdd} TD=7.9n RISE=1 TARG v(x1.qn) VAL={0.9*vdd} TD=7.9n RISE=1
+* Charge from the supply over two full cycles of Q, P last and then A last on the rise
+.meas tran charge_cycle_p INTEG i(vdd) FROM=0.9n TO=8.9n
+.meas tran charge_cycle_a INTEG i(vdd) FROM=8.9n TO=16.9n
 
-* Time Q into the load
-.meas tran q_rise TRIG v(q) VAL={0.1*vdd} TD=2.9n RISE=1 TARG v(q) VAL={0.9*vdd} TD=2.9n RISE=1
-.meas tran q_fall TRIG v(q) VAL={0.9*vdd} TD=4.9n FALL=1 TARG v(q) VAL={0.1*vdd} TD=4.9n FALL=1
+* Excursion of QN during the input edges that leave Q alone
+.meas tran qn_min_a MIN v(x1.qn) FROM=1n TO=2n
+.meas tran qn_max_p MAX v(x1.qn) FROM=5n TO=6n
+.meas tran qn_min_p_rise MIN v(x1.qn) FROM=9n TO=10n
+.meas tran qn_min_p_fall MIN v(x1.qn) FROM=15n TO=16n
 
-* Check that Q holds from the input edge on, so a glitch through the keeper is caught as well
-.meas tran q_hold_low_a MAX v(q) FROM=2n TO=2.95n
-.meas tran q_hold_high_p MIN v(q) FROM=4n TO=4.95n
+* Level of QN at the end of each kept state, A high and P low
+.meas tran qn_kept_high FIND v(x1.qn) AT=2.9n
+.meas tran qn_kept_low FIND v(x1.qn) AT=6.9n
 
-* Trip points and fight levels
-.meas tran vtrip_rise FIND v(ramp) WHEN v(xtrip.qn)={vdd/2} FALL=1
-.meas tran vtrip_fall FIND v(ramp) WHEN v(xtrip.qn)={vdd/2} RISE=1
-.meas tran qn_fight_low FIND v(xfall.qn) AT=20n
-.meas tran qn_fight_high FIND v(xrise.qn) AT=20n
+* Levels of Q, from each edge that leaves Q alone and after each edge that switches it
+.meas tran q_low_start MAX v(q) FROM=0 TO=0.95n
+.meas tran q_low_hold_a MAX v(q) FROM=1n TO=2.95n
+.meas tran q_high_p MIN v(q) FROM=4n TO=4.95n
+.meas tran q_high_hold_p MIN v(q) FROM=5n TO=6.95n
+.meas tran q_low_p_low MAX v(q) FROM=8n TO=8.95n
+.meas tran q_low_hold_p MAX v(q) FROM=9n TO=10.95n
+.meas tran q_high_a MIN v(q) FROM=12n TO=12.95n
+.meas tran q_low_p_high MAX v(q) FROM=14n TO=14.95n
+.meas tran q_low_hold_p_fall MAX v(q) FROM=15n TO=17n
 
 .control
 set num_threads=1
@@ -62,7 +60,7 @@ run
 * Write the switching waveforms with one time column
 set wr_singlescale
 set wr_vecnames
-wrdata c2a_sizing.data v(a) v(p) v(q) v(x1.qn)
+wrdata c2a_sizing.data v(a) v(p) v(q) v(x1.qn) i(vdd)
 
 * Quit here, because ngspice -b runs the analysis a second time after the control block otherwise
 quit

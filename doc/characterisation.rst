@@ -380,3 +380,228 @@ The cross-checks cover one point of the A to Q delay tables, one point of the B 
 and the capacitance of every input, at typ_1p20V_25C only. The output transitions, the RESET_B arcs,
 the input energies, leakage, recovery, removal and the least pulse width are not checked against a
 second method, and nothing at slow_1p08V_125C is.
+
+Retention
+---------
+
+The keepers of C2 and C2A are switched off by the inputs, so they hold QN only while the inputs
+disagree. The benches ``benches/c2_retention.sp`` and ``benches/c2a_retention.sp`` hold each such
+state with the inputs at the rails and read QN, not Q, because QN can drift a third of the supply
+before the output inverter moves Q. Each state is reached by input edges, with RESET_B released at
+1 ns and high from then on.
+
+.. list-table:: Kept states
+   :header-rows: 1
+
+   * - instance
+     - inputs during the hold
+     - QN
+     - sequence before the hold
+   * - C2 ``Xlow10``
+     - A=1 B=0
+     - low
+     - A and B rise, then B falls
+   * - C2 ``Xlow01``
+     - A=0 B=1
+     - low
+     - A and B rise, then A falls
+   * - C2 ``Xhigh10``
+     - A=1 B=0
+     - high
+     - A and B rise and fall, then A rises
+   * - C2 ``Xhigh01``
+     - A=0 B=1
+     - high
+     - A and B rise and fall, then B rises
+   * - C2A ``Xlow``
+     - A=1 P=0
+     - low
+     - P and then A rise, then P falls
+   * - C2A ``Xhigh``
+     - A=1 P=0
+     - high
+     - A rises and falls with P high, P falls, then A rises
+
+The last edge of every instance is at 6 ns and the hold is measured from 8 ns for 100 us. For each
+instance the bench prints the largest distance of QN from its rail over the hold, on either side of
+the rail, as a share of the supply (``droop_low10`` and so on), and ``droop_share`` is the largest
+of them. The rows ``c2_retention`` and ``c2a_retention`` allow at most 0.05 at 125 C. Both corners
+are run at that temperature, so typ_1p20V_25C stands for tt at 1.2 V and 125 C here. The decks use
+Gear integration with ``reltol=1e-5``. With the default trapezoidal rule, the long steps of the hold
+ring on a floating QN and read about 0.02 of the supply high, and the default ``reltol`` leaves about
+1 mV of noise on a kept node.
+
+Choosing the hold
+~~~~~~~~~~~~~~~~~
+
+The hold must be long enough that a cell without its keeper fails the row on leakage. That copy was
+made by deleting pKA, pKB, pKQ, nKA, nKB, nKQ and nKR from ``cells/C2/netlist.tcl`` and pKP, pKQ,
+nKA and nKQ from ``cells/C2A/netlist.tcl`` in a scratch copy of the project, and writing the
+netlists with ``tclsh lib/netlist.tcl CELL build``. The tables give ``droop_share`` of both versions
+from::
+
+    signoff sim build/retention.toml c2_retention --schematic --at hold=10n,100n,1u,3u,10u,30u,100u
+    signoff sim build/retention.toml c2a_retention --schematic --at hold=10n,100n,1u,3u,10u,30u,100u
+
+where ``build/retention.toml`` was a copy of ``signoff/ihp_async.toml``. The runs were made on the
+working tree over commit 031567a, with the placeholder sizes of the redrawn schematics (every keeper
+device 0.15 um wide, pR of C2 0.15 um).
+
+.. list-table:: C2, droop_share against the hold
+   :header-rows: 1
+
+   * - hold
+     - keeper, typ
+     - keeper, slow
+     - no keeper, typ
+     - no keeper, slow
+   * - 10 ns
+     - 0.00039
+     - 0.00059
+     - 0.073
+     - 0.077
+   * - 100 ns
+     - 0.00035
+     - 0.00052
+     - 0.100
+     - 0.088
+   * - 1 us
+     - 0.00034
+     - 0.00046
+     - 0.391
+     - 0.190
+   * - 3 us
+     - 0.00034
+     - 0.00046
+     - 0.621
+     - 0.342
+   * - 10 us
+     - 0.00034
+     - 0.00046
+     - 0.960
+     - 0.560
+   * - 30 us
+     - 0.00034
+     - 0.00046
+     - 0.960
+     - 0.945
+   * - 100 us
+     - 0.00034
+     - 0.00046
+     - 0.960
+     - 0.968
+
+.. list-table:: C2A, droop_share against the hold
+   :header-rows: 1
+
+   * - hold
+     - keeper, typ
+     - keeper, slow
+     - no keeper, typ
+     - no keeper, slow
+   * - 10 ns
+     - 0.00040
+     - 0.00061
+     - 0.064
+     - 0.070
+   * - 100 ns
+     - 0.00035
+     - 0.00053
+     - 0.072
+     - 0.077
+   * - 1 us
+     - 0.00028
+     - 0.00046
+     - 0.215
+     - 0.092
+   * - 3 us
+     - 0.00028
+     - 0.00046
+     - 0.489
+     - 0.094
+   * - 10 us
+     - 0.00028
+     - 0.00046
+     - 0.823
+     - 0.350
+   * - 30 us
+     - 0.00028
+     - 0.00046
+     - 0.883
+     - 0.653
+   * - 100 us
+     - 0.00028
+     - 0.00046
+     - 0.883
+     - 0.931
+
+Without the keeper, the last input edge couples into the floating QN and pushes it past its rail,
+below VSS after a falling edge and above VDD after a rising one. In the worst instance the step is
+0.06 to 0.08 of the supply. At a hold of 10 ns the copy fails on that step alone, which is less than
+twice the limit and depends on the capacitances of QN, so it can change with the layout.
+After the step, QN leaks towards a balance point a little below VDD, whatever value it stored, and a
+stored zero gets there slowest in C2A at the slow corner. The hold of 100 us is the shortest of the
+tried values at which the stored zero of every copy has reached its balance point at both corners,
+0.88 to 0.97 of the supply away from VSS.
+
+With the keeper the figure does not grow with the hold. Its largest value is found at the start of
+the window, where QN is still settling after the last edge, and the small changes below 1 us come
+from the finer time step of the short runs, which is a 500th of the hold. A run of either bench takes
+one to two seconds of CPU time at each corner, with sign-off's own work included.
+
+Figures
+~~~~~~~
+
+You rerun the benches on the schematic with::
+
+    signoff sim signoff/ihp_async.toml c2_retention --schematic
+    signoff sim signoff/ihp_async.toml c2a_retention --schematic
+
+The figures below come from the same commands on ``build/retention.toml`` and on its scratch copy
+without the keeper, with the hold of 100 us, on the schematics named above.
+
+.. list-table:: Distance of QN from its rail at 125 C, share of the supply
+   :header-rows: 1
+
+   * - state
+     - keeper, typ
+     - keeper, slow
+     - no keeper, typ
+     - no keeper, slow
+   * - C2, A=1 B=0, QN low
+     - 0.000026
+     - 0.0000056
+     - 0.960
+     - 0.968
+   * - C2, A=0 B=1, QN low
+     - 0.00024
+     - 0.00031
+     - 0.953
+     - 0.966
+   * - C2, A=1 B=0, QN high
+     - 0.00034
+     - 0.00046
+     - 0.040
+     - 0.033
+   * - C2, A=0 B=1, QN high
+     - 0.000041
+     - 0.000061
+     - 0.070
+     - 0.076
+   * - C2A, A=1 P=0, QN low
+     - 0.000015
+     - 0.0000032
+     - 0.883
+     - 0.931
+   * - C2A, A=1 P=0, QN high
+     - 0.00028
+     - 0.00046
+     - 0.117
+     - 0.093
+
+Note that the balance point of a floating QN lies 0.03 to 0.12 of the supply below VDD, so a stored
+one without its keeper fails the row only by the coupled step or not at all. A cell that loses only
+the pull-up half of its keeper is therefore caught by a thin margin. In the same kind of scratch copy
+with only the keeper PMOS deleted, ``droop_share`` was 0.098 (typ) and 0.073 (slow) for C2 and 0.279
+and 0.124 for C2A. With only the keeper NMOS deleted, the stored zero flipped in both cells (1.00 at
+both corners).

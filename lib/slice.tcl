@@ -109,6 +109,16 @@ proc slice::device {model w x y} {
     return $name
 }
 
+# Give the offset from a device's centre of the contact row nearest it, as the kit's generator
+# stacks contacts at a 0.34 um pitch with 0.07 um of diffusion beyond the outer ones
+proc slice::contact_offset {w} {
+    set count [expr {int(floor(($w - 0.30) / 0.34 + 1e-9)) + 1}]
+    if {$count < 1} {
+        set count 1
+    }
+    return [expr {$count % 2 ? 0.0 : -0.17}]
+}
+
 # Place one transistor of a netlist cell with its diffusion edge on a band
 proc slice::transistor {cell device x edge side} {
     set model [netlist::param $cell $device model]
@@ -134,6 +144,13 @@ proc slice::via2 {x y} {
     rect metal2 [expr {$x - 0.10}] [expr {$y - 0.15}] [expr {$x + 0.10}] [expr {$y + 0.15}]
     rect metal3 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
     rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# Drop a Via1 and a Via2 on top of it, from Metal1 to Metal3, with Metal2 grown to its least area
+proc slice::via_stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.28}] [expr {$x + 0.13}] [expr {$y + 0.28}]
 }
 
 # Gate contact with its poly and Metal1 pads

@@ -3,7 +3,7 @@
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib slice.tcl]
 source [file join $slice::root cells C2 pins.tcl]
 
-set slice_width 3.84
+set slice_width $width
 set h $template::height
 slice::array_begin ARRAY_C2 [expr {2 * $slice_width}] [expr {2 * $h}]
 

@@ -4,11 +4,12 @@ source [file join [file dirname [file dirname [file dirname [file normalize [inf
 source [file join $slice::root cells ARRAY_C2A netlist.tcl]
 source [file join $slice::root cells C2 pins.tcl]
 set c2_pins $pins
+set widths [dict create C2 $width]
 source [file join $slice::root cells C2A pins.tcl]
 set c2a_pins $pins
+dict set widths C2A $width
 
-set widths [dict create C2 3.84 C2A 3.36]
-set column_x {0 3.84 7.20}
+set column_x [list 0 [dict get $widths C2] [expr {[dict get $widths C2] + [dict get $widths C2A]}]]
 set h $template::height
 slice::array_begin ARRAY_C2A [expr {[lindex $column_x 2] + [dict get $widths C2]}] [expr {3 * $h}]
 

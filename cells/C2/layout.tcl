@@ -4,8 +4,6 @@ source [file join [file dirname [file dirname [file dirname [file normalize [inf
 source [file join $slice::root cells C2 netlist.tcl]
 source [file join $slice::root cells C2 pins.tcl]
 
-set width 3.84
-set pitch 0.51
 slice::begin C2 $width
 slice::frame
 
@@ -16,97 +14,183 @@ set ut [template::upper $template::nmos_bottom]
 foreach {name variable} {A track_a B track_b RESET_B track_r Q track_q} {
     set $variable [template::track_x [slice::pin_track $pins $name] $width]
 }
-set track_qn $track_a
-
-# Lower row: core stacks on shared diffusion, gates A B RESET_B
-set x0 0.675
-foreach {column nmos pmos} {1 nA pA 3 nB pB 5 nR pR} {
-    set x [expr {$x0 + $column * $pitch / 2.0}]
-    set wn [slice::transistor C2 $nmos $x $nb bottom]
-    set wp [slice::transistor C2 $pmos $x $pt top]
-    set gate($column) $x
-}
-set nt [expr {$nb + $wn}]
-set pb [expr {$pt - $wp}]
-foreach column {0 2 4 6} {
-    set sd($column) [expr {$x0 + $column * $pitch / 2.0}]
-}
-
-# Join the gates across the gap and to their pads below the NMOS
 set pad_y [expr {($template::pad_bottom + $template::pad_top) / 2.0}]
-foreach column {1 3 5} {
-    set x $gate($column)
-    slice::rect poly [expr {$x - 0.065}] [expr {$nt + 0.02}] [expr {$x + 0.065}] [expr {$pb - 0.02}]
+set upad_y [template::upper $pad_y]
+set vdd_bottom [expr {$template::vdd_y - $template::vdd_width / 2.0}]
+set vdd_top [expr {$template::vdd_y + $template::vdd_width / 2.0}]
+set vss_bottom [template::upper $template::vss_top]
+
+# Check the widths that the shared contacts assume
+set wn [netlist::param C2 nA1 w]
+set wp [netlist::param C2 pA1 w]
+foreach device {nB1 nB2 nA2} {
+    if {[netlist::param C2 $device w] != $wn} {
+        error "$device shares contacts with nA1 and must be as wide"
+    }
+}
+foreach device {pB1 pB2 pA2} {
+    if {[netlist::param C2 $device w] != $wp} {
+        error "$device shares contacts with pA1 and must be as wide"
+    }
+}
+if {$wn >= 0.64 || $wp >= 0.64} {
+    error "the path devices must have one contact row, so they must be narrower than 0.64 um"
+}
+
+# Lower row, path strips: NMOS rf A m1 B QN A m2 B rf and PMOS VDD A n1 B QN A n2 B VDD
+set x0 0.675
+for {set column 0} {$column <= 8} {incr column} {
+    set at($column) [expr {$x0 + $column * 0.51 / 2.0}]
+}
+set n_mid [expr {$nb + $wn / 2.0}]
+set p_mid [expr {$pt - $wp / 2.0}]
+foreach {column nmos pmos} {1 nA1 pA1 3 nB1 pB1 5 nA2 pA2 7 nB2 pB2} {
+    slice::transistor C2 $nmos $at($column) $nb bottom
+    slice::transistor C2 $pmos $at($column) $pt top
+    slice::rect poly [expr {$at($column) - 0.065}] [expr {$nb + $wn + 0.02}] \
+        [expr {$at($column) + 0.065}] [expr {$pt - $wp - 0.02}]
+}
+
+# Lower row, reset pair on its own diffusion, one active space to the right. nR carries both paths,
+# so it reaches from the top of the stack band down into the pad row, which holds no pad there; its
+# gate must stay 0.30 um from the tap's pSD
+set reset [expr {$at(8) + 0.15 + 0.21 + 0.405}]
+set reset_bottom [expr {$template::nmos_top - [netlist::param C2 nR w]}]
+if {$reset_bottom < 0.75} {
+    error "nR reaches within 0.30 um of the substrate tap's pSD"
+}
+set wnr [slice::transistor C2 nR $reset $reset_bottom bottom]
+set wpr [slice::transistor C2 pR $reset $pt top]
+slice::rect poly [expr {$reset - 0.065}] [expr {$reset_bottom + $wnr + 0.02}] [expr {$reset + 0.065}] [expr {$pt - $wpr - 0.02}]
+set reset_left [expr {$reset - 0.255}]
+set reset_right [expr {$reset + 0.255}]
+
+# Pads below the NMOS for the pins; each input joins its second gate across the gap
+foreach column {1 3} {
+    set x $at($column)
     slice::rect poly [expr {$x - 0.065}] $pad_y [expr {$x + 0.065}] [expr {$nb - 0.02}]
     slice::gate_pad $x $pad_y
 }
-
-# Pins A and B, and the RESET_B feed-through
-foreach track [list $track_a $track_b $track_r] {
-    slice::via1 $track $pad_y
-}
+slice::via1 $track_a $pad_y
+slice::via1 $track_b $pad_y
 slice::rect metal2 [expr {$track_a - 0.10}] 0 [expr {$track_a + 0.10}] [expr {$pad_y + 0.15}]
 slice::rect metal2 [expr {$track_b - 0.10}] 0 [expr {$track_b + 0.10}] [expr {$pad_y + 0.15}]
-slice::rect metal2 [expr {$track_r - 0.10}] 0 [expr {$track_r + 0.10}] $template::height
-
-# QN lane in the lower gap, from the NMOS drain to both PMOS QN contacts
-set lane [expr {($nt + $pb) / 2.0}]
-slice::rect metal1 [expr {$sd(0) - 0.13}] [expr {$lane - 0.145}] [expr {$sd(6) + 0.13}] [expr {$lane + 0.145}]
-slice::rect metal1 [expr {$sd(0) - 0.13}] [expr {$nt - 0.10}] [expr {$sd(0) + 0.13}] [expr {$pb + 0.10}]
-slice::rect metal1 [expr {$sd(6) - 0.13}] [expr {$lane - 0.13}] [expr {$sd(6) + 0.13}] [expr {$pb + 0.10}]
-
-# VDD from the shared PMOS source, VSS from the stack foot around the RESET_B pad
-set vdd_bottom [expr {$template::vdd_y - $template::vdd_width / 2.0}]
-slice::rect metal1 [expr {$sd(4) - 0.13}] [expr {$pt - 0.10}] [expr {$sd(4) + 0.13}] [expr {$vdd_bottom + 0.05}]
-set jog [expr {$gate(5) + 0.15 + 0.18}]
-slice::rect metal1 [expr {$sd(6) - 0.13}] [expr {$nb + 0.07}] [expr {$jog + 0.16}] [expr {$nb + 0.23}]
-slice::rect metal1 $jog [expr {$template::vss_top - 0.05}] [expr {$jog + 0.16}] [expr {$nb + 0.23}]
-
-# Upper row: keeper and output inverter, gates K RESET_B QN
-set x1 [expr {$track_r - 1.5 * $pitch}]
-foreach column {0 2 4 6 8} {
-    set usd($column) [expr {$x1 + $column * $pitch / 2.0}]
-}
-foreach column {1 3 7} {
-    set ugate($column) [expr {$x1 + $column * $pitch / 2.0}]
-}
-set wk [slice::transistor C2 nK $ugate(1) $ut top]
-slice::transistor C2 nRK $ugate(3) $ut top
-set wnq [slice::transistor C2 nQ $ugate(7) $ut top]
-set wpk [slice::transistor C2 pK $ugate(1) $ub bottom]
-set wpq [slice::transistor C2 pQ $ugate(7) $ub bottom]
-
-# Join the K and QN gates across the upper gap
-foreach {column wp wn} [list 1 $wpk $wk 7 $wpq $wnq] {
-    set x $ugate($column)
-    slice::rect poly [expr {$x - 0.065}] [expr {$ub + $wp + 0.02}] [expr {$x + 0.065}] [expr {$ut - $wn - 0.02}]
+set a_y 2.40
+set b_y 1.90
+foreach {first second y} [list 1 5 $a_y 3 7 $b_y] {
+    slice::gate_pad $at($first) $y
+    slice::gate_pad $at($second) $y
+    slice::rect metal1 $at($first) [expr {$y - 0.08}] $at($second) [expr {$y + 0.08}]
 }
 
-# K and RESET_B pads above the keeper
-set upad_y [template::upper $pad_y]
-foreach column {1 3} {
-    set x $ugate($column)
-    slice::rect poly [expr {$x - 0.065}] [expr {$ut + 0.02}] [expr {$x + 0.065}] $upad_y
-    slice::gate_pad $x $upad_y
+# Lower supplies and the reset foot
+foreach x [list $at(0) $at(8) $reset_right] {
+    slice::rect metal1 [expr {$x - 0.13}] [expr {$p_mid - 0.08}] [expr {$x + 0.13}] [expr {$vdd_bottom + 0.05}]
 }
-slice::via1 $track_r $upad_y
+slice::rect metal1 [expr {$reset_right - 0.13}] [expr {$template::vss_top - 0.05}] [expr {$reset_right + 0.13}] [expr {$reset_bottom + 0.23}]
+slice::rect metal1 [expr {$at(8) - 0.13}] [expr {$nb + 0.07}] [expr {$reset_left + 0.13}] [expr {$nb + 0.23}]
 
-# Keeper and output inverter wiring
-slice::output_stage [dict create keeper_x $usd(0) keeper_gate $ugate(1) inverter_gate $ugate(7) output_x $usd(8) \
-    keeper_p $wpk keeper_n $wk inverter_p $wpq inverter_n $wnq track_qn $track_qn track_q $track_q \
-    lane $lane pad_y $upad_y]
-
-# Widen the keeper's inner node to the least Metal1 area
-slice::rect metal1 [expr {$usd(2) - 0.13}] [expr {$ut - $wk - 0.20}] [expr {$usd(2) + 0.13}] [expr {$ut - 0.07}]
-
-# Upper supplies: PMOS sources down to VDD, NMOS sources up to VSS
-set vdd_top [expr {$template::vdd_y + $template::vdd_width / 2.0}]
-foreach column {2 6} {
-    slice::rect metal1 [expr {$usd($column) - 0.13}] [expr {$vdd_top - 0.05}] [expr {$usd($column) + 0.13}] [expr {$ub + 0.10}]
+# Both rf contacts joined on Metal3 above the strip; the left stack sits 0.03 um right of its contact
+# to keep 0.21 um from a power strap in the reserved column
+set rf_y [expr {$nb + 0.45}]
+set rf_left [expr {$at(0) + 0.03}]
+foreach {column x} [list 0 $rf_left 8 $at(8)] {
+    slice::rect metal1 [expr {$at($column) - 0.13}] [expr {$n_mid - 0.08}] [expr {$at($column) + 0.13}] [expr {$rf_y + 0.145}]
+    slice::via_stack $x $rf_y
 }
-set vss_bottom [template::upper $template::vss_top]
-slice::rect metal1 [expr {$usd(4) - 0.13}] [expr {$ut - 0.23}] [expr {$usd(6) + 0.13}] [expr {$ut - 0.07}]
-slice::rect metal1 [expr {$usd(6) - 0.13}] [expr {$ut - 0.10}] [expr {$usd(6) + 0.13}] [expr {$vss_bottom + 0.05}]
+slice::rect metal3 [expr {$rf_left - 0.15}] [expr {$rf_y - 0.105}] [expr {$at(8) + 0.15}] [expr {$rf_y + 0.105}]
+
+# RESET_B along the pad row on Metal2, up the right edge of the lower row, and to its pad in the gap
+set track_reset_up [expr {$width - 0.22}]
+set reset_y 1.95
+set reset_low 0.20
+slice::rect metal2 [expr {$track_r - 0.13}] 0 [expr {$track_r + 0.13}] [expr {$reset_low + 0.36}]
+slice::via2 $track_r $reset_low
+slice::via2 $track_reset_up $reset_low
+slice::rect metal3 [expr {$track_r - 0.15}] [expr {$reset_low - 0.105}] [expr {$track_reset_up + 0.15}] [expr {$reset_low + 0.105}]
+slice::gate_pad $reset $reset_y
+slice::via1 $track_reset_up $reset_y
+slice::rect metal1 $reset [expr {$reset_y - 0.145}] $track_reset_up [expr {$reset_y + 0.145}]
+
+# Inner nodes and QN rise to the upper row on Metal2: m1 and m2 step aside over the gap
+set via_low [expr {$nb + 0.28}]
+set step_y 2.05
+foreach column {2 4 6} {
+    slice::via1 $at($column) $via_low
+    slice::rect metal1 [expr {$at($column) - 0.13}] [expr {$nb + 0.07}] [expr {$at($column) + 0.13}] [expr {$via_low + 0.22}]
+}
+foreach {column target} {2 0 6 8} {
+    slice::rect metal2 [expr {$at($column) - 0.10}] [expr {$via_low - 0.15}] [expr {$at($column) + 0.10}] [expr {$step_y + 0.15}]
+    slice::rect metal2 [expr {min($at($column), $at($target)) - 0.10}] [expr {$step_y - 0.15}] \
+        [expr {max($at($column), $at($target)) + 0.10}] [expr {$step_y + 0.15}]
+}
+foreach column {2 4 6} {
+    slice::via1 $at($column) $p_mid
+    slice::rect metal1 [expr {$at($column) - 0.13}] [expr {$p_mid - 0.22}] [expr {$at($column) + 0.13}] [expr {$pt - 0.07}]
+}
+set track_m1 $at(0)
+set track_n1 $at(2)
+set track_qn $at(4)
+set track_n2 $at(6)
+set track_m2 $at(8)
+
+# QN from the reset PMOS back to the riser on Metal3, over the gap lanes
+set link_y 2.85
+slice::rect metal1 [expr {$reset_left - 0.13}] [expr {$link_y - 0.145}] [expr {$reset_left + 0.13}] [expr {$pt - 0.07}]
+slice::via_stack $reset_left $link_y
+slice::via2 $track_qn $link_y
+slice::rect metal3 [expr {$track_qn - 0.15}] [expr {$link_y - 0.105}] [expr {$reset_left + 0.15}] [expr {$link_y + 0.105}]
+
+# Upper row: keeper bridges on one Q column, pK over the PMOS ends and nK under the NMOS ends
+set bridge $track_qn
+set y_pk [expr {$ub + 0.15}]
+set y_nk [expr {$ut - 0.15}]
+set wpk [netlist::param C2 pK w]
+set wnk [netlist::param C2 nK w]
+slice::device sg13_lv_pmos $wpk $bridge $y_pk
+slice::device sg13_lv_nmos $wnk $bridge $y_nk
+slice::rect poly [expr {$bridge - 0.065}] [expr {$y_pk + $wpk / 2.0 + 0.02}] [expr {$bridge + 0.065}] [expr {$y_nk - $wnk / 2.0 - 0.02}]
+set bridge_left [expr {$bridge - 0.285}]
+set bridge_right [expr {$bridge + 0.285}]
+foreach {track y side} [list $track_n1 $y_pk left $track_n2 $y_pk right $track_m1 $y_nk left $track_m2 $y_nk right] {
+    set contact [expr {$side eq "left" ? $bridge_left : $bridge_right}]
+    slice::via1 $track $y
+    slice::rect metal1 [expr {min($track, $contact) - 0.13}] [expr {$y - 0.08}] [expr {max($track, $contact) + 0.13}] [expr {$y + 0.08}]
+}
+foreach {track low high} [list $track_n1 $p_mid $y_pk $track_n2 $p_mid $y_pk $track_m1 $step_y $y_nk $track_m2 $step_y $y_nk] {
+    slice::rect metal2 [expr {$track - 0.10}] [expr {$low - 0.15}] [expr {$track + 0.10}] [expr {$high + 0.15}]
+}
+
+# Upper row: output inverter at the right, its drain on the Q track
+set inverter [expr {$track_q + 0.255}]
+set wpq [slice::transistor C2 pQ $inverter $ub bottom]
+set wnq [slice::transistor C2 nQ $inverter $ut top]
+set inverter_source [expr {$inverter + 0.255}]
+slice::rect poly [expr {$inverter - 0.065}] [expr {$ub + $wpq + 0.02}] [expr {$inverter + 0.065}] [expr {$ut - $wnq - 0.02}]
+slice::rect metal1 [expr {$inverter_source - 0.13}] [expr {$vdd_top - 0.05}] [expr {$inverter_source + 0.13}] [expr {$ub + 0.20}]
+slice::rect metal1 [expr {$inverter_source - 0.13}] [expr {$ut - 0.20}] [expr {$inverter_source + 0.13}] [expr {$vss_bottom + 0.05}]
+slice::via1 $track_q [expr {$ub + $wpq / 2.0}]
+slice::via1 $track_q [expr {$ut - $wnq / 2.0}]
+slice::rect metal2 [expr {$track_q - 0.10}] [expr {$ub + $wpq / 2.0 - 0.15}] [expr {$track_q + 0.10}] $template::height
+
+# Q to the bridge gate, under the QN lane
+set q_y [expr {$y_pk + 0.50}]
+slice::gate_pad $bridge $q_y
+slice::rect metal1 $bridge [expr {$q_y - 0.08}] [expr {$track_q + 0.13}] [expr {$q_y + 0.08}]
+
+# QN lane across the upper gap: riser to the inverter gate
+set qn_y [expr {$ub + $wpq + 0.42}]
+slice::via1 $track_qn $qn_y
+slice::rect metal2 [expr {$track_qn - 0.10}] [expr {$via_low - 0.15}] [expr {$track_qn + 0.10}] [expr {$qn_y + 0.15}]
+slice::gate_pad $inverter $qn_y
+slice::rect metal1 [expr {$track_qn - 0.105}] [expr {$qn_y - 0.08}] $inverter [expr {$qn_y + 0.08}]
+
+# RESET_B up to the upper pad row, back over the cell on Metal3, and up to the top edge
+slice::rect metal2 [expr {$track_reset_up - 0.10}] [expr {$reset_low - 0.15}] [expr {$track_reset_up + 0.10}] [expr {$upad_y + 0.15}]
+slice::via2 $track_reset_up $upad_y
+slice::via2 $track_r $upad_y
+slice::rect metal3 [expr {$track_r - 0.15}] [expr {$upad_y - 0.105}] [expr {$track_reset_up + 0.15}] [expr {$upad_y + 0.105}]
+slice::rect metal2 [expr {$track_r - 0.13}] [expr {$upad_y - 0.28}] [expr {$track_r + 0.13}] $template::height
 
 # Ports
 foreach {name track edge direction} $pins {

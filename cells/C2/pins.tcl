@@ -1,4 +1,6 @@
-# C2 signal pins: name, Metal2 track, edge
+# C2 slice width and signal pins: name, Metal2 track, edge
+
+set width 4.32
 
 set pins {
     A       2 bottom input

@@ -2,28 +2,64 @@
 
 sizing::table C2 {
     measures {
-        tp_rise_a tp_rise_b tp_fall_a tp_fall_b
-        qn_fall_a qn_fall_b qn_rise_a qn_rise_b q_rise q_fall
-        q_hold_low_a q_hold_low_b q_hold_high_a q_hold_high_b
-        q_reset_start t_reset_inputs t_reset_hold q_after_reset q_reset_low
-        vtrip_rise vtrip_fall qn_fight_low qn_fight_high
+        tp_rise_a tp_rise_b tp_fall_a tp_fall_b charge_cycle_a charge_cycle_b
+        qn_min_a qn_min_b qn_max_a qn_max_b
+        qn_kept_high_a qn_kept_high_b qn_kept_low_a qn_kept_low_b
+        q_low_reset q_low_hold_a q_low_hold_b q_low_a q_low_b
+        q_high_a q_high_b q_high_hold_a q_high_hold_b
+        q_high_inputs t_reset_inputs q_low_reset_inputs q_low_after_reset q_high_kept
+        t_reset_hold q_low_reset_hold
+        ref_tp_rise_a ref_tp_rise_b ref_tp_fall_a ref_tp_fall_b ref_charge_cycle_a ref_charge_cycle_b
+        ref_q_low_reset ref_q_low_hold_a ref_q_low_hold_b ref_q_low_a ref_q_low_b
+        ref_q_high_a ref_q_high_b ref_q_high_hold_a ref_q_high_hold_b
+        ref_q_high_inputs ref_q_low_reset_inputs ref_q_low_after_reset ref_q_high_kept
+        ref_q_low_reset_hold
     }
     figures {
-        tp_rise       ps {max($tp_rise_a, $tp_rise_b)}
-        tp_fall       ps {max($tp_fall_a, $tp_fall_b)}
-        qn_rise       ps {max($qn_rise_a, $qn_rise_b)}
-        qn_fall       ps {max($qn_fall_a, $qn_fall_b)}
-        q_rise        ps {$q_rise}
-        q_fall        ps {$q_fall}
-        t_reset       ps {max($t_reset_inputs, $t_reset_hold)}
-        vtrip_rise    V  {$vtrip_rise}
-        vtrip_fall    V  {$vtrip_fall}
-        margin_rise   V  {$vdd - $vtrip_rise}
-        margin_fall   V  {$vtrip_fall}
-        qn_fight_low  V  {$qn_fight_low}
-        qn_fight_high V  {$qn_fight_high}
+        tp_rise_a        ps {$tp_rise_a}
+        tp_rise_b        ps {$tp_rise_b}
+        tp_fall_a        ps {$tp_fall_a}
+        tp_fall_b        ps {$tp_fall_b}
+        tp_worst         ps {max($tp_rise_a, $tp_rise_b, $tp_fall_a, $tp_fall_b)}
+        e_cycle          fJ {-$vdd * min($charge_cycle_a, $charge_cycle_b)}
+        t_reset          ps {max($t_reset_inputs, $t_reset_hold)}
+        qn_excursion     %  {max($vdd - $qn_min_a, $vdd - $qn_min_b, $qn_max_a, $qn_max_b) / $vdd}
+        qn_kept          %  {max($vdd - $qn_kept_high_a, $vdd - $qn_kept_high_b, $qn_kept_low_a, $qn_kept_low_b) / $vdd}
+        ref_tp_rise_a    ps {$ref_tp_rise_a}
+        ref_tp_rise_b    ps {$ref_tp_rise_b}
+        ref_tp_fall_a    ps {$ref_tp_fall_a}
+        ref_tp_fall_b    ps {$ref_tp_fall_b}
+        ref_tp_worst     ps {max($ref_tp_rise_a, $ref_tp_rise_b, $ref_tp_fall_a, $ref_tp_fall_b)}
+        ref_e_cycle      fJ {-$vdd * min($ref_charge_cycle_a, $ref_charge_cycle_b)}
     }
-    low   {q_hold_low_a q_hold_low_b q_reset_start q_after_reset q_reset_low}
-    high  {q_hold_high_a q_hold_high_b}
-    fight {qn_fight_low qn_fight_high}
+    low {
+        q_low_reset q_low_hold_a q_low_hold_b q_low_a q_low_b
+        q_low_reset_inputs q_low_after_reset q_low_reset_hold
+        ref_q_low_reset ref_q_low_hold_a ref_q_low_hold_b ref_q_low_a ref_q_low_b
+        ref_q_low_reset_inputs ref_q_low_after_reset ref_q_low_reset_hold
+    }
+    high {
+        q_high_a q_high_b q_high_hold_a q_high_hold_b q_high_inputs q_high_kept
+        ref_q_high_a ref_q_high_b ref_q_high_hold_a ref_q_high_hold_b ref_q_high_inputs ref_q_high_kept
+    }
+    reference {
+        tp_rise_a ref_tp_rise_a
+        tp_rise_b ref_tp_rise_b
+        tp_fall_a ref_tp_fall_a
+        tp_fall_b ref_tp_fall_b
+        tp_worst  ref_tp_worst
+        e_cycle   ref_e_cycle
+    }
+    sweep {
+        groups {
+            nstack {nA nB}                         {0.50 0.60 0.70}
+            pstack {pA pB}                         {0.70 0.80 0.90 1.00}
+            keeper {pKA pKB pKQ nKA nKB nKQ nKR}   {0.15 0.20 0.30}
+        }
+        worst   tp_worst
+        energy  e_cycle
+        margins {qn_excursion qn_kept}
+        inputs  {A B}
+        bounds  {A {1.70 0.15} B {1.70 0.15}}
+    }
 }

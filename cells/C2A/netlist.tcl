@@ -1,24 +1,26 @@
 # C2A schematic
 
 netlist::subckt C2A {A P Q VDD VSS} {
-    # P sits only in the pull-down stack, so it gates the rise of Q and A alone clears it. The stack
-    # and the pull-up fill their bands. At slow_1p08V_125C, tools/sizing.tcl gives input trip points
-    # of 0.774 V and 0.230 V, and QN reaches 0.130 V and 0.875 V against the keeper held fully on.
-    # Narrower devices cost margin for little area: pA at 0.50 um lets the keeper win the QN rise
-    # (0.502 V), and the stack at 0.50 um slows the rise of Q by 38 %. Keeper and inverter are C2's.
+    # P sits only in the pull-down stack, so it gates the rise of Q and A alone clears it. The keeper
+    # pull-up is cut by P and the pull-down by A, so neither half conducts against an edge that
+    # switches Q. Sizes are placeholders until the sweep.
 
     # Pull-down stack
     device nA sg13_lv_nmos QN A m_n VSS w=0.70
     device nP sg13_lv_nmos m_n P VSS VSS w=0.70
 
     # Pull-up
-    device pA sg13_lv_pmos QN A VDD VDD w=1.00
+    device pA sg13_lv_pmos QN A VDD VDD w=0.80
+
+    # Keeper pull-up, cut when P is high
+    device pKP sg13_lv_pmos kp P VDD VDD w=0.15
+    device pKQ sg13_lv_pmos QN Q kp VDD w=0.15
+
+    # Keeper pull-down, cut when A is low
+    device nKA sg13_lv_nmos kn A VSS VSS w=0.15
+    device nKQ sg13_lv_nmos QN Q kn VSS w=0.15
 
     # Output inverter
     device pQ sg13_lv_pmos Q QN VDD VDD w=0.90
     device nQ sg13_lv_nmos Q QN VSS VSS w=0.55
-
-    # Keeper
-    device pK sg13_lv_pmos QN Q VDD VDD w=0.30
-    device nK sg13_lv_nmos QN Q VSS VSS w=0.30
 }

@@ -1,4 +1,6 @@
-# C2A signal pins: name, Metal2 track, edge
+# C2A slice width and signal pins: name, Metal2 track, edge
+
+set width 3.36
 
 set pins {
     A 2 bottom input

@@ -100,10 +100,56 @@ for sign-off with its fault.
 ## Sizing study
 
 `tclsh tools/sizing.tcl CELL` runs the cell's bench (`benches/c2_sizing.sp` for C2,
-`benches/c2a_sizing.sp` for C2A) on its schematic at the typical and slow corners and prints the
-switching delays, the input trip points and the node levels against the keeper. Each cell lists its
-measures, reported figures and level checks in `cells/CELL/sizing.tcl`, and the tool fails when a logic
-level or a keeper fight misses its limit. The sizes in `cells/C2/netlist.tcl` were chosen from these
-figures. Both corners take about a minute on one core for C2 and about half of that for C2A, because
-the trip points are taken from a 100 ns input ramp. `tests/sizing.test` checks the figures of both
-cells at the typical corner against a DC sweep, an operating point and the written waveforms.
+`benches/c2a_sizing.sp` for C2A) on its schematic at both corners of `signoff/ihp_async.limits.toml`
+and prints the figures below. Every input is a straight ramp of 80 ps from 20 to 80 %, Q carries
+5 fF, and each input is taken as the last one on both edges of Q (for C2A, A falls once with P high
+and once with P low).
+
+| figure | definition |
+|---|---|
+| `tp_rise_a`, `tp_fall_b` and so on | delay from the last input to Q at half the supply, named by the edge of Q and the last input |
+| `tp_worst` | the largest of these delays |
+| `e_cycle` | energy drawn from VDD over one full rise and fall of Q, the larger of the two cycles in the bench |
+| `t_reset` | C2 only, delay from RESET_B falling to Q falling, with both inputs high and from a kept high state |
+| `qn_excursion` | the furthest QN moves toward the other rail during an input edge that leaves Q alone, as a share of the supply |
+| `qn_kept` | the furthest QN sits from its rail at the end of a kept state, 1.9 ns after the edge that entered it, as a share of the supply |
+
+The kept states are A and B disagreeing for C2 and A high with P low for C2A, each with both stored
+values. The tool fails when Q is more than 10 % of the supply away from the rail that the truth table
+gives, and when a measure fails, is missing, cannot be read or has a window outside the run. Each cell
+lists its measures, figures, level checks and sweep in `cells/CELL/sizing.tcl`.
+
+The C2 bench also contains a C-element built from kit gates as the reference to beat:
+sg13g2_a21oi_1 (A1 = A, A2 = B, B1 = Q), sg13g2_o21ai_1 (A1 = A, A2 = B, B1 = RESET_B) and
+sg13g2_nor2_1 on their outputs, so Q = RESET_B & (A & B | Q & (A | B)). Its subcircuits come from the
+kit's SPICE netlist, pre-layout like the cell. It is driven by the same sources, loaded with 5 fF and fed
+from its own supply, and its levels are checked in the same run. Its delays and cycle energy are taken
+on its own Q and supply and printed beside the cell's as `kit gates`.
+
+`tclsh tools/sizing.tcl CELL -sweep -workers N` runs the bench over every combination of the width
+groups in `cells/CELL/sizing.tcl` at both corners. A point's netlist is the one that `lib/netlist.tcl`
+writes, with `w=` of the devices in each group replaced. Widths must stay within the lower-row bands
+(0.15 to 0.70 um for NMOS and 0.15 to 1.00 um for PMOS), and a device name missing from the netlist
+stops the sweep before any run. Every point at every corner is one ngspice run in
+`build/sizing/CELL/sweep/POINT/CORNER`, and the runs share N workers of the pool in `char/pool.tcl`
+(without `-workers`, `CHAR_WORKERS` or else the number of cores). The table gives for each point the
+worst edge at both corners, the cycle energy at the typical corner, both keeper margins at the slow
+corner and the total gate width on each input, with a line for the kit-gate reference.
+
+The best point has the least worst edge at the slow corner, and a tie at the printed 0.1 ps goes to the
+lower energy at the printed 0.01 fJ. Only points that passed every check and meet the gate width bounds
+are ranked. The gate widths on A and on B of C2 must be within 15 % of 1.70 um, and C2A has no bound. A
+point with a failed run or a failed level check is listed as failed. The sweep fails when no point is
+left to choose or when any run failed.
+
+| run (commit 031567a with uncommitted changes, 8 cores shared with other jobs, 8 workers) | wall time | CPU time |
+|---|---|---|
+| C2, single point, both corners | 7 s | 7 s |
+| C2A, single point, both corners | 1.5 s | 1.5 s |
+| C2 sweep, 36 points at both corners | 35 s | 226 s |
+| C2A sweep, 54 points at both corners | 10 s | 58 s |
+
+`tests/sizing.test` runs both benches at the typical corner and compares every delay and cycle energy
+with the written waveforms, including the reference's delays on its own Q and its energy on its own
+supply. It also compares the growth of the cycle energy with 5 fF more load against C V^2, and runs a
+one-point C2A sweep at the widths of the netlist against the single run. The test takes about 10 s.
