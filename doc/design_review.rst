@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding of the design review of the plan, R1 to R27, with its severity, the
+This table lists every finding of the design review of the plan, R1 to R41, with its severity, the
 failing case, the fix that the plan took and the test or run that covers it. A finding whose part is not
 built yet is marked open, with the release or part that will cover it.
 
@@ -219,6 +219,96 @@ Findings
      - The budget rows added up to 138 CPU-minutes against a total of 120.
      - The rows are rebalanced to 120.
      - Open. The CI stage times at each release, once all stages exist (release 3).
+   * - R28
+     - high
+     - C2 lost to three kit gates wired as a C-element (218.6 against 170.2 ps from the last input to Q at
+       typ, 80 ps and 5 fF), because every edge fought its keeper, which took 49 % of the cycle energy.
+     - Every C-element core has a keeper that the inputs whose edge switches it turn off.
+     - C2 is a symmetric C-element and C2A has the keeper that R29 gives. ``views/lib`` gives C2 140.0 ps
+       at typ and 209.4 ps at slow, C2A 117.8 and 175.6 ps, and 15.3 and 14.9 fJ for Q from A. The
+       kit-gate comparison itself is open (``brief:kit_equiv/C2``).
+   * - R29
+     - high
+     - A C2A keeper cut by A alone leaves QN floating at A = 1, P = 0, Q = 0, and one gated as in C2
+       fights the falling A with P high.
+     - The keeper's pull-up is PMOS(Q) in series with PMOS(P) and its pull-down NMOS(Q) in series with
+       NMOS(A).
+     - ``c2a_retention`` in ``signoff run signoff/ihp_async.toml``, and the A-to-Q fall arc of C2A
+       characterised from A = 1, P = 1 and from A = 1, P = 0.
+   * - R30
+     - high
+     - A retention row read on Q cannot tell a keeper from none, because QN drifts a third of the supply
+       before Q moves, and tt at 25 C is the least leaky condition.
+     - The rows read QN, bound it to a twentieth of the supply, run at 125 C at both corners, and hold
+       long enough that a copy without the keeper fails; that copy is a fault.
+     - ``c2_retention`` and ``c2a_retention``, and the fault ``c2_keeper_removed``, which must fail
+       ``spec:c2_retention``. ``stg_retention`` is open until STG lands.
+   * - R31
+     - high
+     - ``stg_words`` counts only wrong or reordered words, so a stage that never raises ROUT again drains
+       one right word and passes.
+     - ``stg_drained`` counts the words that arrive.
+     - Open. ``stg_drained`` is locked and stands in ``signoff/pending`` until the STG bench is built.
+   * - R32
+     - high
+     - A nearest-track jog from a 0.48 um slice track to a 0.42 um flow track breaks Metal2 spacing to
+       an unjogged neighbour.
+     - Jogs go through Metal3 in an edge strip onto 0.42 um tracks, and the block places the macro at a
+       multiple of 3.36 um.
+     - Open. The block's DRC and routing (``brief:fifo_block``).
+   * - R33
+     - high
+     - Nothing catches a wrong input edge, because the arcs check re-simulates with the project's own
+       edge.
+     - ``reference_plain_pct`` tightened to 5 in the reference configuration, with a test of a straight
+       ramp that must fail it.
+     - Open. The kit-footing work on driven input edges.
+   * - R34
+     - medium
+     - STG had no retention row, and STGF and FORK2 were missing from the keeper rule.
+     - ``stg_retention`` is locked, and STGF and FORK2 follow the rule.
+     - Open. ``stg_retention`` stands in ``signoff/pending`` until STG lands; STGF and FORK2 in
+       release 2.
+   * - R35
+     - low
+     - The C2 delay bounds came from a probe with a straight ramp, but a driven-edge Liberty moves every
+       figure by up to 18 %.
+     - The bounds are judged on today's characterisation, and the driven-edge change reports the
+       shift.
+     - The figures of R28 come from today's straight-ramp characterisation. The shift is open until
+       the kit-footing work.
+   * - R36
+     - high
+     - The deliberate 100 ps ENR delay is shorter than a C-element core and its inverter, so an STG that
+       takes AIN from EN still passes ``stg_hold``.
+     - ENR is EN delayed by 1 ns in the STG bench, and a fault wiring AIN's core to EN must fail
+       ``stg_hold``.
+     - Open until STG lands.
+   * - R37
+     - high
+     - ``stg_retention`` held only the idle states, both with RIN low.
+     - The retention bench holds every kept state of the signal order.
+     - Open until STG lands.
+   * - R38
+     - medium
+     - The two-stage bench's cycle time carries the deliberate ENR delay.
+     - A third run without the added delay gives the cycle time and the RIN-to-AIN delay.
+     - Open until STG lands.
+   * - R39
+     - medium
+     - The ring probe misses the 8 FO4 target, and the plan did not list the miss.
+     - The target is marked a stretch.
+     - Open. The ring's ``[[goal]]`` once RING8 exists.
+   * - R40
+     - low
+     - An output pin jogged through Metal3 got an ``ANTENNADIFFAREA`` that does not reach its layer.
+     - Diffusion area only where it reaches the pin's layer; partial metal areas by layer.
+     - Open. The antenna runs on FIFO8X4 and on the block (release 2).
+   * - R41
+     - low
+     - Whether both values of a figure printed once per environment are judged was doubted.
+     - Each value printed under a name is judged (``signoff help spec``), so one row covers both.
+     - Open until the STG rows are run.
 
 Cases from the second review
 ----------------------------

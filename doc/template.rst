@@ -63,4 +63,8 @@ slice's inputs and the top edge its outputs, and RESET_B is a feed-through with 
 The request track is k = 2, the acknowledge track k = 3 and the reset track k = 4.
 
 Two horizontal Metal3 link tracks (EN on y = 2.52 um and ENR on y = 3.00 um) are kept for signals
-between side-by-side slices. C2 uses Metal3 only on y = 6.87 um in its upper row.
+between side-by-side slices, so a slice keeps its own Metal3 at least 0.21 um from them. C2 uses Metal3
+below them (y = 0.20, 1.41 and 2.00 um) and in its upper pad row (y = 6.87 um).
+
+A strap in the power column is 0.20 um wide and centred on x = 0.24 um, so a slice keeps its own Metal2
+right of x = 0.55 um. ARRAY_C2 and ARRAY_C2A check this, because they carry such straps.

@@ -185,7 +185,9 @@ test rerun-mismatch {a mismatched C2 run in the folder of a passing run fails} {
     set build [build_folder rerun]
     lassign [run_tool $build C2] first output
     puts $output
-    edit [file join $build cdl C2.cdl] "MnQ Q QN VSS VSS sg13_lv_nmos w=0.55u" "MnQ Q QN VSS VSS sg13_lv_nmos w=0.60u"
+    set cdl [file join $build cdl C2.cdl]
+    regexp {MnQ Q QN VSS VSS sg13_lv_nmos w=([0-9.]+)u} [klvs::slurp $cdl "netlist"] line width
+    edit $cdl $line [string map [list w=${width}u w=[expr {$width + 0.05}]u] $line]
     lassign [run_tool $build C2] second output
     puts $output
     list $first $second [regexp {klvs: C2 +FAIL} $output] \

@@ -168,16 +168,16 @@ test c2a-missing-deck {a missing C2A bench deck stops the driver} {
 puts "sizing.test: sweeps that must fail"
 test sweep-unknown-device {a sweep group naming a device that is not in the netlist stops before any run} {
     set project [scratch_project sweep_unknown_device]
-    edit [file join $project cells C2 sizing.tcl] "{nA nB}" "{nA nX}"
+    edit [file join $project cells C2 sizing.tcl] "{nA1 nB1 nB2 nA2}" "{nA1 nX nB2 nA2}"
     lassign [sizing $project C2 -sweep -workers 2] status output
     list $status [string match "*device nX is not in the C2 netlist*" $output] \
         [file exists [file join $project build sizing C2 sweep p01]]
 } {1 1 0}
 test sweep-band {a sweep width past the NMOS band stops before any run} {
     set project [scratch_project sweep_band]
-    edit [file join $project cells C2 sizing.tcl] "{0.50 0.60 0.70}" "{0.50 0.60 0.701}"
+    edit [file join $project cells C2 sizing.tcl] "{0.25 0.30 0.35 0.40 0.45}" "{0.25 0.30 0.35 0.40 0.701}"
     lassign [sizing $project C2 -sweep -workers 2] status output
-    list $status [string match "*width 0.701 um of nA is outside 0.15 to 0.70 um for sg13_lv_nmos*" $output] \
+    list $status [string match "*width 0.701 um of nA1 is outside 0.15 to 0.70 um for sg13_lv_nmos*" $output] \
         [file exists [file join $project build sizing C2 sweep p01]]
 } {1 1 0}
 test sweep-no-ngspice {a sweep whose runs cannot start lists every point as failed and chooses none} {
@@ -187,13 +187,13 @@ test sweep-no-ngspice {a sweep whose runs cannot start lists every point as fail
     lassign [sizing $project C2 -sweep -workers 4 PATH=$empty] status output
     set failed [regexp -all -line {^p\d+ .*failed: typ_1p20V_25C: cannot start ngspice} $output]
     list $status $failed [string match "*no point of C2 passed its checks within the bounds*" $output] \
-        [string match "*best*" $output]
-} {1 36 1 0}
+        [string match "*best*" $output] [string match "*gate width bounds A at most 1.40 um, B at most 1.40 um*" $output]
+} {1 90 1 0 1}
 
 puts "sizing.test: tables that must fail"
 set good [dict create measures {x y} figures {x_worst ps {max($x, $y)} x_energy fJ {$x}} low x high y \
     reference {x_worst x_energy} \
-    sweep {groups {stack {nA nB} {0.15 0.30}} worst x_worst energy x_energy margins {} inputs {A} bounds {A {1.0 0.1}}}]
+    sweep {groups {stack {nA nB} {0.15 0.30}} worst x_worst energy x_energy margins {} inputs {A} bounds {A 1.0}}]
 proc swept {key value} {
     set table $::good
     dict set table sweep $key $value
@@ -220,8 +220,11 @@ foreach {name table message} [list \
     width-least    [swept groups {stack {nA} {0.149}}]                      {group stack of T has a width of 0.149 um, below the least width of 0.15 um} \
     worst-unknown  [swept worst y_worst]                                    {sweep of T names y_worst, which is not a figure} \
     worst-two      [swept worst {x_worst x_energy}]                         {sweep of T must name one worst edge and one energy} \
-    bound-input    [swept bounds {B {1.0 0.1}}]                             {bounds of T name B, which is not a listed input} \
-    bound-shape    [swept bounds {A {1.0}}]                                 {bound of T on A is not a width and a share}] {
+    bound-odd      [swept bounds {A}]                                       {bounds of T are not pairs of an input and its largest gate width} \
+    bound-input    [swept bounds {B 1.0}]                                   {bounds of T name B, which is not a listed input} \
+    bound-shape    [swept bounds {A {1.70 0.15}}]                           {bound of T on A is not a plain width above zero in um} \
+    bound-garbled  [swept bounds {A 1.4x}]                                  {bound of T on A is not a plain width above zero in um} \
+    bound-zero     [swept bounds {A 0.0}]                                   {bound of T on A is not a plain width above zero in um}] {
     test table-$name "a table with a fault ($name) fails" -body {
         sizing::table T $table
     } -returnCodes error -result $message
@@ -447,15 +450,14 @@ test points-order {the points run through every width, the last group turning fa
 puts "sizing.test: gate width bounds"
 set bounds [sizing::entry C2 sweep bounds]
 foreach {name a b inside} {
-    centre     1.70  1.70  1
-    upper      1.955 1.70  1
-    upper-a    1.956 1.70  0
-    upper-b    1.70  1.956 0
-    lower      1.445 1.445 1
-    lower-a    1.444 1.70  0
-    lower-b    1.70  1.444 0
+    at         1.40  1.40  1
+    inside-a   1.399 1.36  1
+    inside-b   1.36  1.399 1
+    past-a     1.401 1.36  0
+    past-b     1.36  1.401 0
+    small      0.50  0.50  1
 } {
-    test bound-$name "C2 gate widths of $a and $b um are [expr {$inside ? {inside} : {outside}}] 15 % of 1.70 um" {
+    test bound-$name "C2 gate widths of $a and $b um are [expr {$inside ? {within} : {past}}] 1.40 um" {
         sizing::inside [dict create A $a B $b] $bounds
     } $inside
 }

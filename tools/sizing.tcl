@@ -155,15 +155,14 @@ proc sizing::check_sweep {cell sweep figures} {
         error "sweep of $cell must name one worst edge and one energy"
     }
     if {[catch {dict size $bounds}]} {
-        error "bounds of $cell are not pairs of an input and its width and share"
+        error "bounds of $cell are not pairs of an input and its largest gate width"
     }
     dict for {input bound} $bounds {
         if {$input ni $inputs} {
             error "bounds of $cell name $input, which is not a listed input"
         }
-        if {[llength $bound] != 2 || ![string is double -strict [lindex $bound 0]]
-                || ![string is double -strict [lindex $bound 1]]} {
-            error "bound of $cell on $input is not a width and a share"
+        if {![regexp {^[0-9]+(\.[0-9]{1,3})?$} $bound] || $bound <= 0} {
+            error "bound of $cell on $input is not a plain width above zero in um"
         }
     }
 }
@@ -317,11 +316,10 @@ proc sizing::gate_widths {text cell inputs} {
     return $sums
 }
 
-# Tell whether every bounded input is within its share of its width
+# Tell whether the gate width on every bounded input is at most its bound
 proc sizing::inside {gates bounds} {
-    dict for {input bound} $bounds {
-        lassign $bound width share
-        if {abs([dict get $gates $input] - $width) > $share * $width + 1e-9} {
+    dict for {input largest} $bounds {
+        if {[dict get $gates $input] > $largest + 1e-9} {
             return 0
         }
     }
@@ -753,9 +751,8 @@ proc sizing::print_sweep {cell rows corners} {
     puts "sizing: widths in um, delays in ps, energy in fJ, margins in % of the supply"
     if {[dict size $bounds] > 0} {
         set text {}
-        dict for {input bound} $bounds {
-            lassign $bound width share
-            lappend text "$input within [expr {round($share * 100)}] % of $width um"
+        dict for {input largest} $bounds {
+            lappend text "$input at most $largest um"
         }
         puts "sizing: gate width bounds [join $text {, }]"
     } else {

@@ -20,10 +20,10 @@ Vb b 0 PWL(0 0 2.5n 0 {2.5n+ramp} {vdd} 6n {vdd} {6n+ramp} 0)
 X1 a b reset_b q vdd vss C2
 Cload q 0 {load}
 
-* Keep the currents of the keeper and the output inverter. The device names are those of the extracted
-* netlist (X3 pK, X4 nK, X2 nQ, X5 pQ), and tools/char_check.tcl checks them before each run.
-.save all @n.x1.x3.nsg13_lv_pmos[ids] @n.x1.x4.nsg13_lv_nmos[ids] @n.x1.x2.nsg13_lv_nmos[ids]
-+ @n.x1.x5.nsg13_lv_pmos[ids]
+* Keep the currents of the keeper bridges and the output inverter. The device names are those of the
+* extracted netlist (X2 pK, X10 nK, X11 nQ, X9 pQ), and tools/char_check.tcl checks them before each run.
+.save all @n.x1.x2.nsg13_lv_pmos[ids] @n.x1.x10.nsg13_lv_nmos[ids] @n.x1.x11.nsg13_lv_nmos[ids]
++ @n.x1.x9.nsg13_lv_pmos[ids]
 
 .tran 1p 7n 0 1p
 
@@ -37,11 +37,12 @@ Cload q 0 {load}
 .meas tran charge_fall INTEG i(Vvdd) FROM=6n TO=7n
 .meas tran leakage_fall AVG i(Vvdd) FROM=5.8n TO=5.98n
 
-* Charge through the keeper fighting QN, and through the output inverter while both its devices conduct
-.meas tran keeper_rise INTEG @n.x1.x3.nsg13_lv_pmos[ids] FROM=2.5n TO=3.5n
-.meas tran crowbar_rise INTEG @n.x1.x2.nsg13_lv_nmos[ids] FROM=2.5n TO=3.5n
-.meas tran keeper_fall INTEG @n.x1.x4.nsg13_lv_nmos[ids] FROM=6n TO=7n
-.meas tran crowbar_fall INTEG @n.x1.x5.nsg13_lv_pmos[ids] FROM=6n TO=7n
+* Charge through the bridge that joins the opposing paths while B moves, and through the output
+* inverter while both its devices conduct
+.meas tran keeper_rise INTEG @n.x1.x2.nsg13_lv_pmos[ids] FROM=2.5n TO=3.5n
+.meas tran crowbar_rise INTEG @n.x1.x11.nsg13_lv_nmos[ids] FROM=2.5n TO=3.5n
+.meas tran keeper_fall INTEG @n.x1.x10.nsg13_lv_nmos[ids] FROM=6n TO=7n
+.meas tran crowbar_fall INTEG @n.x1.x9.nsg13_lv_pmos[ids] FROM=6n TO=7n
 
 .control
 set num_threads=1

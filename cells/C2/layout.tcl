@@ -108,9 +108,11 @@ slice::rect metal2 [expr {$track_r - 0.13}] 0 [expr {$track_r + 0.13}] [expr {$r
 slice::via2 $track_r $reset_low
 slice::via2 $track_reset_up $reset_low
 slice::rect metal3 [expr {$track_r - 0.15}] [expr {$reset_low - 0.105}] [expr {$track_reset_up + 0.15}] [expr {$reset_low + 0.105}]
-slice::gate_pad $reset $reset_y
+set reset_pad [expr {$reset + 0.27}]
+slice::rect poly [expr {$reset - 0.065}] [expr {$reset_y - 0.15}] $reset_pad [expr {$reset_y + 0.15}]
+slice::gate_pad $reset_pad $reset_y
 slice::via1 $track_reset_up $reset_y
-slice::rect metal1 $reset [expr {$reset_y - 0.145}] $track_reset_up [expr {$reset_y + 0.145}]
+slice::rect metal1 $reset_pad [expr {$reset_y - 0.145}] $track_reset_up [expr {$reset_y + 0.145}]
 
 # Inner nodes and QN rise to the upper row on Metal2: m1 and m2 step aside over the gap
 set via_low [expr {$nb + 0.28}]
@@ -134,12 +136,17 @@ set track_qn $at(4)
 set track_n2 $at(6)
 set track_m2 $at(8)
 
-# QN from the reset PMOS back to the riser on Metal3, over the gap lanes
-set link_y 2.85
-slice::rect metal1 [expr {$reset_left - 0.13}] [expr {$link_y - 0.145}] [expr {$reset_left + 0.13}] [expr {$pt - 0.07}]
-slice::via_stack $reset_left $link_y
-slice::via2 $track_qn $link_y
-slice::rect metal3 [expr {$track_qn - 0.15}] [expr {$link_y - 0.105}] [expr {$reset_left + 0.15}] [expr {$link_y + 0.105}]
+# QN from the reset PMOS back to the riser on Metal4 over the VDD rail, clear of the Metal3 link tracks
+set link_y $template::vdd_y
+set pr_y [expr {$pt - $wpr / 2.0}]
+slice::via1 $reset_left $pr_y
+slice::rect metal1 [expr {$reset_left - 0.13}] [expr {$pr_y - 0.28}] [expr {$reset_left + 0.13}] [expr {$pr_y + 0.08}]
+slice::rect metal2 [expr {$reset_left - 0.10}] [expr {$pr_y - 0.15}] [expr {$reset_left + 0.10}] [expr {$link_y + 0.15}]
+foreach x [list $track_qn $reset_left] {
+    slice::via2 $x $link_y
+    slice::via3 $x $link_y
+}
+slice::rect metal4 [expr {$track_qn - 0.15}] [expr {$link_y - 0.105}] [expr {$reset_left + 0.15}] [expr {$link_y + 0.105}]
 
 # Upper row: keeper bridges on one Q column, pK over the PMOS ends and nK under the NMOS ends
 set bridge $track_qn

@@ -1,5 +1,12 @@
 # C2 sizing table
 
+# The sweep keeps the path devices under 0.64 um, one contact row in the drawn stack, because the
+# tool checks only the 0.70 um NMOS band. The reset foot nR stays out of it at 0.90 um, where it
+# reaches into the pad row of the slice, past the band that every swept NMOS is held to.
+
+# The bound on gate width stands in for the Liberty pin capacitance of 2.81 fF on A and 2.78 fF
+# on B within 15 %. The drawn slice with 1.36 um of gate on each input gave 3.08 and 3.14 fF in the
+# typical library, so 1.40 um is the largest gate width allowed on each input.
 sizing::table C2 {
     measures {
         tp_rise_a tp_rise_b tp_fall_a tp_fall_b charge_cycle_a charge_cycle_b
@@ -52,14 +59,14 @@ sizing::table C2 {
     }
     sweep {
         groups {
-            nstack {nA nB}                         {0.50 0.60 0.70}
-            pstack {pA pB}                         {0.70 0.80 0.90 1.00}
-            keeper {pKA pKB pKQ nKA nKB nKQ nKR}   {0.15 0.20 0.30}
+            npath  {nA1 nB1 nB2 nA2}    {0.25 0.30 0.35 0.40 0.45}
+            ppath  {pA1 pB1 pB2 pA2}    {0.30 0.35 0.38 0.40 0.45 0.55}
+            keeper {nK pK}              {0.15 0.20 0.30}
         }
         worst   tp_worst
         energy  e_cycle
         margins {qn_excursion qn_kept}
         inputs  {A B}
-        bounds  {A {1.70 0.15} B {1.70 0.15}}
+        bounds  {A 1.40 B 1.40}
     }
 }

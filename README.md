@@ -9,10 +9,17 @@ the schematic by `lib/netlist.tcl` and the layout in Magic around the kit's own 
 
 | cell | function | size | views |
 |---|---|---|---|
-| C2 | 2-input C-element with active-low reset: Q follows A and B when they agree and holds otherwise; RESET_B low forces Q low | 3.84 x 7.56 um | schematic, layout, LEF, Liberty, Verilog with delays |
+| C2 | 2-input C-element with active-low reset: Q follows A and B when they agree and holds otherwise; RESET_B low forces Q low | 4.32 x 7.56 um | schematic, layout, LEF, Liberty, Verilog with delays |
 | C2A | asymmetric C-element: Q rises when A and P are both high and falls when A falls, whatever P is | 3.36 x 7.56 um | schematic, layout, LEF, Liberty, Verilog with delays |
-| ARRAY_C2 | four C2 slices, two side by side and two stacked, for abutment checks | 7.68 x 15.12 um | schematic, layout, Verilog |
-| ARRAY_C2A | C2A between two C2 slices, stacked on a C2 and under another, in a frame of C2 slices | 11.04 x 22.68 um | schematic, layout, Verilog |
+| ARRAY_C2 | four C2 slices, two side by side and two stacked, for abutment checks | 8.64 x 15.12 um | schematic, layout, Verilog |
+| ARRAY_C2A | C2A between two C2 slices, stacked on a C2 and under another, in a frame of C2 slices | 12.00 x 22.68 um | schematic, layout, Verilog |
+
+Both cells hold their state on a storage node QN behind an output inverter, with a keeper that the
+inputs switch off, so no input edge has to overpower it. C2 is a symmetric C-element: each side has
+two A-B paths in opposite order, and a Q-gated bridge joins their inner nodes while Q agrees with the
+stored value. In C2A the keeper's pull-up is cut by P and its pull-down by A. Every device that an
+input drives sits in the lower row, so A, B and P stay short, and the keeper's Q devices and the
+output inverter sit in the upper row next to the Q pin.
 
 Each cell has its input pins on the bottom edge and its output on the top edge, all on Metal2 tracks
 at x = 0.48 k um. RESET_B of C2 is a feed-through with a pin on both edges, so a column of stacked
