@@ -5,8 +5,9 @@
 # reaches into the pad row of the slice, past the band that every swept NMOS is held to.
 
 # The bound on gate width stands in for the Liberty pin capacitance of 2.81 fF on A and 2.78 fF
-# on B within 15 %. The drawn slice with 1.36 um of gate on each input gave 3.08 and 3.14 fF in the
-# typical library, so 1.40 um is the largest gate width allowed on each input.
+# on B within 15 %. At the typical corner the extracted slice of 8be128d with 1.36 um of gate on
+# each input gave 3.08 and 3.14 fF, and the same netlist with the PMOS paths at 0.40 um (1.40 um)
+# gave 3.12 and 3.18 fF, so 1.40 um is the largest gate width allowed on each input.
 sizing::table C2 {
     measures {
         tp_rise_a tp_rise_b tp_fall_a tp_fall_b charge_cycle_a charge_cycle_b

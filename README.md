@@ -137,7 +137,10 @@ on its own Q and supply and printed beside the cell's as `kit gates`.
 groups in `cells/CELL/sizing.tcl` at both corners. A point's netlist is the one that `lib/netlist.tcl`
 writes, with `w=` of the devices in each group replaced. Widths must stay within the lower-row bands
 (0.15 to 0.70 um for NMOS and 0.15 to 1.00 um for PMOS), and a device name missing from the netlist
-stops the sweep before any run. Every point at every corner is one ngspice run in
+stops the sweep before any run. The drawn C2 slice is tighter than these bands, because a path device
+must stay under 0.64 um (one contact row), so the C2 path groups stop at 0.45 um. The tool does not
+check that limit. The 0.90 um reset foot nR of C2 reaches into the pad row, past the NMOS band, and is
+left out of the sweep. Every point at every corner is one ngspice run in
 `build/sizing/CELL/sweep/POINT/CORNER`, and the runs share N workers of the pool in `char/pool.tcl`
 (without `-workers`, `CHAR_WORKERS` or else the number of cores). The table gives for each point the
 worst edge at both corners, the cycle energy at the typical corner, both keeper margins at the slow
@@ -145,16 +148,36 @@ corner and the total gate width on each input, with a line for the kit-gate refe
 
 The best point has the least worst edge at the slow corner, and a tie at the printed 0.1 ps goes to the
 lower energy at the printed 0.01 fJ. Only points that passed every check and meet the gate width bounds
-are ranked. The gate widths on A and on B of C2 must be within 15 % of 1.70 um, and C2A has no bound. A
-point with a failed run or a failed level check is listed as failed. The sweep fails when no point is
-left to choose or when any run failed.
+are ranked. A bound is the largest total gate width on an input. A point with a failed run or a failed
+level check is listed as failed. The sweep fails when no point is left to choose or when any run
+failed.
 
-| run (commit 031567a with uncommitted changes, 8 cores shared with other jobs, 8 workers) | wall time | CPU time |
+The requirement on C2 is the pin capacitance in the Liberty file (A within 15 % of 2.81 fF and B within
+15 % of 2.78 fF), which a pre-layout sweep cannot see, so C2 carries a bound of 1.40 um on A and on B
+as a proxy. C2A has no bound. The proxy comes from two typical runs of `char/char.tcl` on the extracted
+C2 of 8be128d. With the drawn 1.36 um on each input they gave A 3.08 fF and B 3.14 fF, as in the
+library. With the four PMOS path widths raised to 0.40 um in the same extracted netlist (1.40 um on
+each input) they gave A 3.12 fF and B 3.18 fF, which leaves B 0.02 fF under its limit of 3.20 fF. The
+Liberty file, not the sweep, decides whether a redrawn slice meets the requirement.
+
+The C2 sweep covers the NMOS paths (nA1, nB1, nB2, nA2) from 0.25 to 0.45 um, the PMOS paths (pA1, pB1,
+pB2, pA2) from 0.30 to 0.55 um and the keeper bridges (nK, pK) from 0.15 to 0.30 um, 90 points in all.
+The drawn sizes rank third and are the best point with at most 1.36 um on each input. The two points
+ahead of them use the whole bound with the PMOS paths at 0.40 um, where the rising and falling edges of
+Q come out alike at the slow corner.
+
+| C2 sweep at 8be128d with uncommitted changes | paths (NMOS, PMOS) | keeper | gate on A and B | `tp_worst` typical | `tp_worst` slow | `e_cycle` typical |
+|---|---|---|---|---|---|---|
+| drawn sizes (p25) | 0.30, 0.38 um | 0.15 um | 1.36 um | 124.1 ps | 183.2 ps | 19.57 fJ |
+| best point (p28) | 0.30, 0.40 um | 0.15 um | 1.40 um | 121.7 ps | 180.1 ps | 19.65 fJ |
+| kit gates | | | | 176.4 ps | 267.3 ps | 45.42 fJ |
+
+| run (8be128d with uncommitted changes, 8 cores shared with other jobs, 6 workers) | wall time | CPU time |
 |---|---|---|
-| C2, single point, both corners | 7 s | 7 s |
-| C2A, single point, both corners | 1.5 s | 1.5 s |
-| C2 sweep, 36 points at both corners | 35 s | 226 s |
-| C2A sweep, 54 points at both corners | 10 s | 58 s |
+| C2, single point, both corners | 5 s | 5 s |
+| C2A, single point, both corners | 1 s | 1 s |
+| C2 sweep, 90 points at both corners | 84 s | 484 s |
+| C2A sweep, 54 points at both corners | 8 s | 45 s |
 
 `tests/sizing.test` runs both benches at the typical corner and compares every delay and cycle energy
 with the written waveforms, including the reference's delays on its own Q and its energy on its own
