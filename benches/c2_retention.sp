@@ -1,8 +1,8 @@
 C2 retention of QN with A and B disagreeing
 
 * Hold for 100 us, so that without its keeper a stored zero on QN leaks most of the way to VDD at
-* both corners. Shorter holds catch a missing keeper mainly by the step that the last edge couples
-* into QN.
+* both corners. Without a keeper, the last edge alone moves QN by less than twice the limit, and
+* below it on the schematic of C2, so a short hold would let the cell pass.
 .param hold=100u slew=50p
 .param t_last=6n t_start={t_last+2n} t_stop={t_start+hold}
 
@@ -25,8 +25,8 @@ Xlow01 fall both reset_b q_low01 vdd vss C2
 Xhigh10 rise cycle reset_b q_high10 vdd vss C2
 Xhigh01 cycle rise reset_b q_high01 vdd vss C2
 
-* Integrate with Gear at a tight tolerance. Long trapezoidal steps ring on a floating QN and read
-* 0.02 of the supply high, and the default reltol leaves about 1 mV of noise on the kept node.
+* Integrate with Gear at a tight tolerance, because the default reltol leaves about 1 mV of noise
+* on the kept node, as large as the figure of a cell with its keeper.
 .option method=gear reltol=1e-5
 
 * Cap the step, because the default cap is the 10 ps print step

@@ -1,8 +1,8 @@
 C2A retention of QN with A = 1 and P = 0
 
 * Hold for 100 us, so that without its keeper a stored zero on QN leaks most of the way to VDD at
-* both corners. Shorter holds catch a missing keeper mainly by the step that the last edge couples
-* into QN.
+* both corners. Without a keeper, the last edge alone moves QN by less than twice the limit, so a
+* short hold would catch a missing keeper by a thin margin that the layout sets.
 .param hold=100u slew=50p
 .param t_last=6n t_start={t_last+2n} t_stop={t_start+hold}
 
@@ -20,8 +20,8 @@ Va_high a_high 0 PWL(0 0 2n 0 {2n+slew} {vdd} 4n {vdd} {4n+slew} 0 {t_last} 0 {t
 Vp_high p_high 0 PWL(0 0 3n 0 {3n+slew} {vdd} 5n {vdd} {5n+slew} 0)
 Xhigh a_high p_high q_high vdd vss C2A
 
-* Integrate with Gear at a tight tolerance. Long trapezoidal steps ring on a floating QN and read
-* 0.02 of the supply high, and the default reltol leaves about 1 mV of noise on the kept node.
+* Integrate with Gear at a tight tolerance, because the default reltol leaves about 1 mV of noise
+* on the kept node, as large as the figure of a cell with its keeper.
 .option method=gear reltol=1e-5
 
 * Cap the step, because the default cap is the 10 ps print step

@@ -2,7 +2,8 @@ Characterisation
 ================
 
 Every timing, power and capacitance figure in the Liberty files comes from transistor-level runs of
-the extracted netlist of the cell (``build/extracted/C2.spice``) with the kit's PSP models. The runs
+the extracted netlist of the cell (``build/extracted/C2.spice`` and ``build/extracted/C2A.spice``)
+with the kit's PSP models. The runs
 are made by the project's own characteriser in ``char/``, which writes one ngspice deck for each table
 and search, and ``char/liberty.tcl`` turns the results into one library for each corner. Nothing is
 scaled from another corner or copied from another library.
@@ -14,12 +15,12 @@ You rebuild the views, the extraction, the figures and the libraries with::
 
     make views
     signoff extract signoff/ihp_async.toml
-    tclsh char/char.tcl build C2
-    tclsh char/liberty.tcl build C2 -corner typ_1p20V_25C -corner slow_1p08V_125C
+    tclsh char/char.tcl build C2 C2A
+    tclsh char/liberty.tcl build C2 C2A -corner typ_1p20V_25C -corner slow_1p08V_125C
 
 The characteriser runs one ngspice process for each core (``CHAR_WORKERS`` sets another count). Each
-run has its own folder under ``build/char/CORNER/C2/`` with its deck and log, so you can run any deck
-again by hand. The figures of a corner are kept in ``build/char/CORNER/C2.tcl`` and the libraries are
+run has its own folder under ``build/char/CORNER/CELL/`` with its deck and log, so you can run any
+deck again by hand. The figures of a corner are kept in ``build/char/CORNER/CELL.tcl`` and the libraries are
 written to ``build/lib/ihp_async_CORNER.lib``. Committed copies are in ``views/lib/``.
 
 .. list-table:: Corners
@@ -150,15 +151,16 @@ folder under ``build/char_check/`` beside a copy of the extracted netlist and th
 ``.spiceinit``. It reads the Liberty with ``char/libparse.tcl``, works out the hand figures from the
 extracted netlist and the kit's model constants, prints every pair of figures with their difference,
 and exits non-zero when a difference is past its tolerance. A missing input, a failed or missing
-measure, an ngspice error or an unreadable log line also stop it with an error. The device names that
-the energy deck probes are checked against the extracted netlist before the runs.
+measure, an ngspice error or an unreadable log line also stop it with an error. Before the runs, the
+device names that the energy deck probes are checked against the extracted netlist, together with the
+direction in which the deck signs their current.
 
 The difference is (Liberty - check) / check. Every check figure below comes from
-``tclsh tools/char_check.tcl build`` at commit 25dab62, run by ``make check-char`` in
-``taskset -c 0,1 .ci/run`` on a fresh clone, where the stage took 2 s. The figures named "Liberty" come from
-``build/lib/ihp_async_typ_1p20V_25C.lib``, written by the commands under `Building the libraries`_ in
-the same run. They equal the committed libraries of commit 08c519a, as sign-off's ``rebuilt`` check
-found in that run.
+``tclsh tools/char_check.tcl build`` at commit 6b238dd with uncommitted changes, where the tool took
+3 s, and ``make check-char`` gave the same figures. The figures named "Liberty" come from
+``build/lib/ihp_async_typ_1p20V_25C.lib``, written in the same working tree by ``make views``,
+``signoff extract signoff/ihp_async.toml``, ``tclsh char/char.tcl build C2 C2A`` and
+``tclsh char/liberty.tcl build C2 C2A -corner typ_1p20V_25C -corner slow_1p08V_125C``.
 
 .. list-table:: Tolerances
    :header-rows: 1
@@ -168,25 +170,39 @@ found in that run.
      - reason
    * - delay, second simulation
      - 2%
-     - The deck measures the same edge with another integration method and a finer step.
+     - The deck measures the same edge with another integration method and a finer step. On the
+       falling edge n1 starts from another level than in the characteriser.
    * - energy, second simulation
      - 3%
-     - The deck reaches its side states by input edges, so a floating stack node starts from another
+     - The deck reaches its side states by input edges, so a floating path node starts from another
        level than in the characteriser, which holds the state from its DC point.
    * - input capacitance, hand
      - 20%
      - The hand figure counts every gate term at full value, while the gate charge of a run depends
        on bias. A factor of 2 is 100% or 50% off.
-   * - switching energy, CV^2 and short circuit
+   * - switching energy, CV^2 and device charge
      - 20%
-     - Rise and fall energies swapped are 53% and 38% off. A factor of 2 is 100% or 50% off.
+     - Rise and fall energies swapped are 84% and 46% off. A factor of 2 is 100% or 50% off.
 
 Delays
 ~~~~~~
 
-``c2_delay.sp`` releases RESET_B, raises B, and then raises A with an 80 ps slew into 5 fF. It lowers
-B and then A to give the falling edge. The deck uses the default trapezoidal integration with a 0.5 ps
-largest step, and it checks that Q held its level before each A edge.
+``c2_delay.sp`` starts with B high and RESET_B low, releases RESET_B, and then raises A with an 80 ps
+slew into 5 fF. It lowers B and then A to give the falling edge. The deck uses the default
+trapezoidal integration with a 0.5 ps largest step, and it checks that Q held its level before each A
+edge.
+
+B is high from the operating point on because m1 floats behind nB1 while A is low, and it climbs
+towards its DC level for microseconds after B rises. In a run of the extracted netlist with B raised
+at 0.2 ns and A held low, m1 was at 0.69 V 0.4 ns after B and at 0.89 V after 100 ns. A copy of the
+characteriser's deck for this point, with a measure of m1 added, starts the edge from the DC point
+with m1 at 1.02 V. With B raised 0.4 ns ahead of A, as in an earlier form of the deck, the rise came
+out at 135.54 ps, so at this point an A edge that closely follows B is 2.6% faster than the library
+gives.
+
+On the falling edge n1 starts from 0.48 V, where pB1 has left it 0.6 ns after B fell, rather than
+from its DC level of 0.19 V in the characteriser's deck. The deck leaves this difference, which is
+within the tolerance.
 
 .. list-table:: A to Q at 80 ps and 5 fF
    :header-rows: 1
@@ -196,13 +212,13 @@ largest step, and it checks that Q held its level before each A edge.
      - second simulation (ps)
      - difference
    * - rise
-     - 198.90
-     - 199.32
-     - -0.21%
+     - 139.21
+     - 139.48
+     - -0.19%
    * - fall
-     - 218.10
-     - 218.66
-     - -0.26%
+     - 142.18
+     - 140.24
+     - +1.38%
 
 Input capacitance
 ~~~~~~~~~~~~~~~~~
@@ -238,10 +254,13 @@ side.
      - 0.20
      - 0.10
 
-For nA (W = 0.70 um) the channel gives 15.41 x 0.71 x 0.0374 = 0.410 fF and each side gives
-15.41 x 0.71 x 0.0204 + 0.20 x 0.69 = 0.361 fF, so the gate is 1.133 fF. Note that L_cv is far below
-the drawn 0.13 um. Cox over the drawn area of nA and pA alone gives 3.68 fF, 58% above the 2.33 fF
-of the model.
+For nA1 (W = 0.30 um) the channel gives 15.41 x 0.31 x 0.0374 = 0.179 fF and each side gives
+15.41 x 0.31 x 0.0204 + 0.20 x 0.29 = 0.156 fF, so the gate is 0.490 fF. Note that L_cv is far below
+the drawn 0.13 um. Cox over the drawn area of the four devices on A gives 2.93 fF, 56% above the
+1.88 fF of the model.
+
+Each input drives one device in each of the four paths, and RESET_B drives the shared foot nR and the
+pull-up pR. The bridges are driven by Q.
 
 .. list-table:: Input capacitance (fF)
    :header-rows: 1
@@ -253,45 +272,64 @@ of the model.
      - Liberty rise / fall
      - difference
    * - A
-     - nA 1.133, pA 1.199
-     - 0.60
-     - 2.93
-     - 2.81 / 2.82
-     - -4.2% / -4.0%
+     - nA1 and nA2 0.490 each, pA1 and pA2 0.448 each
+     - 1.30
+     - 3.18
+     - 3.09 / 3.07
+     - -2.8% / -3.6%
    * - B
-     - nB 1.133, pB 1.199
-     - 0.76
-     - 3.09
-     - 2.79 / 2.76
-     - -9.8% / -10.6%
+     - nB1 and nB2 0.490 each, pB1 and pB2 0.448 each
+     - 1.37
+     - 3.24
+     - 3.16 / 3.12
+     - -2.7% / -3.7%
    * - RESET_B
-     - nR 1.133, nRK 0.490, pR 1.199
-     - 1.86
-     - 4.69
-     - 4.52 / 4.46
-     - -3.6% / -4.7%
+     - nR 1.454, pR 0.351
+     - 1.85
+     - 3.66
+     - 3.55 / 3.46
+     - -2.8% / -5.4%
 
 The library figures are lower because the channel term is mostly absent below threshold and the
-overlap region depletes. The charge of A depends on whether Q switches, because QN on the drains of nA
-and pA then moves against A. In the runs of ``tclsh char/char.tcl build C2`` at commit 25dab62, A takes
-3.07 fF to 3.14 fF on the 25 points of each A to Q table and 2.00 fF to 2.11 fF on the 10 quiet edges
-of each direction. The library gives the mean of the 35 edges, so you should take the range into
-account when an input sees mostly one kind of edge.
+overlap region depletes. The charge of A depends on whether Q switches, because QN on nA2 and pA2
+then moves against A. The library gives the mean of the 35 edges of each direction (25 points of the
+A to Q table and 10 quiet edges) and their range, which is 2.59 fF to 3.30 fF for a rising A, so you
+should take the range into account when an input sees mostly one kind of edge.
 
 Switching energy
 ~~~~~~~~~~~~~~~~
 
 ``c2_energy.sp`` drives one full Q cycle from B with a 20 ps slew into 1 fF. A is moved 2.3 ns ahead
-of each B edge, so that the floating stack nodes have settled. The deck measures the supply energy of
-each edge as the characteriser defines it, and the charge through the keeper and through the output
-inverter device that conducts against its partner. These currents are read from the extracted devices
-X3 (pK) and X2 (nQ) on the rise and X4 (nK) and X5 (pQ) on the fall.
+of each B edge, so that the floating path nodes have settled. The deck measures the supply energy of
+each edge as the characteriser defines it, and the charge through the bridge and through the output
+inverter device that turns off. These currents are read from the extracted devices X2 (pK) and X11
+(nQ) on the rise and X10 (nK) and X9 (pQ) on the fall.
+
+PSP gives the channel current without its direction, so the deck multiplies it by the sign of the
+voltage across the channel and integrates it over the edge, positive from the VDD side to the VSS
+side. While A is high on the rise, every path from VDD to QN passes pB2, pK and pB1, and while A is
+low on the fall, every path from QN to VSS passes nB1, nK and nB2. Each bridge therefore carries all
+of the short-circuit current of the QN stage, and also the charge that moves between the two paths
+(n1 and n2, or m1 and m2). The output inverter device carries its short-circuit current, and also the
+charge that QN couples into Q, which nQ draws from VSS while QN falls and pQ hands back to VDD while
+QN rises. All four figures come out negative, so the coupled and shared charge outweighs the short
+circuit on both edges. Integrated without the sign, as an earlier form of the deck did, the same
+edges give 0.14 fC through pK, 0.78 fC through nQ, 0.21 fC through nK and 0.64 fC through pQ, and the
+fall then differed by -21.6%, past its tolerance.
 
 The hand part is the capacitance charged from VDD on each edge, worked out from the same branches as
 the input capacitance (wiring, gates, and the junctions of the diffusions at their charge over a full
-swing). A node that falls draws the charge of its capacitance to VDD from VDD, and a rising B gives the
-charge of its capacitance to VDD back. QN rises before Q falls, so the QN pull-up charges the
-capacitance between QN and Q twice on the fall.
+swing). A node that falls draws the charge of its capacitance to VDD from VDD. While B moves, it gives
+back or draws the charge of its capacitance to VDD and to the nodes that VDD holds or later charges.
+B switches off the only hold of QN on both edges, so QN floats while B moves and is then discharged
+to VSS or charged from VDD in full. On the fall A holds n1 at VDD through pA1, so n1 counts as VDD.
+QN and Q move apart by twice the supply on each edge, so the capacitance between them is counted
+twice, and the signed charge of the inverter takes off the part that does not pass VDD.
+
+In a copy of ``c2_energy.sp`` with added measures of the internal nodes, run on the same netlist, QN
+reached 1.27 V as B rose and -0.07 V as B fell. That is the step of 0.07 V that B couples into QN
+through the 0.36 fF between them, out of 6.05 fF on QN, when nothing holds QN. m2 was at 0.77 V before the rise, where nA2 left it after A rose, and n2 was at 0.42 V
+before the fall, where pA2 left it after A fell.
 
 .. list-table:: Capacitance charged from VDD (fF)
    :header-rows: 1
@@ -301,34 +339,37 @@ capacitance between QN and Q twice on the fall.
      - C
    * - rise
      - B rises against VDD
-     - -0.87
-   * - rise
-     - B rises against QN and the pull-up stack node, both held high
-     - -0.42
+     - -0.64
    * - rise
      - QN falls, recharging its capacitance to VDD
-     - 2.15
+     - 1.39
+   * - rise
+     - m2 falls, recharging its capacitance to VDD
+     - 0.08
    * - rise
      - Q rises, against every node but VDD and without the load
-     - 2.61
+     - 2.46
    * - rise
-     - sum, 5.00 fJ at 1.2 V
-     - 3.47
+     - Q against QN once more
+     - 0.95
+   * - rise
+     - sum, 6.11 fJ at 1.2 V
+     - 4.24
    * - fall
-     - B falls against VDD
-     - 0.87
+     - B falls against VDD, QN, n1 and n2
+     - 1.30
    * - fall
-     - QN and the stack node rise, against every node but VDD
-     - 5.24
+     - QN and n2 rise, against every node but VDD
+     - 5.06
    * - fall
-     - QN to Q once more, as Q falls against QN held high
-     - 1.08
+     - less their capacitance to n1, which pA1 holds
+     - -0.33
    * - fall
-     - Q falls, recharging its capacitance to VDD
-     - 0.83
+     - Q falls against VDD, QN, n1 and n2, all held high
+     - 1.87
    * - fall
-     - sum, 11.55 fJ at 1.2 V
-     - 8.02
+     - sum, 11.38 fJ at 1.2 V
+     - 7.90
 
 .. list-table:: B to Q at 20 ps and 1 fF (fJ)
    :header-rows: 1
@@ -338,40 +379,37 @@ capacitance between QN and Q twice on the fall.
      - check
      - difference
    * - rise, second simulation
-     - 12.17
-     - 12.16
-     - +0.07%
+     - 5.76
+     - 5.68
+     - +1.32%
    * - fall, second simulation
-     - 17.75
-     - 17.63
-     - +0.67%
-   * - rise, CV^2 5.00 with keeper 6.01 and inverter 0.61
-     - 12.17
-     - 11.61
-     - +4.8%
-   * - fall, CV^2 11.55 with keeper 7.37 and inverter 0.71
-     - 17.75
-     - 19.63
-     - -9.6%
+     - 9.72
+     - 9.61
+     - +1.17%
+   * - rise, CV^2 6.11 with bridge -0.14 and inverter -0.68
+     - 5.76
+     - 5.29
+     - +8.7%
+   * - fall, CV^2 11.38 with bridge -0.19 and inverter -0.50
+     - 9.72
+     - 10.69
+     - -9.1%
    * - cycle
-     - 29.92
-     - 31.24
-     - -4.2%
+     - 15.47
+     - 15.98
+     - -3.2%
 
-Over the cycle, QN (6.79 fF) and the inside of Q (3.44 fF) switch 10.23 fF, whose C V^2 is 14.7 fJ.
-The terms above add up to 16.6 fJ, a little more than half of the 29.9 fJ in the library.
-Short-circuit current takes 14.7 fJ, or 49% of the cycle, and 13.4 fJ of that passes the keeper. The
-keeper (pK and nK at 0.30 um) is held fully on by Q, so it fights the stack for the whole QN edge and
-the delay of the output inverter. Only 1.3 fJ passes the output inverter.
+Over the cycle the bridges and the output inverter come to -1.51 fJ against 17.49 fJ of C V^2 in the
+hand figures, so nearly all of the cycle energy goes into charging the switched nodes. No input edge meets a keeper that holds the old value, so
+the Q energy of the library changes little with the load once the load's C V^2 is taken out. For Q
+rising after B at 20 ps it is 5.76 fJ at 1 fF and 6.46 fJ at 100 fF.
 
-A slower Q keeps the keeper on for longer, so the Q energy of the library rises with the load although
-the load's C V^2 is taken out. For Q rising after B at 20 ps it is 12.2 fJ at 1 fF and 30.7 fJ at
-100 fF. The energy deck run with ``load=100f`` and a 1.5 ns rise window at commit 25dab62 gives
-24.1 fJ in the keeper, against 6.0 fJ at 1 fF, which accounts for the rise.
-
-The hand figure of the fall is 9.6% high. The stack node starts from 0.38 V rather than from ground,
-which accounts for 0.36 fJ (0.79 fF x 0.38 V x 1.2 V), and the gate channel terms are counted at full
-value.
+The hand figure of the fall is 9.1% high. n2 starts from 0.42 V rather than from ground, which
+accounts for 0.35 fJ (0.69 fF x 0.42 V x 1.2 V), and the gate channel terms are counted at full
+value. The hand figure of the rise is 8.7% low. It leaves out the droop of n1 and n2 while B rises
+(0.16 V and 0.12 V in the same copy of the deck), whose capacitance to VDD alone accounts for
+0.14 fJ. The rest of the 0.39 fJ by which it falls short of the second simulation was not split
+further.
 
 What is not cross-checked
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -384,11 +422,13 @@ second method, and nothing at slow_1p08V_125C is.
 Retention
 ---------
 
-The keepers of C2 and C2A are switched off by the inputs, so they hold QN only while the inputs
-disagree. The benches ``benches/c2_retention.sp`` and ``benches/c2a_retention.sp`` hold each such
-state with the inputs at the rails and read QN, not Q, because QN can drift a third of the supply
-before the output inverter moves Q. Each state is reached by input edges, with RESET_B released at
-1 ns and high from then on.
+C2 keeps QN through the bridges nK and pK. Q turns a bridge on only while the two paths that it joins
+hold the stored value, so no input edge fights it. C2A keeps QN through two keeper halves, of which P
+cuts the pull-up and A cuts the pull-down. With equal inputs QN is driven through the paths of one
+side, so in both cells the keeper alone holds QN only while the inputs disagree. The benches
+``benches/c2_retention.sp`` and ``benches/c2a_retention.sp`` hold each such state with the inputs at
+the rails and read QN, not Q, because QN can drift a third of the supply before the output inverter
+moves Q. Each state is reached by input edges, with RESET_B released at 1 ns and high from then on.
 
 .. list-table:: Kept states
    :header-rows: 1
@@ -425,183 +465,87 @@ before the output inverter moves Q. Each state is reached by input edges, with R
 The last edge of every instance is at 6 ns and the hold is measured from 8 ns for 100 us. For each
 instance the bench prints the largest distance of QN from its rail over the hold, on either side of
 the rail, as a share of the supply (``droop_low10`` and so on), and ``droop_share`` is the largest
-of them. The rows ``c2_retention`` and ``c2a_retention`` allow at most 0.05 at 125 C. Both corners
-are run at that temperature, so typ_1p20V_25C stands for tt at 1.2 V and 125 C here. The decks use
-Gear integration with ``reltol=1e-5``. With the default trapezoidal rule, the long steps of the hold
-ring on a floating QN and read about 0.02 of the supply high, and the default ``reltol`` leaves about
-1 mV of noise on a kept node.
-
-Choosing the hold
-~~~~~~~~~~~~~~~~~
-
-The hold must be long enough that a cell without its keeper fails the row on leakage. That copy was
-made by deleting pKA, pKB, pKQ, nKA, nKB, nKQ and nKR from ``cells/C2/netlist.tcl`` and pKP, pKQ,
-nKA and nKQ from ``cells/C2A/netlist.tcl`` in a scratch copy of the project, and writing the
-netlists with ``tclsh lib/netlist.tcl CELL build``. The tables give ``droop_share`` of both versions
-from::
-
-    signoff sim build/retention.toml c2_retention --schematic --at hold=10n,100n,1u,3u,10u,30u,100u
-    signoff sim build/retention.toml c2a_retention --schematic --at hold=10n,100n,1u,3u,10u,30u,100u
-
-where ``build/retention.toml`` was a copy of ``signoff/ihp_async.toml``. The runs were made on the
-working tree over commit 031567a, with the placeholder sizes of the redrawn schematics (every keeper
-device 0.15 um wide, pR of C2 0.15 um).
-
-.. list-table:: C2, droop_share against the hold
-   :header-rows: 1
-
-   * - hold
-     - keeper, typ
-     - keeper, slow
-     - no keeper, typ
-     - no keeper, slow
-   * - 10 ns
-     - 0.00039
-     - 0.00059
-     - 0.073
-     - 0.077
-   * - 100 ns
-     - 0.00035
-     - 0.00052
-     - 0.100
-     - 0.088
-   * - 1 us
-     - 0.00034
-     - 0.00046
-     - 0.391
-     - 0.190
-   * - 3 us
-     - 0.00034
-     - 0.00046
-     - 0.621
-     - 0.342
-   * - 10 us
-     - 0.00034
-     - 0.00046
-     - 0.960
-     - 0.560
-   * - 30 us
-     - 0.00034
-     - 0.00046
-     - 0.960
-     - 0.945
-   * - 100 us
-     - 0.00034
-     - 0.00046
-     - 0.960
-     - 0.968
-
-.. list-table:: C2A, droop_share against the hold
-   :header-rows: 1
-
-   * - hold
-     - keeper, typ
-     - keeper, slow
-     - no keeper, typ
-     - no keeper, slow
-   * - 10 ns
-     - 0.00040
-     - 0.00061
-     - 0.064
-     - 0.070
-   * - 100 ns
-     - 0.00035
-     - 0.00053
-     - 0.072
-     - 0.077
-   * - 1 us
-     - 0.00028
-     - 0.00046
-     - 0.215
-     - 0.092
-   * - 3 us
-     - 0.00028
-     - 0.00046
-     - 0.489
-     - 0.094
-   * - 10 us
-     - 0.00028
-     - 0.00046
-     - 0.823
-     - 0.350
-   * - 30 us
-     - 0.00028
-     - 0.00046
-     - 0.883
-     - 0.653
-   * - 100 us
-     - 0.00028
-     - 0.00046
-     - 0.883
-     - 0.931
-
-Without the keeper, the last input edge couples into the floating QN and pushes it past its rail,
-below VSS after a falling edge and above VDD after a rising one. In the worst instance the step is
-0.06 to 0.08 of the supply. At a hold of 10 ns the copy fails on that step alone, which is less than
-twice the limit and depends on the capacitances of QN, so it can change with the layout.
-After the step, QN leaks towards a balance point a little below VDD, whatever value it stored, and a
-stored zero gets there slowest in C2A at the slow corner. The hold of 100 us is the shortest of the
-tried values at which the stored zero of every copy has reached its balance point at both corners,
-0.88 to 0.97 of the supply away from VSS.
-
-With the keeper the figure does not grow with the hold. Its largest value is found at the start of
-the window, where QN is still settling after the last edge, and the small changes below 1 us come
-from the finer time step of the short runs, which is a 500th of the hold. A run of either bench takes
-one to two seconds of CPU time at each corner, with sign-off's own work included.
-
-Figures
-~~~~~~~
+of them. The rows ``c2_retention`` and ``c2a_retention`` allow at most 0.05 at 125 C on the
+extracted netlists. Both corners are run at that temperature, so typ_1p20V_25C stands for tt at
+1.2 V and 125 C here. The decks use Gear integration with ``reltol=1e-5`` and cap the time step at a
+500th of the hold.
 
 You rerun the benches on the schematic with::
 
     signoff sim signoff/ihp_async.toml c2_retention --schematic
     signoff sim signoff/ihp_async.toml c2a_retention --schematic
 
-The figures below come from the same commands on ``build/retention.toml`` and on its scratch copy
-without the keeper, with the hold of 100 us, on the schematics named above.
+and on the extracted netlists, after ``make views``, with::
 
-.. list-table:: Distance of QN from its rail at 125 C, share of the supply
+    signoff run signoff/ihp_async.toml --only spec -v
+
+Choosing the hold
+~~~~~~~~~~~~~~~~~
+
+The hold must be long enough that a cell without its keeper fails the row on leakage at both
+corners. For C2 that cell is a copy of the project with ``tests/faults/c2_keeper_removed.patch``
+applied, which removes nK and pK from the schematic and the layout. For C2A it is a copy with pKP,
+pKQ, nKA and nKQ deleted from ``cells/C2A/netlist.tcl``, run on the schematic only. The table gives
+``droop_share`` from ``signoff sim CONFIG c2_retention --at hold=10n,100n,1u,3u,10u,30u,100u``
+(with ``--schematic`` for the C2A rows) on a copy of ``signoff/ihp_async.toml``, run on the working
+tree over commit 8be128d, whose C2 and C2A are drawn as in this page.
+
+.. list-table:: droop_share against the hold, typ / slow
    :header-rows: 1
 
-   * - state
-     - keeper, typ
-     - keeper, slow
-     - no keeper, typ
-     - no keeper, slow
-   * - C2, A=1 B=0, QN low
-     - 0.000026
-     - 0.0000056
-     - 0.960
-     - 0.968
-   * - C2, A=0 B=1, QN low
-     - 0.00024
-     - 0.00031
-     - 0.953
-     - 0.966
-   * - C2, A=1 B=0, QN high
-     - 0.00034
-     - 0.00046
-     - 0.040
-     - 0.033
-   * - C2, A=0 B=1, QN high
-     - 0.000041
-     - 0.000061
-     - 0.070
-     - 0.076
-   * - C2A, A=1 P=0, QN low
-     - 0.000015
-     - 0.0000032
-     - 0.883
-     - 0.931
-   * - C2A, A=1 P=0, QN high
-     - 0.00028
-     - 0.00046
-     - 0.117
-     - 0.093
+   * - hold
+     - C2 extracted
+     - C2 extracted, no keeper
+     - C2A schematic
+     - C2A schematic, no keeper
+   * - 10 ns
+     - 0.00062 / 0.00092
+     - 0.094 / 0.072
+     - 0.00040 / 0.00061
+     - 0.064 / 0.070
+   * - 1 us
+     - 0.00054 / 0.00062
+     - 0.292 / 0.099
+     - 0.00028 / 0.00046
+     - 0.215 / 0.092
+   * - 10 us
+     - 0.00054 / 0.00062
+     - 0.969 / 0.444
+     - 0.00028 / 0.00046
+     - 0.823 / 0.350
+   * - 30 us
+     - 0.00054 / 0.00062
+     - 0.969 / 0.815
+     - 0.00028 / 0.00046
+     - 0.883 / 0.653
+   * - 100 us
+     - 0.00054 / 0.00062
+     - 0.969 / 0.976
+     - 0.00028 / 0.00046
+     - 0.883 / 0.931
 
-Note that the balance point of a floating QN lies 0.03 to 0.12 of the supply below VDD, so a stored
-one without its keeper fails the row only by the coupled step or not at all. A cell that loses only
-the pull-up half of its keeper is therefore caught by a thin margin. In the same kind of scratch copy
-with only the keeper PMOS deleted, ``droop_share`` was 0.098 (typ) and 0.073 (slow) for C2 and 0.279
-and 0.124 for C2A. With only the keeper NMOS deleted, the stored zero flipped in both cells (1.00 at
-both corners).
+Without the keeper, the last input edge leaves a step on the floating QN: 0.04 of the supply on the
+schematic of C2 (under the limit, so a short hold does not catch the copy at all), 0.07 to 0.10 on
+the extracted copy, and 0.06 to 0.08 in C2A. After the step, QN leaks towards a balance point a little
+below VDD, whatever value it stored, and a stored zero gets there slowest at the slow corner. The hold
+of 100 us is the shortest of the tried values at which the stored zero of every copy has leaked to
+0.88 to 0.98 of the supply at both corners, more than 17 times the limit. With the keeper the figure
+does not grow with the hold; its largest value is found at the start of the window, where QN is still
+settling after the last edge. A run of either bench takes about one CPU-second at each corner.
+
+Note that a floating stored one settles only 0.02 to 0.12 of the supply below VDD, so a C2 that loses
+only pK is caught by the step of the last edge: 0.056 (typ) and 0.035 (slow) on the schematic, 0.147
+and 0.146 extracted. Without only nK, the stored zero flipped (1.00 at both corners, schematic). C2A
+gave 0.279 and 0.124 without its keeper pull-up, and 1.00 without its pull-down.
+
+The keeper-removed fault
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault ``c2_keeper_removed`` of ``signoff/ihp_async.toml`` plants
+``tests/faults/c2_keeper_removed.patch`` in a copy of the project, rebuilds C2 with
+``make cell CELL=C2`` and must fail ``spec:c2_retention``. The patch removes nK and pK from
+``cells/C2/netlist.tcl``, and their devices, their gate poly and the Q gate contact from
+``cells/C2/layout.tcl``. The leads from m1, m2, n1 and n2 towards the bridges stay, open at their
+ends, and the patched cells pass sign-off's drc, lvs and pex and the kit's KLayout LVS. The figures
+of the fault with the sign-off run that judges it are in the closing record of that run
+(``build/signoff/ihp_async/report.json``).

@@ -456,3 +456,87 @@ These findings came up while C2A, its array, its fault and the kit's KLayout LVS
        A with P high, and the faulty cell keeps Q at 1.2 V where the model says 0, so no own
        ``vectors`` were needed.
      - The ``faults`` check of ``signoff run signoff/ihp_async.toml``.
+
+Findings of the keeper redesign
+-------------------------------
+
+These findings came up while C2 and C2A were redrawn with keepers that the inputs switch off. Each
+figure comes from the extraction and characterisation of the drawn cell named in the row, made with
+``make views``, ``signoff extract`` and ``char/char.tcl`` on the working tree of this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 33 27 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - K1
+     - high
+     - The conventional static C-element gives each input two more gates for its keeper. Drawn with
+       every input device in the lower row, it characterised at 3.78 fF on A and 3.29 fF on B,
+       against bounds of 3.23 and 3.20 fF, and shrinking its stacks to fit would have cost the delay
+       bound.
+     - C2 is the symmetric C-element, whose input gates all drive the edge: A 3.08 fF and B 3.14 fF.
+     - The pin capacitances of ``views/lib``, and the sweep's largest gate width of 1.40 um on each
+       input in ``cells/C2/sizing.tcl``.
+   * - K2
+     - high
+     - A first layout fed the keeper's A and B gates in the upper row from Metal2 risers beside each
+       other, and ran the QN riser beside Q. A and B coupled by 1.13 fF and Q and QN by 0.96 fF, and
+       the extracted cell took 165 ps against 132 ps on its schematic.
+     - Every device that an input drives sits in the lower row, and the Q path in the upper row next
+       to the Q pin.
+     - The delays of ``views/lib`` (140 ps at typ for C2).
+   * - K3
+     - medium
+     - The kit's generator draws a device under 0.30 um with 0.30 um contact ends 0.285 um from its
+       gate. Two such devices at the stack pitch of 0.51 um put a wide end 0.01 um from the next gate
+       (Gat.d, CntB.a1, CntB.f).
+     - 0.57 um between two narrow gates and 0.54 um between a narrow and a wide one, so every shared
+       contact falls on one x (``slice::contact_offset`` in C2A, the gate positions in C2).
+     - The DRC of C2 and C2A in ``signoff run signoff/ihp_async.toml``.
+   * - K4
+     - medium
+     - Devices of unequal width that share a contact put their contact rows at different heights,
+       which gave ContBar and Cnt.b errors.
+     - The path devices of each C2 strip are equally wide and under 0.64 um, so each has one
+       contact row; the layout stops with an error otherwise, and so does C2A for its stack.
+     - The width checks at the top of ``cells/C2/layout.tcl`` and ``cells/C2A/layout.tcl``.
+   * - K5
+     - medium
+     - A Metal2 landing of C2 at x = 0.545 um was clean in the slice but 0.205 um from the power strap
+       of ARRAY_C2 and ARRAY_C2A.
+     - The landing moved right, and ``doc/template.rst`` keeps a slice's Metal2 right of x = 0.55 um.
+     - The DRC of both arrays.
+   * - K6
+     - medium
+     - The first return of QN from the reset PMOS ran on Metal3 at y = 2.85 um, inside the ENR link
+       track's space, and at y = 2.00 um it lay over the B lane and made B 0.03 fF larger and C2 3 ps
+       slower.
+     - QN returns on Metal4 over the VDD rail, and ``doc/template.rst`` keeps a slice's Metal3 0.21 um
+       from the link tracks.
+     - The delays and pin capacitances of ``views/lib``.
+   * - K7
+     - low
+     - nR carries both pull-down paths, and at the band's 0.70 um it slowed the rise of Q by 6 ps; a
+       deeper device broke pSD.j against the substrate tap.
+     - nR reaches from the top of the band into the pad row, to 0.90 um, and the layout stops if its
+       gate would come within 0.30 um of the tap's pSD.
+     - The DRC of C2 and the check in ``cells/C2/layout.tcl``.
+   * - K8
+     - medium
+     - The locked fault ``c2a_inputs_swapped`` no longer applied to the redrawn C2A, so sign-off's
+       faults check would stop on an error rather than on the fault.
+     - The patch swaps A and P on every gate of the new schematic and on the pin tracks.
+     - The ``faults`` check of ``signoff run signoff/ihp_async.toml``.
+   * - K9
+     - low
+     - Without the pull-up bridge pK alone, a stored one on QN settles only 0.02 to 0.12 of the supply
+       below VDD, so the retention row catches it by the step of the last edge: 0.035 on the
+       schematic at slow and 0.146 extracted.
+     - None. The row judges the extracted netlist, where the step is caught, and the fault of the
+       specification removes both bridges.
+     - ``c2_retention`` with the fault ``c2_keeper_removed``.

@@ -268,7 +268,7 @@ test liberty-number {a value that is not a number fails} -body {
 } -returnCodes error -result {liberty: "1.2.3" is not a number}
 test liberty-area {the area comes from the committed LEF} -body {
     liberty::area [file join $root views lef C2.lef]
-} -result 29.0304
+} -result 32.6592
 test liberty-read {a written table reads back} -body {
     set text "library (t) \{\n  cell (X) \{\n[liberty::table 4 cell_rise delay_2x2 {1 2 3 4} {0.1 0.2} {0.001 0.002}]\n  \}\n\}\n"
     set table [libparse::one [libparse::one [libparse::parse $text] cell X] cell_rise]

@@ -108,7 +108,7 @@ set energy_measures [dict get $char_check::runs energy measures]
 test log-delay {the delay log gives both delays} {
     set measured [char_check::parse [case delay_good.out] $delay_measures]
     list [dict get $measured delay_rise] [dict get $measured delay_fall]
-} {1.993194e-10 2.186596e-10}
+} {1.394765e-10 1.402380e-10}
 test log-energy {the energy log gives every measure and its window} {
     set measured [char_check::parse [case energy_good.out] $energy_measures]
     list [llength [lmap name $energy_measures {dict get $measured $name}]] \
@@ -122,7 +122,7 @@ test log-failed {a log where delay_fall failed fails} -body {
 } -returnCodes error -result {measure delay_fall failed}
 test log-garbled {a garbled delay_fall line fails} -body {
     char_check::parse [case delay_garbled.out] $delay_measures
-} -returnCodes error -match glob -result {cannot read log line 40 "delay_fall *=  2.18x6596e-10 *"}
+} -returnCodes error -match glob -result {cannot read log line 46 "delay_fall *=  1.40x2380e-10 *"}
 test log-truncated {a log cut short fails} -body {
     char_check::parse [case delay_truncated.out] $delay_measures
 } -returnCodes error -result {the log ends before "char_check run complete", so the run was cut short}
@@ -144,7 +144,7 @@ test liberty-figures {the Liberty gives the figures at both points} {
         $delay_point $energy_point]
     lmap figure {{delay rise} {delay fall} {capacitance RESET_B rise} {capacitance RESET_B fall} {energy rise}
             {energy fall}} {format %.5g [dict get $published {*}$figure]}
-} {198.9 218.1 4.5163 4.4645 12.167 17.75}
+} {139.21 142.18 3.5537 3.4597 5.7556 9.7192}
 test liberty-missing {a missing Liberty file fails} -body {
     char_check::liberty_figures [file join $scratch none.lib] C2 Q {A} $delay_point $energy_point
 } -returnCodes error -match glob -result {libparse: no Liberty file at *none.lib}
@@ -158,18 +158,20 @@ test liberty-power {a Liberty without the B internal power fails} -body {
     char_check::liberty_figures $path C2 Q {A} $delay_point $energy_point
 } -returnCodes error -result {the Liberty has 0 internal_power groups of Q related to B where one belongs}
 test liberty-capacitance {a capacitance that is not a number fails} -body {
-    set path [edited c2_typ.lib "rise_capacitance : 0.0027892;" "rise_capacitance : high;"]
+    set path [edited c2_typ.lib "rise_capacitance : 0.0031555;" "rise_capacitance : high;"]
     char_check::liberty_figures $path C2 Q {A B} $delay_point $energy_point
 } -returnCodes error -result {rise_capacitance of B is "high", not a number}
 
 puts "char_check.test: hand figures"
 set c2 [char_check::read_netlist [located C2.spice] C2]
 
-# lp_cox, lp_cgov and lp_cfr that ngspice prints for X9 (NMOS, w=0.70) and X6 (PMOS, w=1.00) of the
-# extracted C2 at an operating point at mos_tt
+# lp_cox, lp_cgov and lp_cfr that ngspice prints for X9 (nQ, w=0.70), X11 (pQ, w=0.90), X10 (nK, w=0.15)
+# and X2 (pK, w=0.15) of the extracted C2 at an operating point at mos_tt
 foreach {name channel overlap fringe} {
     X9 4.096385e-16 2.234939e-16 1.380000e-16
-    X6 4.294904e-16 2.831685e-16 1.015000e-16
+    X11 3.858873e-16 2.544204e-16 9.150000e-17
+    X10 9.231290e-17 5.036482e-17 2.800000e-17
+    X2 5.886417e-17 3.880989e-17 1.650000e-17
 } {
     test gate-$name "the gate capacitance of $name matches the kit's local parameters" {
         set gate [char_check::gate [dict get $c2 devices $name]]
@@ -181,7 +183,7 @@ set switched [char_check::switched $c2_branches 1.2]
 test hand-c2 {the C2 netlist gives the hand capacitances and switched capacitance} {
     list [lmap pin {A B RESET_B} {format %.2f [char_check::input_capacitance $c2_branches $pin]}] \
         [format %.2f [dict get $switched capacitance rise]] [format %.2f [dict get $switched capacitance fall]]
-} {{2.93 3.09 4.69} 3.47 8.02}
+} {{3.18 3.24 3.66} 4.24 7.91}
 test netlist-inverter {an input's capacitance adds its gates and wiring, VDD included} {
     set inverter [char_check::read_netlist [file join $cases inverter.spice] INV]
     set gates 0.0
@@ -217,11 +219,11 @@ test netlist-node {a node the netlist does not have fails} -body {
 puts "char_check.test: energy"
 set measured [char_check::parse [case energy_good.out] $energy_measures]
 set energy [char_check::simulated_energy $measured 1.2 1e-15]
-test energy-log {the energy log gives each edge and its short-circuit shares} {
+test energy-log {the energy log gives each edge and its signed bridge and inverter shares} {
     lmap key {rise fall keeper_rise keeper_fall inverter_rise inverter_fall} {
         format %.2f [dict get $energy $key]
     }
-} {12.16 17.63 6.01 7.37 0.61 0.71}
+} {5.68 9.61 -0.14 -0.19 -0.68 -0.50}
 test energy-window {a charge without its window fails} -body {
     char_check::simulated_energy [dict remove $measured charge_fall.to] 1.2 1e-15
 } -returnCodes error -result {measure charge_fall has no window}
@@ -241,16 +243,16 @@ proc energy_rows {rise fall} {
     return $rows
 }
 test energy-liberty {the Liberty energies pass both checks} {
-    energy_rows 12.167 17.75
+    energy_rows 5.7556 9.7192
 } {1 1 1 1}
 test energy-swapped {rise and fall energies swapped fail both checks} {
-    energy_rows 17.75 12.167
+    energy_rows 9.7192 5.7556
 } {0 0 0 0}
 test energy-double {energies twice as large fail both checks} {
-    energy_rows 24.334 35.5
+    energy_rows 11.5112 19.4384
 } {0 0 0 0}
 test energy-half {energies half as large fail both checks} {
-    energy_rows 6.0835 8.875
+    energy_rows 2.8778 4.8596
 } {0 0 0 0}
 foreach {name factor} {double 2.0 half 0.5} {
     test capacitance-$name "Liberty capacitances $factor times the hand figures fail" {
@@ -277,21 +279,62 @@ test deck-points {the decks run at the supply and the points the checks read} {
         lmap key {vdd slew load} {format %.4g [dict get $point $key]}
     }
 } {{1.2 0.08 0.005} {1.2 0.02 0.001}}
-test deck-probes {the energy deck probes the keeper and output inverter of the netlist} {
+test deck-probes {the energy deck probes the bridges and output inverter of the netlist} {
     char_check::check_probes [file join $benches c2_energy.sp] $c2
 } {}
 test deck-probes-moved {a netlist that numbers the devices otherwise fails} -body {
-    set path [edited C2.spice "X3 VDD Q qn VDD sg13_lv_pmos" "X13 VDD Q qn VDD sg13_lv_pmos"]
+    set path [edited C2.spice "X2 n2 Q n1 VDD sg13_lv_pmos" "X14 n2 Q n1 VDD sg13_lv_pmos"]
     char_check::check_probes [file join $benches c2_energy.sp] [char_check::read_netlist $path C2]
-} -returnCodes error -match glob -result {*probes x3 for keeper_rise, which the extracted netlist does not have}
+} -returnCodes error -match glob -result {*probes x2 for keeper_rise, which the extracted netlist does not have}
 test deck-probes-swapped {a netlist with pK and pQ named the other way round fails} -body {
-    set text [string map {"X3 VDD Q qn" "X5 VDD Q qn" "X5 Q qn VDD" "X3 Q qn VDD"} [case C2.spice]]
+    set text [string map {"X2 n2 Q n1" "X11 n2 Q n1" "X11 VDD qn Q" "X2 VDD qn Q"} [case C2.spice]]
     set path [file join $scratch swapped.spice]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
     char_check::check_probes [file join $benches c2_energy.sp] [char_check::read_netlist $path C2]
-} -returnCodes error -match glob -result {*probes x3 for keeper_rise, but the sg13_lv_pmos with gate Q*}
+} -returnCodes error -match glob -result {*probes x2 for keeper_rise, but the sg13_lv_pmos with gate Q*}
+
+# Write a scratch copy of the energy deck with pieces of text replaced
+proc edited_deck {name edits} {
+    global benches scratch
+    set text [char_check::slurp [file join $benches c2_energy.sp] deck]
+    foreach {from to} $edits {
+        if {[string first $from $text] < 0} {
+            error "edit '$from' not found in c2_energy.sp"
+        }
+    }
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel [string map $edits $text]
+    close $channel
+    return $path
+}
+test deck-probes-sign {a deck that signs the pK charge from n1 to n2 fails} -body {
+    set path [edited_deck sign.sp {
+        "((v(x1.n2) gt v(x1.n1)) - (v(x1.n2) lt v(x1.n1)))" "((v(x1.n1) gt v(x1.n2)) - (v(x1.n1) lt v(x1.n2)))"
+    }]
+    char_check::check_probes $path $c2
+} -returnCodes error -match glob \
+    -result {*signs keeper_rise from x1.n1 to x1.n2, where the charge from VDD towards VSS runs from n2 to n1}
+test deck-probes-mixed {a deck whose two comparisons name the nodes in other orders fails} -body {
+    set path [edited_deck mixed.sp {"(v(vdd) lt v(q))" "(v(q) lt v(vdd))"}]
+    char_check::check_probes $path $c2
+} -returnCodes error -match glob -result {*signs crowbar_fall from vdd to q, where *}
+test deck-probes-unsigned {a deck that integrates ids without its sign fails} -body {
+    set path [edited_deck unsigned.sp {
+        "let crowbar_fall_current" "* let crowbar_fall_current"
+        "meas tran crowbar_fall integ crowbar_fall_current" ".meas tran crowbar_fall INTEG @n.x1.x11.nsg13_lv_pmos[ids]"
+    }]
+    char_check::check_probes $path $c2
+} -returnCodes error -match glob -result {*has no device probe for crowbar_fall}
+test deck-probes-integral {a deck that signs the charge but never integrates it fails} -body {
+    set path [edited_deck integral.sp {"meas tran keeper_fall integ" "meas tran keeper_fall avg"}]
+    char_check::check_probes $path $c2
+} -returnCodes error -match glob -result {*does not integrate keeper_fall_current into keeper_fall}
+test deck-node {a deck node that is neither a port nor inside x1 fails} -body {
+    char_check::deck_node $c2 x2.n1
+} -returnCodes error -result {deck node x2.n1 is neither a port nor a node of x1}
 
 puts "char_check.test: tool runs that must fail before ngspice"
 test tool-usage {the tool without a build folder fails} {

@@ -32,7 +32,7 @@ test moved {a copy with A moved one track right fails} {
     expr {[llength [lef_pins::check $path C2 $pins]] > 0}
 } 1
 test moved-left {a copy with Q moved one track left fails} {
-    set path [edited moved_left.lef "RECT 3.260 5.465 3.460 7.560" "RECT 2.780 5.465 2.980 7.560"]
+    set path [edited moved_left.lef "RECT 3.260 4.580 3.460 7.560" "RECT 2.780 4.580 2.980 7.560"]
     expr {[llength [lef_pins::check $path C2 $pins]] > 0}
 } 1
 test nudged {a copy with A moved by one 0.005 um grid step fails} {

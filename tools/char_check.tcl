@@ -33,30 +33,37 @@ namespace eval char_check {
         }
     }
 
-    # Devices probed by the energy deck: model, gate and channel nodes
+    # Devices probed by the energy deck: model, gate, and channel nodes in the direction from VDD to VSS.
+    # The deck integrates each channel current with its sign, so charge that a device passes back
+    # towards VDD is taken off. The bridges carry the only path of the QN stage on these edges (pK
+    # from n2 to n1 while A is high, nK from m1 to m2 while A is low).
     variable probes {
-        keeper_rise  {sg13_lv_pmos Q {VDD qn}}
+        keeper_rise  {sg13_lv_pmos Q {n2 n1}}
         crowbar_rise {sg13_lv_nmos qn {Q VSS}}
-        keeper_fall  {sg13_lv_nmos Q {qn y}}
-        crowbar_fall {sg13_lv_pmos qn {Q VDD}}
+        keeper_fall  {sg13_lv_nmos Q {m1 m2}}
+        crowbar_fall {sg13_lv_pmos qn {VDD Q}}
     }
 
     # Capacitance charged from VDD on each Q edge of a B cycle, as sign, nodes and the nodes they face
     # (every node but VDD when empty). A falling node draws the charge of its capacitance to VDD from
-    # VDD, and a rising B gives back the charge of its capacitance to VDD and to the nodes held high.
-    # QN rises before Q falls, so the QN pull-up charges the QN to Q capacitance twice on the fall.
+    # VDD, and B gives back or draws the charge of its capacitance to VDD and to the nodes that VDD holds.
+    # B switches off the only hold of QN, so QN floats while B moves and is charged or discharged in full
+    # afterwards. pA1 holds n1 at VDD on the fall, so the charge that QN takes from n1 is left out.
+    # QN and Q move apart by twice the supply on each edge, so their capacitance is counted twice, and
+    # the signed inverter probe takes off the part that does not pass VDD.
     variable edges {
         rise {
             {-1 B VDD}
-            {-1 B {qn m_p}}
             {1 qn VDD}
+            {1 m2 VDD}
             {1 Q {}}
+            {1 Q qn}
         }
         fall {
-            {1 B VDD}
-            {1 {qn m_p} {}}
-            {1 {qn m_p} Q}
-            {1 Q VDD}
+            {1 B {VDD qn n1 n2}}
+            {1 {qn n2} {}}
+            {-1 {qn n2} n1}
+            {1 Q {VDD qn n1 n2}}
         }
     }
 
@@ -311,15 +318,32 @@ proc char_check::deck_point {deck} {
     return $point
 }
 
-# Check that each device the energy deck probes is the one the netlist has in that place
+# Give the netlist node that a deck node names: x1.NAME inside the cell, or a port by its net
+proc char_check::deck_node {netlist node} {
+    if {[string match -nocase x1.* $node]} {
+        return [string range $node 3 end]
+    }
+    set port [lsearch -inline -nocase -exact [dict get $netlist ports] $node]
+    if {$port eq ""} {
+        error "deck node $node is neither a port nor a node of x1"
+    }
+    return $port
+}
+
+# Check that each device the energy deck probes is the one the netlist has in that place, and that its
+# charge is signed from VDD towards VSS
 proc char_check::check_probes {deck netlist} {
     variable probes
     set text [slurp $deck deck]
     dict for {measure role} $probes {
         lassign $role model gate channel
-        set pattern "^\\.meas\\w*\\s+tran\\s+$measure\\s+integ\\s+@n\\.x1\\.(x\\w+)\\.n(\\w+)\\\[ids\\\]"
-        if {![regexp -line -nocase $pattern $text -> name probe_model]} {
+        set node {v\(([\w.]+)\)}
+        set pattern "^let\\s+${measure}_current\\s*=\\s*abs\\(@n\\.x1\\.(x\\w+)\\.n(\\w+)\\\[ids\\\]\\)\\s*\\*\\s*\\(\\($node\\s+gt\\s+$node\\)\\s*-\\s*\\($node\\s+lt\\s+$node\\)\\)\\s*\$"
+        if {![regexp -line -nocase $pattern $text -> name probe_model from to from_again to_again]} {
             error "$deck has no device probe for $measure"
+        }
+        if {![regexp -line -nocase "^meas\\s+tran\\s+$measure\\s+integ\\s+${measure}_current\\s" $text]} {
+            error "$deck does not integrate ${measure}_current into $measure"
         }
         set key [lsearch -inline -nocase -exact [dict keys [dict get $netlist devices]] $name]
         if {$key eq ""} {
@@ -331,6 +355,14 @@ proc char_check::check_probes {deck netlist} {
                 || $found ne [lsort $channel]} {
             error "$deck probes $name for $measure, but the $model with gate $gate between\
                 [join $channel " and "] is another device of the extracted netlist"
+        }
+
+        # Check the sign: both comparisons name the same two nodes, from VDD towards VSS
+        set direction [lmap deck_node [list $from $to] {deck_node $netlist $deck_node}]
+        if {![string equal -nocase $from $from_again] || ![string equal -nocase $to $to_again]
+                || $direction ne $channel} {
+            error "$deck signs $measure from $from to $to, where the charge from VDD towards VSS runs\
+                from [join $channel " to "]"
         }
     }
 }
@@ -417,7 +449,7 @@ proc char_check::check_levels {run measured vdd} {
     }
 }
 
-# Give the energy deck's figures in fJ: each edge, and the keeper and output inverter shares
+# Give the energy deck's figures in fJ: each edge, and the signed bridge and output inverter shares
 proc char_check::simulated_energy {measured vdd load} {
     set figures [dict create]
     foreach edge {rise fall} {
@@ -434,8 +466,8 @@ proc char_check::simulated_energy {measured vdd load} {
             set energy [expr {$energy - $load * $vdd * $vdd}]
         }
         dict set figures $edge [expr {$energy * 1e15}]
-        dict set figures keeper_$edge [expr {$vdd * abs([dict get $measured keeper_$edge]) * 1e15}]
-        dict set figures inverter_$edge [expr {$vdd * abs([dict get $measured crowbar_$edge]) * 1e15}]
+        dict set figures keeper_$edge [expr {$vdd * [dict get $measured keeper_$edge] * 1e15}]
+        dict set figures inverter_$edge [expr {$vdd * [dict get $measured crowbar_$edge] * 1e15}]
     }
     return $figures
 }
@@ -610,17 +642,17 @@ proc char_check::main {build liberty} {
     }
     set cycle_published 0.0
     set cycle_expected 0.0
-    set cycle_short 0.0
+    set cycle_devices 0.0
     foreach edge {rise fall} {
-        set short [expr {[dict get $energy keeper_$edge] + [dict get $energy inverter_$edge]}]
-        set expected [expr {[dict get $switched energy $edge] + $short}]
-        lappend rows [compare "$related to Q $edge energy, CV^2 and short circuit" \
+        set devices [expr {[dict get $energy keeper_$edge] + [dict get $energy inverter_$edge]}]
+        set expected [expr {[dict get $switched energy $edge] + $devices}]
+        lappend rows [compare "$related to Q $edge energy, CV^2 and device charge" \
             [dict get $published energy $edge] $expected [dict get $tolerances cv2] fJ]
         set cycle_published [expr {$cycle_published + [dict get $published energy $edge]}]
         set cycle_expected [expr {$cycle_expected + $expected}]
-        set cycle_short [expr {$cycle_short + $short}]
+        set cycle_devices [expr {$cycle_devices + $devices}]
     }
-    lappend rows [compare "$related cycle energy, CV^2 and short circuit" $cycle_published $cycle_expected \
+    lappend rows [compare "$related cycle energy, CV^2 and device charge" $cycle_published $cycle_expected \
         [dict get $tolerances cv2] fJ]
 
     # Report
@@ -630,13 +662,13 @@ proc char_check::main {build liberty} {
             [dict get $points $run slew] [dict get $points $run load]]
     }
     foreach edge {rise fall} {
-        puts [format "  Q %s: %.2f fF charged from VDD (%.2f fJ), keeper %.2f fJ, output inverter %.2f fJ" \
+        puts [format "  Q %s: %.2f fF charged from VDD (%.2f fJ), bridge %+.2f fJ, output inverter %+.2f fJ" \
             $edge [dict get $switched capacitance $edge] [dict get $switched energy $edge] \
             [dict get $energy keeper_$edge] \
             [dict get $energy inverter_$edge]]
     }
-    puts [format "  short circuit: %.0f%% of the cycle energy in the Liberty" \
-        [expr {$cycle_short / $cycle_published * 100}]]
+    puts [format "  bridges and output inverter: %+.2f fJ, %+.0f%% of the cycle energy in the Liberty" \
+        $cycle_devices [expr {$cycle_devices / $cycle_published * 100}]]
     conclude $rows
 }
 

@@ -13,9 +13,11 @@ C2 A to Q delay check at 80 ps and 5 fF
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 
-* Release reset, then move B ahead of each A edge so that Q waits for A
+* Start with B high and release reset, then lower B ahead of the second A edge so that Q waits for A.
+* B is high from the operating point on because m1, floating behind nB1 while A is low, climbs towards
+* its DC level for microseconds after B rises, and the characteriser starts the A edge from that level.
 Vreset reset_b 0 PWL(0 0 50p 0 {50p+ramp} {vdd})
-Vb b 0 PWL(0 0 200p 0 {200p+ramp} {vdd} 1.2n {vdd} {1.2n+ramp} 0)
+Vb b 0 PWL(0 {vdd} 1.2n {vdd} {1.2n+ramp} 0)
 Va a 0 PWL(0 0 0.6n 0 {0.6n+ramp} {vdd} 1.8n {vdd} {1.8n+ramp} 0)
 X1 a b reset_b q vdd vss C2
 Cload q 0 {load}

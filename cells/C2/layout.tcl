@@ -169,7 +169,7 @@ foreach {track low high} [list $track_n1 $p_mid $y_pk $track_n2 $p_mid $y_pk $tr
 }
 
 # Upper row: output inverter at the right, its drain on the Q track
-set inverter [expr {$track_q + 0.255}]
+set inverter [expr {$track_q + 0.235}]
 set wpq [slice::transistor C2 pQ $inverter $ub bottom]
 set wnq [slice::transistor C2 nQ $inverter $ut top]
 set inverter_source [expr {$inverter + 0.255}]

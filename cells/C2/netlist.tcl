@@ -1,11 +1,17 @@
 # C2 schematic
 
 netlist::subckt C2 {A B RESET_B Q VDD VSS} {
-    # Symmetric static C-element: two A-B paths in opposite order on each side, bridged by a device
-    # that Q turns on only while the paths it joins would hold the stored value, so the keeper never
-    # opposes an input edge and every input gate also drives an edge. The conventional form needs
-    # four more input gates for its keeper, which put A 34 % above its former capacitance in a drawn
-    # trial. Sizes are placeholders until the sweep.
+    # Symmetric static C-element: each side has two A-B paths in opposite order, and a bridge that
+    # Q turns on joins their inner nodes only while they hold the stored value, so no input edge
+    # fights a keeper and every input gate drives the edge. The conventional form needs four more
+    # input gates for its keeper; drawn with every input device in the lower row it characterised
+    # at 3.78 fF on A, past the 3.23 fF that A may reach.
+    #
+    # tools/sizing.tcl C2 -sweep at 6b238dd ranks paths of 0.30/0.40 um first within 1.40 um of gate
+    # on each input (180.1 ps worst edge at slow). The PMOS paths are 0.38 um, 3.1 ps slower, because
+    # the drawn cell then characterises B at 3.14 fF, 2 % inside its bound, and 0.40 um leaves 0.5 %.
+    # The bridges are at the least width because they only hold QN. nR carries both paths and takes
+    # all the height that its column allows.
 
     # Pull-down paths, opened by reset at their shared foot
     device nA1 sg13_lv_nmos m1 A rf VSS w=0.30

@@ -3,7 +3,8 @@
 netlist::subckt C2A {A P Q VDD VSS} {
     # P sits only in the pull-down stack, so it gates the rise of Q and A alone clears it. The keeper
     # pull-up is cut by P and the pull-down by A, so neither half conducts against an edge that
-    # switches Q. Sizes are placeholders until the sweep.
+    # switches Q. tools/sizing.tcl C2A -sweep at 6b238dd ranks these sizes first: 145.2 ps worst
+    # edge at slow and 18.81 fJ a cycle at typ, both on the schematic.
 
     # Pull-down stack
     device nA sg13_lv_nmos QN A m_n VSS w=0.70

@@ -52,99 +52,99 @@ library (ihp_async_slow_1p08V_125C) {
     index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
   }
   cell (C2) {
-    area : 29.0304;
-    cell_leakage_power : 641.93;
+    area : 32.6592;
+    cell_leakage_power : 476.61;
     leakage_power () {
-      value : 424.71;
+      value : 405.47;
       when : "!A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 432.23;
+      value : 421.76;
       when : "A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 433.01;
+      value : 421.76;
       when : "!A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 502.44;
+      value : 527.42;
       when : "A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 463.64;
+      value : 415.36;
       when : "!A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 535.52;
+      value : 485.76;
       when : "A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 550.78;
+      value : 485.76;
       when : "!A&B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1051.3;
+      value : 605.04;
       when : "A&!B&RESET_B&Q";
     }
     leakage_power () {
-      value : 1181.4;
+      value : 605.04;
       when : "!A&B&RESET_B&Q";
     }
     leakage_power () {
-      value : 844.32;
+      value : 392.7;
       when : "A&B&RESET_B&Q";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002717;
-      rise_capacitance : 0.0027146;
-      rise_capacitance_range (0.0019446, 0.003028);
-      fall_capacitance : 0.0027194;
-      fall_capacitance_range (0.002041, 0.0030112);
+      capacitance : 0.0029943;
+      rise_capacitance : 0.0030074;
+      rise_capacitance_range (0.0025398, 0.0031914);
+      fall_capacitance : 0.0029812;
+      fall_capacitance_range (0.0025823, 0.0031447);
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-0.00070598, -0.00070432, -0.00070327, -0.00070228, -0.00070048");
+          values ("-0.00058653, -0.00059889, -0.00060358, -0.00060478, -0.00060449");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("0.00091082, 0.0009092, 0.00091169, 0.00091228, 0.00091344");
+          values ("0.0010448, 0.0010469, 0.0010512, 0.0010524, 0.0010545");
         }
       }
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0026707;
-      rise_capacitance : 0.0026854;
-      rise_capacitance_range (0.0024213, 0.0027836);
-      fall_capacitance : 0.002656;
-      fall_capacitance_range (0.0024165, 0.0027561);
+      capacitance : 0.0030544;
+      rise_capacitance : 0.0030719;
+      rise_capacitance_range (0.0025935, 0.0032576);
+      fall_capacitance : 0.0030369;
+      fall_capacitance_range (0.0026418, 0.0031981);
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-0.0010097, -0.0010357, -0.0010482, -0.0010552, -0.0010615");
+          values ("-0.00056656, -0.00057754, -0.00058172, -0.0005825, -0.00058195");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("0.0010508, 0.0010542, 0.0010642, 0.0010695, 0.0010743");
+          values ("0.00098291, 0.00098235, 0.00098448, 0.00098502, 0.00098669");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00436;
-      rise_capacitance : 0.004379;
-      rise_capacitance_range (0.0038434, 0.0045888);
-      fall_capacitance : 0.004341;
-      fall_capacitance_range (0.0038542, 0.0045784);
+      capacitance : 0.0034091;
+      rise_capacitance : 0.0034592;
+      rise_capacitance_range (0.0030967, 0.0036086);
+      fall_capacitance : 0.0033589;
+      fall_capacitance_range (0.0031058, 0.0034848);
       timing () {
         related_pin : "A";
         timing_type : recovery_falling;
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("0.23242, 0.66895", \
-            "0.47998, 0.90186");
+          values ("0.14014, 0.57959", \
+            "0.28516, 0.7041");
         }
       }
       timing () {
@@ -153,8 +153,8 @@ library (ihp_async_slow_1p08V_125C) {
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("-0.1748, -0.52344", \
-            "-0.4165, -0.7666");
+          values ("-0.098633, -0.25977", \
+            "-0.23779, -0.3916");
         }
       }
       timing () {
@@ -163,8 +163,8 @@ library (ihp_async_slow_1p08V_125C) {
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("0.23975, 0.65576", \
-            "0.48438, 0.88281");
+          values ("0.13867, 0.57959", \
+            "0.28516, 0.70264");
         }
       }
       timing () {
@@ -173,8 +173,8 @@ library (ihp_async_slow_1p08V_125C) {
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("-0.17627, -0.49121", \
-            "-0.41943, -0.73438");
+          values ("-0.097168, -0.26416", \
+            "-0.23779, -0.39453");
         }
       }
       timing () {
@@ -182,17 +182,17 @@ library (ihp_async_slow_1p08V_125C) {
         timing_type : min_pulse_width;
         fall_constraint (pulse_2) {
           index_1 ("0.02, 0.6");
-          values ("0.075145, 0.32099");
+          values ("0.20587, 0.68196");
         }
       }
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-0.0016954, -0.0016843, -0.0016849, -0.0016826, -0.0016805");
+          values ("-0.00084013, -0.00081874, -0.00081097, -0.0008054, -0.00080056");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("0.001695, 0.0016894, 0.0016858, 0.0016835, 0.0016814");
+          values ("0.00083861, 0.00082083, 0.00081101, 0.0008055, 0.00080084");
         }
       }
     }
@@ -206,38 +206,38 @@ library (ihp_async_slow_1p08V_125C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.24944, 0.29396, 0.37978, 0.56244, 0.97848", \
-            "0.27242, 0.31655, 0.40175, 0.58465, 1.0009", \
-            "0.35753, 0.40106, 0.48616, 0.66939, 1.0866", \
-            "0.55929, 0.60335, 0.68923, 0.87357, 1.2919", \
-            "1.0515, 1.1062, 1.2059, 1.4031, 1.8307");
+          values ("0.15772, 0.18611, 0.24504, 0.38095, 0.70207", \
+            "0.18339, 0.21169, 0.27026, 0.40598, 0.72712", \
+            "0.25257, 0.28082, 0.33963, 0.47522, 0.79646", \
+            "0.35812, 0.38893, 0.44974, 0.58691, 0.9081", \
+            "0.50774, 0.54813, 0.61673, 0.75549, 1.0769");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.067613, 0.097909, 0.17302, 0.36789, 0.84602", \
-            "0.067764, 0.098272, 0.17372, 0.36823, 0.84615", \
-            "0.067713, 0.098294, 0.17375, 0.3692, 0.84654", \
-            "0.068537, 0.098806, 0.17392, 0.36927, 0.84657", \
-            "0.079131, 0.10789, 0.17982, 0.37095, 0.84649");
+          values ("0.051928, 0.080292, 0.15239, 0.33987, 0.79727", \
+            "0.052012, 0.080617, 0.1527, 0.33996, 0.79732", \
+            "0.052775, 0.081122, 0.15292, 0.34011, 0.79742", \
+            "0.064083, 0.08995, 0.15861, 0.34244, 0.79753", \
+            "0.096028, 0.11995, 0.17839, 0.35109, 0.80125");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.24774, 0.29229, 0.37848, 0.56288, 0.98308", \
-            "0.2719, 0.31608, 0.40177, 0.58638, 1.0067", \
-            "0.36083, 0.40438, 0.4902, 0.675, 1.0962", \
-            "0.56714, 0.61095, 0.69713, 0.88293, 1.305", \
-            "1.0689, 1.122, 1.2197, 1.4151, 1.8433");
+          values ("0.16235, 0.18714, 0.23463, 0.33656, 0.57167", \
+            "0.18827, 0.21296, 0.26012, 0.36187, 0.59692", \
+            "0.25533, 0.28004, 0.32773, 0.42987, 0.66486", \
+            "0.35725, 0.38483, 0.43528, 0.53958, 0.77463", \
+            "0.49732, 0.53346, 0.59297, 0.70227, 0.93837");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.067533, 0.096898, 0.16771, 0.34788, 0.78831", \
-            "0.067566, 0.097173, 0.16836, 0.34817, 0.78845", \
-            "0.06766, 0.097232, 0.16831, 0.34879, 0.78884", \
-            "0.068382, 0.097752, 0.16852, 0.34923, 0.78886", \
-            "0.079522, 0.10773, 0.1755, 0.35085, 0.78881");
+          values ("0.047578, 0.067788, 0.11647, 0.24187, 0.5532", \
+            "0.047707, 0.068051, 0.11711, 0.24205, 0.55326", \
+            "0.048312, 0.068503, 0.11727, 0.24257, 0.55338", \
+            "0.060606, 0.079157, 0.12501, 0.2467, 0.554", \
+            "0.092398, 0.11016, 0.15011, 0.26119, 0.56055");
         }
       }
       timing () {
@@ -247,38 +247,38 @@ library (ihp_async_slow_1p08V_125C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.25364, 0.29799, 0.38356, 0.56626, 0.98245", \
-            "0.27864, 0.32274, 0.40767, 0.59042, 1.0067", \
-            "0.35659, 0.40026, 0.48556, 0.66901, 1.086", \
-            "0.53953, 0.58396, 0.67022, 0.85483, 1.2731", \
-            "0.98453, 1.0384, 1.1372, 1.3343, 1.7622");
+          values ("0.15808, 0.18664, 0.24602, 0.38247, 0.70397", \
+            "0.18358, 0.21208, 0.27112, 0.40738, 0.7289", \
+            "0.25279, 0.28117, 0.34029, 0.47636, 0.79798", \
+            "0.35816, 0.38895, 0.44979, 0.58717, 0.90867", \
+            "0.50728, 0.54771, 0.61614, 0.75465, 1.0759");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.067632, 0.097918, 0.17302, 0.36789, 0.846", \
-            "0.06775, 0.098265, 0.17381, 0.36827, 0.84613", \
-            "0.067772, 0.098292, 0.17371, 0.36922, 0.84655", \
-            "0.0691, 0.09901, 0.17416, 0.3694, 0.8466", \
-            "0.078871, 0.10833, 0.1809, 0.37188, 0.84652");
+          values ("0.051878, 0.08021, 0.15229, 0.33984, 0.79727", \
+            "0.051961, 0.080515, 0.15261, 0.33994, 0.7973", \
+            "0.052574, 0.080939, 0.15282, 0.34004, 0.79744", \
+            "0.064434, 0.090113, 0.15866, 0.34243, 0.79752", \
+            "0.098331, 0.12184, 0.17959, 0.3517, 0.80151");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.24805, 0.2924, 0.37847, 0.56299, 0.98331", \
-            "0.27402, 0.31819, 0.40378, 0.58836, 1.0088", \
-            "0.34925, 0.39307, 0.47913, 0.6644, 1.0854", \
-            "0.52228, 0.56691, 0.65396, 0.84024, 1.2623", \
-            "0.93214, 0.98612, 1.086, 1.2856, 1.7169");
+          values ("0.1627, 0.18754, 0.23513, 0.33715, 0.57232", \
+            "0.1886, 0.21334, 0.2606, 0.36244, 0.59755", \
+            "0.2557, 0.28043, 0.3282, 0.43044, 0.66549", \
+            "0.35789, 0.38546, 0.43592, 0.54024, 0.77533", \
+            "0.49856, 0.5347, 0.59417, 0.70342, 0.93948");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.067535, 0.096905, 0.16772, 0.34787, 0.7883", \
-            "0.067628, 0.097156, 0.16839, 0.34821, 0.78845", \
-            "0.067611, 0.097233, 0.16828, 0.34922, 0.78886", \
-            "0.069704, 0.0984, 0.16889, 0.34896, 0.78884", \
-            "0.080667, 0.1098, 0.17837, 0.35388, 0.78896");
+          values ("0.047573, 0.067751, 0.11643, 0.24185, 0.5532", \
+            "0.047693, 0.068042, 0.11707, 0.24203, 0.55325", \
+            "0.048251, 0.06847, 0.11724, 0.24253, 0.55336", \
+            "0.060763, 0.079271, 0.12499, 0.2467, 0.55398", \
+            "0.093245, 0.11089, 0.15059, 0.26144, 0.56069");
         }
       }
       timing () {
@@ -288,20 +288,20 @@ library (ihp_async_slow_1p08V_125C) {
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.11948, 0.14361, 0.19649, 0.32413, 0.62885", \
-            "0.14546, 0.16955, 0.22233, 0.34989, 0.65453", \
-            "0.21794, 0.24245, 0.29611, 0.42378, 0.72861", \
-            "0.32081, 0.34808, 0.40363, 0.53311, 0.83801", \
-            "0.47496, 0.5092, 0.57019, 0.70086, 1.0062");
+          values ("0.24678, 0.27548, 0.32761, 0.43685, 0.67542", \
+            "0.27202, 0.30057, 0.35238, 0.46167, 0.70012", \
+            "0.35132, 0.37986, 0.43252, 0.5418, 0.78012", \
+            "0.51881, 0.54729, 0.59985, 0.7095, 0.94783", \
+            "0.85008, 0.88634, 0.94625, 1.062, 1.3011");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.04149, 0.066366, 0.13121, 0.30092, 0.7109", \
-            "0.041839, 0.066737, 0.13155, 0.30092, 0.71097", \
-            "0.046048, 0.06917, 0.1323, 0.30142, 0.71117", \
-            "0.062186, 0.081944, 0.13956, 0.30295, 0.71148", \
-            "0.096607, 0.1139, 0.16192, 0.31226, 0.71401");
+          values ("0.068026, 0.090374, 0.13698, 0.25578, 0.56434", \
+            "0.068044, 0.09052, 0.13752, 0.25601, 0.56435", \
+            "0.067763, 0.090423, 0.13742, 0.25673, 0.56437", \
+            "0.071348, 0.09264, 0.13822, 0.25647, 0.5642", \
+            "0.10701, 0.12806, 0.16704, 0.27299, 0.56686");
         }
       }
       timing () {
@@ -313,20 +313,20 @@ library (ihp_async_slow_1p08V_125C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.26558, 0.30996, 0.39471, 0.57515, 0.98969", \
-            "0.28937, 0.33345, 0.4176, 0.59846, 1.0131", \
-            "0.35775, 0.40124, 0.48629, 0.66938, 1.0851", \
-            "0.51459, 0.55991, 0.647, 0.83196, 1.2499", \
-            "0.89618, 0.95091, 1.0516, 1.2519, 1.6825");
+          values ("0.1747, 0.20322, 0.26248, 0.39859, 0.71963", \
+            "0.19976, 0.22838, 0.28767, 0.4237, 0.74475", \
+            "0.2524, 0.28089, 0.34027, 0.47709, 0.79831", \
+            "0.32718, 0.35746, 0.41832, 0.55598, 0.87745", \
+            "0.43102, 0.46704, 0.53324, 0.6727, 0.99435");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.0676, 0.097899, 0.17302, 0.3679, 0.84599", \
-            "0.067686, 0.098244, 0.1737, 0.36823, 0.84614", \
-            "0.067722, 0.098312, 0.17378, 0.36921, 0.84656", \
-            "0.070634, 0.09997, 0.17445, 0.36941, 0.84658", \
-            "0.079935, 0.11002, 0.18299, 0.37388, 0.84668");
+          values ("0.051803, 0.080155, 0.15224, 0.33978, 0.7972", \
+            "0.051946, 0.080429, 0.15264, 0.33988, 0.79726", \
+            "0.052512, 0.080865, 0.15274, 0.33996, 0.79739", \
+            "0.058255, 0.086079, 0.15628, 0.34168, 0.79757", \
+            "0.077117, 0.10421, 0.16991, 0.34788, 0.79968");
         }
       }
       internal_power () {
@@ -334,20 +334,20 @@ library (ihp_async_slow_1p08V_125C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.010813, 0.011918, 0.013868, 0.017458, 0.02496", \
-            "0.010797, 0.011882, 0.013802, 0.01741, 0.024926", \
-            "0.011911, 0.012947, 0.014833, 0.018475, 0.026064", \
-            "0.015754, 0.016792, 0.018686, 0.022355, 0.030017", \
-            "0.025476, 0.026805, 0.029123, 0.033271, 0.041372");
+          values ("0.0046475, 0.0047532, 0.0048853, 0.004972, 0.0050017", \
+            "0.0046034, 0.0047013, 0.0048194, 0.0049131, 0.004952", \
+            "0.0044959, 0.0045688, 0.0046771, 0.004786, 0.0048665", \
+            "0.004434, 0.0044809, 0.0045593, 0.0046684, 0.0047701", \
+            "0.0045901, 0.0045809, 0.0046155, 0.0047024, 0.0047953");
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.013204, 0.014298, 0.016233, 0.019906, 0.027774", \
-            "0.013244, 0.014321, 0.016236, 0.019919, 0.027792", \
-            "0.014545, 0.015569, 0.017464, 0.021163, 0.029096", \
-            "0.018613, 0.019623, 0.021506, 0.025245, 0.033248", \
-            "0.028768, 0.030019, 0.032244, 0.036359, 0.044654");
+          values ("0.0078369, 0.0079568, 0.0080813, 0.0081514, 0.0081795", \
+            "0.0077935, 0.0079054, 0.0080144, 0.0080863, 0.0081162", \
+            "0.007681, 0.0077683, 0.0078859, 0.0079504, 0.0080037", \
+            "0.0076321, 0.0076833, 0.0077806, 0.0079054, 0.0079931", \
+            "0.0078307, 0.0078087, 0.0078459, 0.0079382, 0.0080356");
         }
       }
       internal_power () {
@@ -355,20 +355,20 @@ library (ihp_async_slow_1p08V_125C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.01042, 0.011513, 0.013444, 0.017033, 0.024544", \
-            "0.010415, 0.011496, 0.013385, 0.016984, 0.024505", \
-            "0.011242, 0.012288, 0.014186, 0.017837, 0.02541", \
-            "0.014393, 0.015451, 0.017369, 0.021049, 0.028705", \
-            "0.022528, 0.023821, 0.026114, 0.030235, 0.038357");
+          values ("0.0046952, 0.0048235, 0.0050116, 0.0051636, 0.0052361", \
+            "0.004654, 0.0047759, 0.004948, 0.0051058, 0.0051874", \
+            "0.0045687, 0.0046591, 0.0048049, 0.0049694, 0.0050933", \
+            "0.004533, 0.0045888, 0.0046879, 0.0048364, 0.0049818", \
+            "0.004715, 0.0047094, 0.0047531, 0.0048611, 0.0049886");
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.013643, 0.014725, 0.016649, 0.020327, 0.028203", \
-            "0.013719, 0.014791, 0.016699, 0.020378, 0.028257", \
-            "0.014612, 0.015651, 0.017561, 0.021275, 0.029191", \
-            "0.017809, 0.018859, 0.020789, 0.024565, 0.032565", \
-            "0.025825, 0.02709, 0.029365, 0.033588, 0.042019");
+          values ("0.0077558, 0.0078835, 0.0080246, 0.0081105, 0.0081474", \
+            "0.0077117, 0.0078314, 0.0079565, 0.0080436, 0.0080824", \
+            "0.0076023, 0.0076948, 0.0078241, 0.0079036, 0.007967", \
+            "0.0075582, 0.0076121, 0.0077162, 0.0078531, 0.007952", \
+            "0.007762, 0.0077409, 0.0077814, 0.007881, 0.0079888");
         }
       }
       internal_power () {
@@ -376,20 +376,20 @@ library (ihp_async_slow_1p08V_125C) {
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.010976, 0.011103, 0.011163, 0.011185, 0.011222", \
-            "0.010747, 0.010859, 0.010879, 0.010892, 0.01092", \
-            "0.010521, 0.01064, 0.010796, 0.010952, 0.011017", \
-            "0.010668, 0.010758, 0.010902, 0.011064, 0.011173", \
-            "0.011698, 0.01174, 0.011844, 0.012007, 0.012159");
+          values ("0.009981, 0.010108, 0.010298, 0.010452, 0.010561", \
+            "0.0098477, 0.0099667, 0.010144, 0.0103, 0.010404", \
+            "0.0097651, 0.0098679, 0.010037, 0.010185, 0.010303", \
+            "0.009789, 0.0098489, 0.0099871, 0.010173, 0.010339", \
+            "0.010261, 0.010234, 0.010291, 0.010444, 0.010632");
         }
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.010116, 0.011213, 0.013087, 0.016492, 0.023839", \
-            "0.010024, 0.011097, 0.012932, 0.01637, 0.023724", \
-            "0.010573, 0.011602, 0.013469, 0.01704, 0.024487", \
-            "0.013069, 0.014152, 0.016103, 0.019784, 0.02739", \
-            "0.020079, 0.021384, 0.023715, 0.027907, 0.036129");
+          values ("0.0050136, 0.0051343, 0.0053079, 0.0054193, 0.0054378", \
+            "0.0049809, 0.0050989, 0.0052658, 0.0053961, 0.0054227", \
+            "0.0049003, 0.0049965, 0.0051499, 0.0053091, 0.0053847", \
+            "0.0048432, 0.0049223, 0.0050505, 0.0051987, 0.0053196", \
+            "0.0049551, 0.004993, 0.0050795, 0.005218, 0.0053555");
         }
       }
     }
@@ -407,60 +407,60 @@ library (ihp_async_slow_1p08V_125C) {
   }
   cell (C2A) {
     area : 25.4016;
-    cell_leakage_power : 554.26;
+    cell_leakage_power : 473.15;
     leakage_power () {
-      value : 454.2;
+      value : 423.81;
       when : "!A&!P&!Q";
     }
     leakage_power () {
-      value : 545.99;
+      value : 515.32;
       when : "!A&P&!Q";
     }
     leakage_power () {
-      value : 526.07;
+      value : 513.38;
       when : "A&!P&!Q";
     }
     leakage_power () {
-      value : 620.67;
+      value : 460.08;
       when : "A&!P&Q";
     }
     leakage_power () {
-      value : 624.4;
+      value : 453.16;
       when : "A&P&Q";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0028506;
-      rise_capacitance : 0.0028115;
-      rise_capacitance_range (0.0019398, 0.0029902);
-      fall_capacitance : 0.0028897;
-      fall_capacitance_range (0.0020404, 0.0029895);
+      capacitance : 0.0041631;
+      rise_capacitance : 0.0041143;
+      rise_capacitance_range (0.003237, 0.0042961);
+      fall_capacitance : 0.0042118;
+      fall_capacitance_range (0.003327, 0.0043244);
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-0.0011598, -0.0011569, -0.0011546, -0.0011526, -0.0011487");
+          values ("-0.0011886, -0.0011858, -0.0011832, -0.001181, -0.0011767");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("0.0015542, 0.0015569, 0.0015613, 0.0015625, 0.0015652");
+          values ("0.0015968, 0.0015979, 0.0016012, 0.0016021, 0.0016043");
         }
       }
     }
     pin (P) {
       direction : input;
-      capacitance : 0.0014685;
-      rise_capacitance : 0.0015768;
-      rise_capacitance_range (0.0013776, 0.0016587);
-      fall_capacitance : 0.0013602;
-      fall_capacitance_range (0.0013256, 0.0013831);
+      capacitance : 0.0035714;
+      rise_capacitance : 0.0039066;
+      rise_capacitance_range (0.0032291, 0.004181);
+      fall_capacitance : 0.0032362;
+      fall_capacitance_range (0.0031991, 0.0032614);
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-1.5802e-05, -1.4855e-05, -1.4762e-05, -1.4712e-05, -1.4664e-05");
+          values ("-0.00079733, -0.00080039, -0.00080357, -0.0008049, -0.00080604");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("3.8484e-05, 2.9312e-05, 2.6539e-05, 2.524e-05, 2.4323e-05");
+          values ("0.00084221, 0.00083401, 0.00083239, 0.00083102, 0.00083009");
         }
       }
     }
@@ -474,38 +474,38 @@ library (ihp_async_slow_1p08V_125C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.1421, 0.17293, 0.23863, 0.39453, 0.76508", \
-            "0.16866, 0.19909, 0.26474, 0.42103, 0.79182", \
-            "0.25896, 0.28951, 0.35579, 0.51235, 0.88346", \
-            "0.43673, 0.47135, 0.54128, 0.70036, 1.0732", \
-            "0.83165, 0.87718, 0.96112, 1.1359, 1.5224");
+          values ("0.11397, 0.1396, 0.19539, 0.32971, 0.65032", \
+            "0.13724, 0.16273, 0.21844, 0.35277, 0.67343", \
+            "0.2017, 0.22789, 0.28396, 0.41804, 0.73882", \
+            "0.28773, 0.3173, 0.37527, 0.51131, 0.83195", \
+            "0.41237, 0.45217, 0.517, 0.65305, 0.97403");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.047436, 0.076563, 0.15257, 0.34793, 0.81991", \
-            "0.047607, 0.076921, 0.15319, 0.34823, 0.82004", \
-            "0.048024, 0.077179, 0.15322, 0.34899, 0.82042", \
-            "0.054607, 0.0818, 0.15522, 0.34897, 0.82041", \
-            "0.066293, 0.092008, 0.16261, 0.3542, 0.82166");
+          values ("0.038543, 0.066682, 0.14045, 0.33029, 0.78847", \
+            "0.038791, 0.067, 0.14078, 0.33034, 0.78854", \
+            "0.042386, 0.069184, 0.14142, 0.33089, 0.78877", \
+            "0.055331, 0.078713, 0.14681, 0.33316, 0.7891", \
+            "0.08322, 0.10484, 0.16192, 0.33828, 0.79215");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.13523, 0.16694, 0.23519, 0.39946, 0.79136", \
-            "0.166, 0.19752, 0.26598, 0.43087, 0.82302", \
-            "0.26906, 0.30073, 0.37057, 0.53605, 0.92874", \
-            "0.48109, 0.51576, 0.58805, 0.75561, 1.15", \
-            "0.9739, 1.0195, 1.1075, 1.2926, 1.7005");
+          values ("0.10859, 0.1332, 0.18625, 0.31378, 0.61821", \
+            "0.13571, 0.16021, 0.2131, 0.34055, 0.64496", \
+            "0.20662, 0.23176, 0.28536, 0.41289, 0.71744", \
+            "0.29847, 0.32744, 0.38366, 0.51301, 0.81734", \
+            "0.44281, 0.48044, 0.54359, 0.6743, 0.97903");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.043562, 0.071165, 0.14157, 0.32069, 0.75271", \
-            "0.043715, 0.071494, 0.14225, 0.32097, 0.75283", \
-            "0.043844, 0.071599, 0.14226, 0.32197, 0.75326", \
-            "0.047096, 0.073358, 0.14257, 0.32207, 0.75315", \
-            "0.054454, 0.080612, 0.14868, 0.32463, 0.75313");
+          values ("0.035244, 0.060874, 0.12716, 0.29716, 0.70733", \
+            "0.035463, 0.061218, 0.12736, 0.29723, 0.70742", \
+            "0.039178, 0.063378, 0.12811, 0.29751, 0.70759", \
+            "0.052, 0.073997, 0.13461, 0.30018, 0.70791", \
+            "0.080889, 0.10124, 0.15258, 0.30748, 0.71144");
         }
       }
       timing () {
@@ -515,20 +515,20 @@ library (ihp_async_slow_1p08V_125C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.14494, 0.1756, 0.24129, 0.39733, 0.76798", \
-            "0.17189, 0.20247, 0.26812, 0.42437, 0.79515", \
-            "0.25094, 0.28161, 0.34794, 0.50461, 0.87556", \
-            "0.40741, 0.44168, 0.51138, 0.67052, 1.0433", \
-            "0.75984, 0.80296, 0.88408, 1.0562, 1.4417");
+          values ("0.12458, 0.15027, 0.20612, 0.3404, 0.66094", \
+            "0.14998, 0.17564, 0.23132, 0.36555, 0.68607", \
+            "0.212, 0.23798, 0.29411, 0.42821, 0.74882", \
+            "0.29862, 0.32766, 0.38589, 0.52189, 0.84257", \
+            "0.41121, 0.44987, 0.51514, 0.65214, 0.97338");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.047445, 0.07656, 0.15258, 0.34793, 0.81991", \
-            "0.047639, 0.076944, 0.15318, 0.34825, 0.82003", \
-            "0.048009, 0.07717, 0.15322, 0.34874, 0.82036", \
-            "0.054258, 0.081769, 0.15525, 0.34894, 0.82037", \
-            "0.06455, 0.091552, 0.16317, 0.3545, 0.82219");
+          values ("0.038524, 0.066676, 0.14043, 0.33029, 0.78846", \
+            "0.038741, 0.06689, 0.14078, 0.33036, 0.78854", \
+            "0.040883, 0.068193, 0.14109, 0.33074, 0.78863", \
+            "0.050527, 0.076, 0.1458, 0.33252, 0.78886", \
+            "0.076826, 0.10015, 0.1604, 0.33792, 0.79167");
         }
       }
       internal_power () {
@@ -536,20 +536,20 @@ library (ihp_async_slow_1p08V_125C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.007499, 0.0082612, 0.0095626, 0.012275, 0.018508", \
-            "0.007627, 0.0083462, 0.0096551, 0.012419, 0.018682", \
-            "0.0092048, 0.0099112, 0.011255, 0.01407, 0.020386", \
-            "0.012771, 0.013609, 0.015116, 0.018057, 0.024527", \
-            "0.020867, 0.022005, 0.02396, 0.027482, 0.034545");
+          values ("0.0042463, 0.0043802, 0.0044863, 0.0045332, 0.004548", \
+            "0.0040956, 0.0042076, 0.0043425, 0.0044221, 0.0044486", \
+            "0.0039977, 0.0040825, 0.004171, 0.0041589, 0.0042141", \
+            "0.0042117, 0.0042665, 0.0043652, 0.004464, 0.0045518", \
+            "0.005158, 0.005166, 0.0052188, 0.0053153, 0.0054064");
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.012615, 0.01382, 0.01601, 0.021059, 0.03303", \
-            "0.013009, 0.01419, 0.01641, 0.021522, 0.033516", \
-            "0.016091, 0.017277, 0.019638, 0.024804, 0.036881", \
-            "0.023017, 0.024422, 0.02703, 0.032468, 0.044738", \
-            "0.038783, 0.040729, 0.044196, 0.050734, 0.064046");
+          values ("0.0079916, 0.0081434, 0.0082383, 0.0082768, 0.0082992", \
+            "0.0078964, 0.0080274, 0.0080887, 0.0081192, 0.008134", \
+            "0.0076831, 0.0077984, 0.0079471, 0.0081092, 0.0081618", \
+            "0.0076539, 0.0077266, 0.0078446, 0.0079704, 0.0080559", \
+            "0.0086597, 0.0086807, 0.0087577, 0.0088777, 0.0089833");
         }
       }
       internal_power () {
@@ -557,11 +557,11 @@ library (ihp_async_slow_1p08V_125C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.0084002, 0.0091442, 0.010441, 0.013167, 0.019412", \
-            "0.0084759, 0.0092034, 0.010502, 0.013262, 0.019524", \
-            "0.0094946, 0.010216, 0.01156, 0.014344, 0.020642", \
-            "0.012233, 0.013063, 0.014546, 0.017499, 0.02396", \
-            "0.018795, 0.01985, 0.021691, 0.025114, 0.032102");
+          values ("0.004673, 0.0048137, 0.0049279, 0.0049696, 0.0049756", \
+            "0.004606, 0.0047308, 0.004841, 0.0049059, 0.0049162", \
+            "0.0044428, 0.0045435, 0.0046412, 0.0045951, 0.0046352", \
+            "0.0043151, 0.0043869, 0.0045015, 0.0046094, 0.0046911", \
+            "0.0043547, 0.0043756, 0.0044408, 0.004548, 0.004645");
         }
       }
     }

@@ -52,99 +52,99 @@ library (ihp_async_typ_1p20V_25C) {
     index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
   }
   cell (C2) {
-    area : 29.0304;
-    cell_leakage_power : 144.25;
+    area : 32.6592;
+    cell_leakage_power : 113.95;
     leakage_power () {
-      value : 118.21;
+      value : 94.628;
       when : "!A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 103.35;
+      value : 88.327;
       when : "A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 106.09;
+      value : 88.327;
       when : "!A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 98.752;
+      value : 93.522;
       when : "A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 136.15;
+      value : 122.39;
       when : "!A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 131.57;
+      value : 129.87;
       when : "A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 155.71;
+      value : 129.87;
       when : "!A&B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 215.86;
+      value : 138.23;
       when : "A&!B&RESET_B&Q";
     }
     leakage_power () {
-      value : 191.54;
+      value : 138.23;
       when : "!A&B&RESET_B&Q";
     }
     leakage_power () {
-      value : 185.27;
+      value : 116.07;
       when : "A&B&RESET_B&Q";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0028133;
-      rise_capacitance : 0.0028106;
-      rise_capacitance_range (0.0019952, 0.0031418);
-      fall_capacitance : 0.0028161;
-      fall_capacitance_range (0.0020982, 0.0031241);
+      capacitance : 0.0030782;
+      rise_capacitance : 0.0030911;
+      rise_capacitance_range (0.0025946, 0.0032957);
+      fall_capacitance : 0.0030654;
+      fall_capacitance_range (0.0026466, 0.0032394);
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-0.00090878, -0.00090609, -0.00090479, -0.00090387, -0.00090238");
+          values ("-0.00074164, -0.00075618, -0.00076044, -0.00076254, -0.00076345");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("0.0011592, 0.001158, 0.001161, 0.0011616, 0.0011626");
+          values ("0.0013255, 0.0013287, 0.0013342, 0.001336, 0.0013382");
         }
       }
     }
     pin (B) {
       direction : input;
-      capacitance : 0.002777;
-      rise_capacitance : 0.0027892;
-      rise_capacitance_range (0.0025173, 0.0028949);
-      fall_capacitance : 0.0027649;
-      fall_capacitance_range (0.0025153, 0.0028697);
+      capacitance : 0.0031382;
+      rise_capacitance : 0.0031555;
+      rise_capacitance_range (0.0026483, 0.0033623);
+      fall_capacitance : 0.0031209;
+      fall_capacitance_range (0.0027061, 0.0032925);
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-0.0013228, -0.0013502, -0.0013636, -0.0013712, -0.001378");
+          values ("-0.00072301, -0.00073597, -0.00073946, -0.00074108, -0.00074177");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("0.0013522, 0.0013648, 0.0013786, 0.0013851, 0.0013907");
+          values ("0.0012489, 0.0012481, 0.0012517, 0.001253, 0.0012546");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.0044904;
-      rise_capacitance : 0.0045163;
-      rise_capacitance_range (0.0039665, 0.0047381);
-      fall_capacitance : 0.0044645;
-      fall_capacitance_range (0.0039763, 0.0047247);
+      capacitance : 0.0035061;
+      rise_capacitance : 0.0035531;
+      rise_capacitance_range (0.0031772, 0.0037086);
+      fall_capacitance : 0.0034591;
+      fall_capacitance_range (0.0031868, 0.0035863);
       timing () {
         related_pin : "A";
         timing_type : recovery_falling;
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("0.1416, 0.58691", \
-            "0.36279, 0.79199");
+          values ("0.091797, 0.53711", \
+            "0.18848, 0.60156");
         }
       }
       timing () {
@@ -153,8 +153,8 @@ library (ihp_async_typ_1p20V_25C) {
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("-0.10596, -0.43555", \
-            "-0.32275, -0.66406");
+          values ("-0.063477, -0.17334", \
+            "-0.1543, -0.2627");
         }
       }
       timing () {
@@ -163,8 +163,8 @@ library (ihp_async_typ_1p20V_25C) {
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("0.14453, 0.5752", \
-            "0.36572, 0.77002");
+          values ("0.090332, 0.53711", \
+            "0.18701, 0.6001");
         }
       }
       timing () {
@@ -173,8 +173,8 @@ library (ihp_async_typ_1p20V_25C) {
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("-0.10596, -0.39746", \
-            "-0.32275, -0.62598");
+          values ("-0.063477, -0.1792", \
+            "-0.1543, -0.26416");
         }
       }
       timing () {
@@ -182,17 +182,17 @@ library (ihp_async_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (pulse_2) {
           index_1 ("0.02, 0.6");
-          values ("0.052706, 0.20782");
+          values ("0.1327, 0.51611");
         }
       }
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-0.0021623, -0.0021488, -0.0021497, -0.0021471, -0.0021449");
+          values ("-0.0010552, -0.0010295, -0.0010213, -0.0010152, -0.0010099");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("0.0021551, 0.0021527, 0.0021493, 0.0021471, 0.002145");
+          values ("0.001051, 0.0010313, 0.0010209, 0.001015, 0.0010098");
         }
       }
     }
@@ -206,38 +206,38 @@ library (ihp_async_typ_1p20V_25C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.14708, 0.1744, 0.22813, 0.34399, 0.60896", \
-            "0.17197, 0.1989, 0.25208, 0.36831, 0.63357", \
-            "0.26266, 0.28935, 0.3427, 0.45916, 0.72498", \
-            "0.45176, 0.48199, 0.53905, 0.65801, 0.9264", \
-            "0.88808, 0.92722, 0.99812, 1.1349, 1.4205");
+          values ("0.096971, 0.11499, 0.15256, 0.23941, 0.44466", \
+            "0.12123, 0.13922, 0.1768, 0.26347, 0.46875", \
+            "0.17681, 0.19557, 0.23386, 0.32072, 0.52602", \
+            "0.24086, 0.26276, 0.30324, 0.39155, 0.59707", \
+            "0.30337, 0.33356, 0.38348, 0.47491, 0.67916");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.042705, 0.062459, 0.11146, 0.23835, 0.54915", \
-            "0.042846, 0.062997, 0.11253, 0.23894, 0.54935", \
-            "0.043024, 0.063092, 0.1125, 0.24026, 0.54976", \
-            "0.047681, 0.06682, 0.11465, 0.24057, 0.55004", \
-            "0.055421, 0.0748, 0.12157, 0.24543, 0.5512");
+          values ("0.032615, 0.050946, 0.097684, 0.21917, 0.51533", \
+            "0.032784, 0.051483, 0.098168, 0.2193, 0.51542", \
+            "0.036634, 0.05445, 0.099911, 0.22016, 0.51552", \
+            "0.048883, 0.064903, 0.10677, 0.22402, 0.51677", \
+            "0.074765, 0.092753, 0.12913, 0.23407, 0.51957");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.16318, 0.19254, 0.24896, 0.36747, 0.63415", \
-            "0.18923, 0.2181, 0.27379, 0.39279, 0.65981", \
-            "0.28486, 0.31334, 0.36919, 0.48802, 0.75598", \
-            "0.49213, 0.52262, 0.58041, 0.70058, 0.96997", \
-            "0.97761, 1.0167, 1.0878, 1.2242, 1.5065");
+          values ("0.10308, 0.11846, 0.14757, 0.20907, 0.34971", \
+            "0.12687, 0.14218, 0.17122, 0.23258, 0.37315", \
+            "0.18166, 0.19783, 0.22788, 0.28997, 0.4304", \
+            "0.24511, 0.26436, 0.29764, 0.36252, 0.50398", \
+            "0.30881, 0.3349, 0.37717, 0.44828, 0.59052");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.043656, 0.062201, 0.10582, 0.21562, 0.48372", \
-            "0.043801, 0.062499, 0.10688, 0.21625, 0.484", \
-            "0.043878, 0.062584, 0.10683, 0.21745, 0.48463", \
-            "0.046858, 0.064728, 0.10754, 0.21764, 0.4847", \
-            "0.054494, 0.073009, 0.11539, 0.22256, 0.48505");
+          values ("0.029564, 0.041935, 0.071367, 0.14656, 0.33359", \
+            "0.029746, 0.042484, 0.072258, 0.14684, 0.33364", \
+            "0.03372, 0.045645, 0.074467, 0.14875, 0.33421", \
+            "0.045832, 0.057207, 0.083776, 0.15568, 0.33657", \
+            "0.071669, 0.084302, 0.10884, 0.17121, 0.34305");
         }
       }
       timing () {
@@ -247,38 +247,38 @@ library (ihp_async_typ_1p20V_25C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.14975, 0.17699, 0.23057, 0.34644, 0.61149", \
-            "0.17395, 0.20093, 0.25422, 0.37036, 0.63562", \
-            "0.25404, 0.28093, 0.33449, 0.45122, 0.71693", \
-            "0.41956, 0.44984, 0.50733, 0.62685, 0.89554", \
-            "0.80378, 0.84154, 0.91075, 1.0459, 1.331");
+          values ("0.097157, 0.11529, 0.15316, 0.24036, 0.44587", \
+            "0.12137, 0.13947, 0.1773, 0.26432, 0.46984", \
+            "0.177, 0.19577, 0.23414, 0.32124, 0.52679", \
+            "0.24092, 0.26282, 0.30322, 0.39154, 0.59717", \
+            "0.30332, 0.33352, 0.38335, 0.47442, 0.67844");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.042684, 0.062478, 0.11146, 0.23835, 0.54915", \
-            "0.042848, 0.062985, 0.11266, 0.23889, 0.54937", \
-            "0.043123, 0.06321, 0.11276, 0.24046, 0.55003", \
-            "0.047815, 0.067306, 0.11497, 0.24078, 0.54991", \
-            "0.054894, 0.074763, 0.12246, 0.24694, 0.55239");
+          values ("0.03258, 0.050888, 0.097617, 0.21914, 0.51533", \
+            "0.032753, 0.051403, 0.098028, 0.21928, 0.5154", \
+            "0.036663, 0.054371, 0.09983, 0.22013, 0.5155", \
+            "0.049659, 0.065425, 0.10702, 0.22412, 0.51681", \
+            "0.077186, 0.094768, 0.13047, 0.23472, 0.51993");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.16361, 0.19285, 0.24918, 0.36776, 0.63454", \
-            "0.18758, 0.21653, 0.27254, 0.39151, 0.65856", \
-            "0.2658, 0.29446, 0.35072, 0.47002, 0.73772", \
-            "0.43109, 0.46299, 0.52284, 0.64493, 0.91521", \
-            "0.81083, 0.85041, 0.92317, 1.0633, 1.3522");
+          values ("0.1033, 0.11871, 0.14789, 0.20945, 0.35012", \
+            "0.12709, 0.14243, 0.17152, 0.23293, 0.37355", \
+            "0.18199, 0.19816, 0.22822, 0.29035, 0.43083", \
+            "0.24569, 0.26495, 0.29822, 0.3631, 0.50455", \
+            "0.30989, 0.33598, 0.37825, 0.44931, 0.5915");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.043647, 0.062203, 0.10582, 0.21561, 0.48372", \
-            "0.0438, 0.062582, 0.10688, 0.21626, 0.48401", \
-            "0.043948, 0.062645, 0.10683, 0.21763, 0.48466", \
-            "0.04829, 0.066616, 0.10911, 0.21829, 0.48474", \
-            "0.055183, 0.074479, 0.11795, 0.22615, 0.4877");
+          values ("0.029544, 0.041914, 0.07133, 0.14654, 0.33359", \
+            "0.029728, 0.042445, 0.072269, 0.1468, 0.33366", \
+            "0.033722, 0.045658, 0.074468, 0.1487, 0.3342", \
+            "0.046061, 0.057407, 0.083884, 0.1558, 0.33656", \
+            "0.072511, 0.084995, 0.10942, 0.17149, 0.34324");
         }
       }
       timing () {
@@ -288,20 +288,20 @@ library (ihp_async_typ_1p20V_25C) {
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.077317, 0.092075, 0.12386, 0.19988, 0.38104", \
-            "0.10244, 0.11727, 0.14936, 0.22529, 0.40638", \
-            "0.16048, 0.17641, 0.20957, 0.28649, 0.46759", \
-            "0.23042, 0.24895, 0.28412, 0.36208, 0.54355", \
-            "0.33299, 0.35698, 0.39751, 0.47777, 0.65937");
+          values ("0.15524, 0.17305, 0.2051, 0.27122, 0.41425", \
+            "0.18035, 0.19803, 0.22979, 0.29606, 0.43896", \
+            "0.2576, 0.27523, 0.30739, 0.37418, 0.51683", \
+            "0.39856, 0.41839, 0.45254, 0.51992, 0.6627", \
+            "0.64166, 0.66734, 0.70891, 0.78206, 0.92814");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.025738, 0.040608, 0.079195, 0.18045, 0.426", \
-            "0.026426, 0.041413, 0.079916, 0.18054, 0.42612", \
-            "0.033436, 0.046654, 0.083007, 0.18203, 0.4265", \
-            "0.047502, 0.059027, 0.091344, 0.18614, 0.42745", \
-            "0.071559, 0.083815, 0.11181, 0.19704, 0.42978");
+          values ("0.04199, 0.05562, 0.083875, 0.1552, 0.34016", \
+            "0.042052, 0.055882, 0.084939, 0.15577, 0.3401", \
+            "0.041886, 0.055885, 0.084606, 0.15733, 0.34024", \
+            "0.05433, 0.067066, 0.092791, 0.16112, 0.34084", \
+            "0.081273, 0.095358, 0.11947, 0.18014, 0.34741");
         }
       }
       timing () {
@@ -313,20 +313,20 @@ library (ihp_async_typ_1p20V_25C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.15701, 0.18426, 0.23745, 0.35211, 0.61614", \
-            "0.17913, 0.2061, 0.25913, 0.37441, 0.63871", \
-            "0.2461, 0.27317, 0.32691, 0.44368, 0.70889", \
-            "0.38267, 0.41345, 0.47194, 0.59269, 0.86193", \
-            "0.70203, 0.73976, 0.80934, 0.9457, 1.2334");
+          values ("0.10742, 0.12553, 0.16334, 0.25034, 0.45555", \
+            "0.12851, 0.14673, 0.18469, 0.27159, 0.47687", \
+            "0.16818, 0.18686, 0.22535, 0.31332, 0.51856", \
+            "0.21432, 0.23486, 0.27497, 0.36354, 0.56907", \
+            "0.25157, 0.27845, 0.32514, 0.41658, 0.62195");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.042701, 0.062462, 0.11147, 0.23835, 0.54914", \
-            "0.042846, 0.063008, 0.11259, 0.23878, 0.54939", \
-            "0.043436, 0.063362, 0.11278, 0.24011, 0.55004", \
-            "0.048348, 0.068201, 0.11598, 0.24158, 0.54995", \
-            "0.055121, 0.075608, 0.12395, 0.24866, 0.55408");
+          values ("0.032497, 0.050843, 0.097569, 0.21909, 0.51528", \
+            "0.032737, 0.05136, 0.098354, 0.21922, 0.51538", \
+            "0.034696, 0.052986, 0.099375, 0.22028, 0.51568", \
+            "0.040951, 0.05893, 0.10376, 0.22213, 0.51599", \
+            "0.060986, 0.079519, 0.11976, 0.23053, 0.51837");
         }
       }
       internal_power () {
@@ -334,20 +334,20 @@ library (ihp_async_typ_1p20V_25C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.012695, 0.014049, 0.016535, 0.021255, 0.031261", \
-            "0.012952, 0.01426, 0.016685, 0.021451, 0.031506", \
-            "0.016108, 0.017358, 0.019749, 0.02458, 0.034728", \
-            "0.023756, 0.025155, 0.027772, 0.032699, 0.043102", \
-            "0.041569, 0.043431, 0.046783, 0.052806, 0.064425");
+          values ("0.0057012, 0.0058353, 0.0060071, 0.0061233, 0.0061688", \
+            "0.0056205, 0.0057379, 0.0059726, 0.0061474, 0.0062264", \
+            "0.0054871, 0.005536, 0.005637, 0.005656, 0.0057752", \
+            "0.0055724, 0.0055823, 0.0056565, 0.0057826, 0.0059167", \
+            "0.0062808, 0.0061673, 0.0061273, 0.0061766, 0.006279");
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.017145, 0.018677, 0.021446, 0.026701, 0.037854", \
-            "0.01757, 0.019052, 0.02176, 0.027054, 0.038243", \
-            "0.02125, 0.022657, 0.025326, 0.030603, 0.041902", \
-            "0.030363, 0.031879, 0.034667, 0.040067, 0.051527", \
-            "0.051661, 0.053616, 0.057141, 0.063546, 0.076022");
+          values ("0.0098235, 0.0099751, 0.010136, 0.010229, 0.010266", \
+            "0.0097361, 0.0098667, 0.010011, 0.010111, 0.010158", \
+            "0.0096062, 0.0096823, 0.0098367, 0.010033, 0.010133", \
+            "0.0097363, 0.0097452, 0.0098345, 0.0099828, 0.010096", \
+            "0.010552, 0.010393, 0.010345, 0.010411, 0.010511");
         }
       }
       internal_power () {
@@ -355,20 +355,20 @@ library (ihp_async_typ_1p20V_25C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.012167, 0.013511, 0.015972, 0.020688, 0.030705", \
-            "0.012363, 0.013679, 0.016109, 0.020844, 0.030896", \
-            "0.014869, 0.016141, 0.018557, 0.023376, 0.033502", \
-            "0.021166, 0.022606, 0.025188, 0.030181, 0.040635", \
-            "0.036086, 0.037864, 0.041097, 0.04705, 0.058576");
+          values ("0.0057586, 0.005921, 0.0061645, 0.0063639, 0.0064628", \
+            "0.0056871, 0.0058333, 0.0061321, 0.0063827, 0.0065168", \
+            "0.0055971, 0.0056599, 0.0057949, 0.0058744, 0.0060488", \
+            "0.0057152, 0.0057316, 0.0058215, 0.0059832, 0.0061687", \
+            "0.0064576, 0.0063432, 0.0063111, 0.0063776, 0.0065154");
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.01775, 0.019268, 0.022021, 0.027282, 0.038448", \
-            "0.018082, 0.019573, 0.022298, 0.027574, 0.038765", \
-            "0.020895, 0.022324, 0.025033, 0.030348, 0.041625", \
-            "0.028038, 0.029621, 0.032544, 0.038126, 0.049677", \
-            "0.044645, 0.046608, 0.050196, 0.05681, 0.069687");
+          values ("0.0097232, 0.0098846, 0.010067, 0.010179, 0.010228", \
+            "0.0096345, 0.0097746, 0.009939, 0.010058, 0.010117", \
+            "0.0095116, 0.0095927, 0.0097587, 0.0099726, 0.010087", \
+            "0.0096484, 0.0096593, 0.0097546, 0.0099156, 0.010044", \
+            "0.010463, 0.010308, 0.010265, 0.010339, 0.010451");
         }
       }
       internal_power () {
@@ -376,20 +376,20 @@ library (ihp_async_typ_1p20V_25C) {
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.013668, 0.013835, 0.013919, 0.013943, 0.013974", \
-            "0.013342, 0.013467, 0.013443, 0.013451, 0.013479", \
-            "0.013336, 0.013466, 0.013667, 0.013949, 0.014051", \
-            "0.014232, 0.014311, 0.014474, 0.014696, 0.014845", \
-            "0.017404, 0.017409, 0.017501, 0.017691, 0.017887");
+          values ("0.012608, 0.012746, 0.012964, 0.013127, 0.013228", \
+            "0.012431, 0.012555, 0.012738, 0.012902, 0.013001", \
+            "0.012387, 0.012472, 0.012643, 0.012784, 0.012918", \
+            "0.012744, 0.012744, 0.012846, 0.013082, 0.013288", \
+            "0.014258, 0.014072, 0.014026, 0.014139, 0.014329");
         }
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.011782, 0.013128, 0.015531, 0.02004, 0.029853", \
-            "0.011823, 0.013117, 0.015472, 0.02008, 0.029938", \
-            "0.013633, 0.014917, 0.01733, 0.022144, 0.032151", \
-            "0.018771, 0.020218, 0.022849, 0.027901, 0.038402", \
-            "0.031597, 0.033356, 0.036585, 0.042572, 0.05423");
+          values ("0.0061608, 0.0063154, 0.0065441, 0.0066962, 0.0067304", \
+            "0.0061068, 0.0062471, 0.0065045, 0.0067041, 0.00677", \
+            "0.0059874, 0.0060828, 0.0062428, 0.0063685, 0.006494", \
+            "0.0060325, 0.0061023, 0.0062448, 0.0064425, 0.0065959", \
+            "0.0067142, 0.0066935, 0.006747, 0.0068834, 0.0070602");
         }
       }
     }
@@ -407,60 +407,60 @@ library (ihp_async_typ_1p20V_25C) {
   }
   cell (C2A) {
     area : 25.4016;
-    cell_leakage_power : 114.37;
+    cell_leakage_power : 99.062;
     leakage_power () {
-      value : 91.853;
+      value : 81.538;
       when : "!A&!P&!Q";
     }
     leakage_power () {
-      value : 127.55;
+      value : 116.44;
       when : "!A&P&!Q";
     }
     leakage_power () {
-      value : 87.279;
+      value : 84.12;
       when : "A&!P&!Q";
     }
     leakage_power () {
-      value : 121.53;
+      value : 96.8;
       when : "A&!P&Q";
     }
     leakage_power () {
-      value : 143.61;
+      value : 116.41;
       when : "A&P&Q";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0029528;
-      rise_capacitance : 0.0029105;
-      rise_capacitance_range (0.0019903, 0.0030967);
-      fall_capacitance : 0.0029952;
-      fall_capacitance_range (0.0020951, 0.0031007);
+      capacitance : 0.0042639;
+      rise_capacitance : 0.004211;
+      rise_capacitance_range (0.003289, 0.0044067);
+      fall_capacitance : 0.0043167;
+      fall_capacitance_range (0.0033839, 0.0044328);
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-0.0015139, -0.0015093, -0.0015065, -0.0015049, -0.0015019");
+          values ("-0.0015322, -0.0015277, -0.0015246, -0.001523, -0.0015199");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("0.0019967, 0.0020001, 0.0020055, 0.0020066, 0.0020086");
+          values ("0.0020297, 0.0020335, 0.0020379, 0.0020387, 0.0020404");
         }
       }
     }
     pin (P) {
       direction : input;
-      capacitance : 0.0015235;
-      rise_capacitance : 0.0016372;
-      rise_capacitance_range (0.0014278, 0.0017267);
-      fall_capacitance : 0.0014098;
-      fall_capacitance_range (0.0013751, 0.0014341);
+      capacitance : 0.0036318;
+      rise_capacitance : 0.0039704;
+      rise_capacitance_range (0.0032875, 0.0042562);
+      fall_capacitance : 0.0032932;
+      fall_capacitance_range (0.0032556, 0.0033197);
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-1.9881e-05, -1.8918e-05, -1.88e-05, -1.8744e-05, -1.8716e-05");
+          values ("-0.00099968, -0.0010013, -0.0010045, -0.0010058, -0.0010069");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("4.0302e-05, 3.3045e-05, 3.0934e-05, 2.9849e-05, 2.8993e-05");
+          values ("0.0010435, 0.0010368, 0.0010362, 0.0010351, 0.0010342");
         }
       }
     }
@@ -474,38 +474,38 @@ library (ihp_async_typ_1p20V_25C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.087101, 0.10676, 0.14891, 0.24873, 0.4857", \
-            "0.11549, 0.13496, 0.17751, 0.27767, 0.5148", \
-            "0.20144, 0.2219, 0.26485, 0.36498, 0.60277", \
-            "0.3525, 0.37744, 0.42588, 0.53164, 0.7731", \
-            "0.69383, 0.72735, 0.78797, 0.90873, 1.1684");
+          values ("0.07183, 0.088223, 0.12393, 0.20982, 0.41476", \
+            "0.095099, 0.11145, 0.14702, 0.23276, 0.43774", \
+            "0.14474, 0.16242, 0.19927, 0.28577, 0.49054", \
+            "0.20209, 0.22327, 0.26172, 0.34886, 0.55418", \
+            "0.28214, 0.31117, 0.35705, 0.44587, 0.65053");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.030405, 0.049317, 0.098642, 0.22544, 0.53168", \
-            "0.030734, 0.049876, 0.099426, 0.22591, 0.53185", \
-            "0.033365, 0.051526, 0.10004, 0.22713, 0.53224", \
-            "0.039595, 0.056873, 0.10389, 0.22886, 0.53231", \
-            "0.047662, 0.064851, 0.11018, 0.23372, 0.53632");
+          values ("0.024626, 0.042745, 0.09049, 0.21341, 0.51004", \
+            "0.025094, 0.043388, 0.091058, 0.2135, 0.51014", \
+            "0.030872, 0.047319, 0.093299, 0.2151, 0.5105", \
+            "0.041884, 0.056602, 0.097916, 0.21777, 0.51167", \
+            "0.06184, 0.077944, 0.11351, 0.22374, 0.51344");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.090066, 0.11089, 0.15458, 0.2578, 0.50284", \
-            "0.12272, 0.14325, 0.18732, 0.2913, 0.53666", \
-            "0.22712, 0.24804, 0.29287, 0.39675, 0.64293", \
-            "0.428, 0.45369, 0.50407, 0.61282, 0.86255", \
-            "0.90153, 0.93611, 1.0011, 1.131, 1.4035");
+          values ("0.070659, 0.085742, 0.11762, 0.19353, 0.37451", \
+            "0.096252, 0.11137, 0.1434, 0.21917, 0.40018", \
+            "0.14946, 0.16616, 0.1997, 0.27643, 0.45734", \
+            "0.21387, 0.23393, 0.26988, 0.34792, 0.52919", \
+            "0.31627, 0.34281, 0.38552, 0.4665, 0.64781");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.02805, 0.04486, 0.08749, 0.19602, 0.45813", \
-            "0.028329, 0.045304, 0.088525, 0.1966, 0.4584", \
-            "0.028737, 0.045661, 0.088517, 0.19782, 0.45911", \
-            "0.032803, 0.048982, 0.090507, 0.19775, 0.4591", \
-            "0.037255, 0.05388, 0.095386, 0.20344, 0.46009");
+          values ("0.021823, 0.037137, 0.076587, 0.1782, 0.42392", \
+            "0.022271, 0.037657, 0.076937, 0.17828, 0.42406", \
+            "0.02823, 0.042373, 0.080044, 0.17991, 0.42443", \
+            "0.039674, 0.052607, 0.086783, 0.18374, 0.42556", \
+            "0.059576, 0.073858, 0.1039, 0.19216, 0.42873");
         }
       }
       timing () {
@@ -515,20 +515,20 @@ library (ihp_async_typ_1p20V_25C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.089142, 0.10873, 0.15084, 0.25071, 0.48773", \
-            "0.11464, 0.13429, 0.17712, 0.27723, 0.51431", \
-            "0.18689, 0.20748, 0.25055, 0.35122, 0.58899", \
-            "0.31618, 0.3405, 0.38828, 0.49379, 0.73506", \
-            "0.60874, 0.64, 0.69768, 0.81521, 1.0724");
+          values ("0.078581, 0.095024, 0.13077, 0.21664, 0.42152", \
+            "0.10121, 0.11777, 0.1539, 0.23968, 0.44452", \
+            "0.14802, 0.16563, 0.20249, 0.28896, 0.49374", \
+            "0.20012, 0.22094, 0.25977, 0.34707, 0.55237", \
+            "0.24391, 0.27321, 0.32024, 0.40991, 0.61473");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.03045, 0.049306, 0.09865, 0.22544, 0.53168", \
-            "0.030754, 0.04984, 0.099457, 0.22591, 0.53184", \
-            "0.03332, 0.051492, 0.10001, 0.22701, 0.53243", \
-            "0.038886, 0.056708, 0.10412, 0.22882, 0.53244", \
-            "0.046309, 0.064356, 0.11019, 0.2344, 0.53729");
+          values ("0.024613, 0.042735, 0.090487, 0.21341, 0.51004", \
+            "0.024909, 0.043306, 0.090988, 0.21358, 0.51015", \
+            "0.029005, 0.046585, 0.092985, 0.21482, 0.51049", \
+            "0.038835, 0.054673, 0.097658, 0.21743, 0.51141", \
+            "0.059602, 0.076669, 0.1137, 0.22343, 0.51291");
         }
       }
       internal_power () {
@@ -536,20 +536,20 @@ library (ihp_async_typ_1p20V_25C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.0089205, 0.0099244, 0.011697, 0.015392, 0.023859", \
-            "0.0095866, 0.010542, 0.012435, 0.016243, 0.024769", \
-            "0.012973, 0.013974, 0.015807, 0.019459, 0.028122", \
-            "0.019396, 0.02062, 0.022844, 0.027028, 0.036158", \
-            "0.034112, 0.035745, 0.03863, 0.043853, 0.054087");
+          values ("0.0051301, 0.0053009, 0.0054464, 0.0055151, 0.00554", \
+            "0.0049265, 0.0050741, 0.0052885, 0.0054142, 0.0054692", \
+            "0.0050229, 0.005123, 0.0052165, 0.0052506, 0.0053504", \
+            "0.0057907, 0.0058201, 0.0059117, 0.0060576, 0.0061423", \
+            "0.0084165, 0.0083562, 0.0083664, 0.0084584, 0.0085758");
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.016239, 0.018023, 0.021243, 0.028416, 0.045237", \
-            "0.017789, 0.019506, 0.022782, 0.030096, 0.046984", \
-            "0.025114, 0.026891, 0.030348, 0.037716, 0.05484", \
-            "0.039311, 0.041616, 0.045778, 0.053982, 0.071739", \
-            "0.072201, 0.075388, 0.081103, 0.091644, 0.11236");
+          values ("0.009913, 0.010112, 0.010241, 0.01029, 0.010311", \
+            "0.0096928, 0.0098396, 0.009878, 0.0099203, 0.0099449", \
+            "0.0095315, 0.0096551, 0.0098265, 0.010037, 0.010127", \
+            "0.010373, 0.010432, 0.010564, 0.010735, 0.010848", \
+            "0.013367, 0.013344, 0.013409, 0.013556, 0.013699");
         }
       }
       internal_power () {
@@ -557,11 +557,11 @@ library (ihp_async_typ_1p20V_25C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.01009, 0.011082, 0.012845, 0.01655, 0.025029", \
-            "0.010484, 0.011472, 0.013395, 0.01716, 0.025674", \
-            "0.012864, 0.013837, 0.015701, 0.019433, 0.028089", \
-            "0.017929, 0.019106, 0.021279, 0.025444, 0.034556", \
-            "0.02978, 0.03128, 0.033968, 0.038948, 0.049011");
+          values ("0.0056909, 0.0058755, 0.0060319, 0.0060933, 0.0061065", \
+            "0.0055746, 0.0057632, 0.0060592, 0.0061718, 0.0062073", \
+            "0.0053365, 0.0054613, 0.0055807, 0.0055955, 0.0056828", \
+            "0.0053423, 0.0053925, 0.0055052, 0.0056825, 0.0057668", \
+            "0.0059851, 0.0059438, 0.0059704, 0.0060746, 0.0062095");
         }
       }
     }

@@ -16,11 +16,11 @@ module C2 (A, B, RESET_B, Q);
     end
 
     specify
-        (A => Q) = (0.1989, 0.2181);
-        (B => Q) = (0.20093, 0.21653);
-        (RESET_B => Q) = (0.2061, 0.11727);
-        $width(negedge RESET_B, 0.052706);
-        $recrem(posedge RESET_B, negedge A, 0.1416, -0.10596);
-        $recrem(posedge RESET_B, negedge B, 0.14453, -0.10596);
+        (A => Q) = (0.13922, 0.14218);
+        (B => Q) = (0.13947, 0.14243);
+        (RESET_B => Q) = (0.14673, 0.19803);
+        $width(negedge RESET_B, 0.1327);
+        $recrem(posedge RESET_B, negedge A, 0.091797, -0.063477);
+        $recrem(posedge RESET_B, negedge B, 0.090332, -0.063477);
     endspecify
 endmodule

@@ -14,7 +14,7 @@ module C2A (A, P, Q);
     end
 
     specify
-        (A => Q) = (0.13496, 0.14325);
-        (P => Q) = 0.13429;
+        (A => Q) = (0.11145, 0.11137);
+        (P => Q) = 0.11777;
     endspecify
 endmodule

@@ -38,30 +38,30 @@ library (ihp_async_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
   }
   cell (C2) {
-    area : 29.0304;
+    area : 32.6592;
     pin (A) {
       direction : input;
-      capacitance : 0.0028133;
-      rise_capacitance : 0.0028106;
-      rise_capacitance_range (0.0019952, 0.0031418);
-      fall_capacitance : 0.0028161;
-      fall_capacitance_range (0.0020982, 0.0031241);
+      capacitance : 0.0030783;
+      rise_capacitance : 0.0030911;
+      rise_capacitance_range (0.0025946, 0.0032958);
+      fall_capacitance : 0.0030655;
+      fall_capacitance_range (0.0026466, 0.0032395);
     }
     pin (B) {
       direction : input;
-      capacitance : 0.002777;
-      rise_capacitance : 0.0027892;
-      rise_capacitance_range (0.0025173, 0.0028949);
-      fall_capacitance : 0.0027649;
-      fall_capacitance_range (0.0025153, 0.0028697);
+      capacitance : 0.0031383;
+      rise_capacitance : 0.0031555;
+      rise_capacitance_range (0.0026483, 0.0033623);
+      fall_capacitance : 0.003121;
+      fall_capacitance_range (0.002706, 0.0032926);
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.0044904;
-      rise_capacitance : 0.0045163;
-      rise_capacitance_range (0.0039665, 0.0047381);
-      fall_capacitance : 0.0044645;
-      fall_capacitance_range (0.0039763, 0.0047247);
+      capacitance : 0.0035067;
+      rise_capacitance : 0.0035537;
+      rise_capacitance_range (0.0031783, 0.0037089);
+      fall_capacitance : 0.0034597;
+      fall_capacitance_range (0.0031878, 0.0035867);
     }
     pin (Q) {
       direction : output;
@@ -73,20 +73,20 @@ library (ihp_async_typ_1p20V_25C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.14708, 0.1744, 0.22813, 0.34399, 0.60896", \
-            "0.17197, 0.1989, 0.25208, 0.36831, 0.63357", \
-            "0.26266, 0.28935, 0.3427, 0.45916, 0.72498", \
-            "0.45176, 0.48199, 0.53905, 0.65801, 0.9264", \
-            "0.88808, 0.92722, 0.99812, 1.1349, 1.4205");
+          values ("0.096962, 0.11498, 0.15256, 0.2394, 0.44466", \
+            "0.12122, 0.13921, 0.1768, 0.26347, 0.46874", \
+            "0.1768, 0.19557, 0.23386, 0.32072, 0.52602", \
+            "0.24085, 0.26277, 0.30325, 0.39156, 0.59709", \
+            "0.30337, 0.33357, 0.38351, 0.47494, 0.6792");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.16318, 0.19254, 0.24896, 0.36747, 0.63415", \
-            "0.18923, 0.2181, 0.27379, 0.39279, 0.65981", \
-            "0.28486, 0.31334, 0.36919, 0.48802, 0.75598", \
-            "0.49213, 0.52262, 0.58041, 0.70058, 0.96997", \
-            "0.97761, 1.0167, 1.0878, 1.2242, 1.5065");
+          values ("0.10307, 0.11846, 0.14757, 0.20908, 0.34971", \
+            "0.12687, 0.14218, 0.17122, 0.23259, 0.37316", \
+            "0.18166, 0.19783, 0.22789, 0.28998, 0.43041", \
+            "0.24511, 0.26437, 0.29766, 0.36254, 0.504", \
+            "0.30882, 0.33492, 0.3772, 0.44833, 0.59057");
         }
       }
       timing () {
@@ -96,20 +96,20 @@ library (ihp_async_typ_1p20V_25C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.14975, 0.17699, 0.23057, 0.34644, 0.61149", \
-            "0.17395, 0.20093, 0.25422, 0.37036, 0.63562", \
-            "0.25404, 0.28093, 0.33449, 0.45122, 0.71693", \
-            "0.41956, 0.44984, 0.50733, 0.62685, 0.89554", \
-            "0.80378, 0.84154, 0.91075, 1.0459, 1.331");
+          values ("0.097135, 0.11527, 0.15314, 0.24034, 0.44584", \
+            "0.12134, 0.13945, 0.17728, 0.2643, 0.46981", \
+            "0.17697, 0.19575, 0.23411, 0.32122, 0.52676", \
+            "0.24088, 0.26279, 0.30319, 0.39151, 0.59714", \
+            "0.30326, 0.33347, 0.38332, 0.47439, 0.67841");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.16361, 0.19285, 0.24918, 0.36776, 0.63454", \
-            "0.18758, 0.21653, 0.27254, 0.39151, 0.65856", \
-            "0.2658, 0.29446, 0.35072, 0.47002, 0.73772", \
-            "0.43109, 0.46299, 0.52284, 0.64493, 0.91521", \
-            "0.81083, 0.85041, 0.92317, 1.0633, 1.3522");
+          values ("0.1033, 0.11871, 0.14789, 0.20945, 0.35013", \
+            "0.12709, 0.14243, 0.17152, 0.23294, 0.37356", \
+            "0.18199, 0.19816, 0.22823, 0.29036, 0.43083", \
+            "0.24569, 0.26496, 0.29823, 0.36312, 0.50457", \
+            "0.3099, 0.336, 0.37827, 0.44935, 0.59154");
         }
       }
       internal_power () {
@@ -117,20 +117,20 @@ library (ihp_async_typ_1p20V_25C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.012695, 0.014049, 0.016535, 0.021255, 0.031261", \
-            "0.012952, 0.01426, 0.016685, 0.021451, 0.031506", \
-            "0.016108, 0.017358, 0.019749, 0.02458, 0.034728", \
-            "0.023756, 0.025155, 0.027772, 0.032699, 0.043102", \
-            "0.041569, 0.043431, 0.046783, 0.052806, 0.064425");
+          values ("0.0056984, 0.0058324, 0.0060042, 0.0061206, 0.0061664", \
+            "0.0056178, 0.0057352, 0.0059699, 0.0061446, 0.006224", \
+            "0.0054848, 0.0055336, 0.0056346, 0.0056533, 0.0057728", \
+            "0.0055703, 0.0055802, 0.0056541, 0.0057802, 0.0059143", \
+            "0.0062788, 0.0061652, 0.0061252, 0.0061743, 0.0062766");
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.017145, 0.018677, 0.021446, 0.026701, 0.037854", \
-            "0.01757, 0.019052, 0.02176, 0.027054, 0.038243", \
-            "0.02125, 0.022657, 0.025326, 0.030603, 0.041902", \
-            "0.030363, 0.031879, 0.034667, 0.040067, 0.051527", \
-            "0.051661, 0.053616, 0.057141, 0.063546, 0.076022");
+          values ("0.0098196, 0.009971, 0.010132, 0.010225, 0.010262", \
+            "0.0097322, 0.0098628, 0.010007, 0.010107, 0.010154", \
+            "0.0096026, 0.0096786, 0.0098328, 0.010029, 0.010129", \
+            "0.0097328, 0.0097416, 0.0098307, 0.0099789, 0.010092", \
+            "0.010548, 0.01039, 0.010341, 0.010407, 0.010507");
         }
       }
       internal_power () {
@@ -138,20 +138,20 @@ library (ihp_async_typ_1p20V_25C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.012167, 0.013511, 0.015972, 0.020688, 0.030705", \
-            "0.012363, 0.013679, 0.016109, 0.020844, 0.030896", \
-            "0.014869, 0.016141, 0.018557, 0.023376, 0.033502", \
-            "0.021166, 0.022606, 0.025188, 0.030181, 0.040635", \
-            "0.036086, 0.037864, 0.041097, 0.04705, 0.058576");
+          values ("0.0057556, 0.0059177, 0.0061607, 0.0063594, 0.006458", \
+            "0.0056842, 0.0058301, 0.0061284, 0.0063784, 0.006512", \
+            "0.0055942, 0.0056567, 0.0057914, 0.0058703, 0.0060452", \
+            "0.0057122, 0.0057285, 0.0058181, 0.0059796, 0.0061651", \
+            "0.0064546, 0.0063401, 0.0063078, 0.006374, 0.0065118");
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.01775, 0.019268, 0.022021, 0.027282, 0.038448", \
-            "0.018082, 0.019573, 0.022298, 0.027574, 0.038765", \
-            "0.020895, 0.022324, 0.025033, 0.030348, 0.041625", \
-            "0.028038, 0.029621, 0.032544, 0.038126, 0.049677", \
-            "0.044645, 0.046608, 0.050196, 0.05681, 0.069687");
+          values ("0.0097192, 0.0098804, 0.010063, 0.010175, 0.010223", \
+            "0.0096306, 0.0097706, 0.0099348, 0.010054, 0.010113", \
+            "0.0095079, 0.0095889, 0.0097547, 0.0099685, 0.010082", \
+            "0.0096448, 0.0096556, 0.0097508, 0.0099116, 0.010039", \
+            "0.010459, 0.010305, 0.010262, 0.010335, 0.010447");
         }
       }
     }

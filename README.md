@@ -77,9 +77,15 @@ mismatch and reads the first result in a log that its deck appends to, so `tools
 cell's folder before the run and passes a cell only when its summary reads PASS and its deck log holds
 exactly one result, which agrees.
 
-Each fault of `signoff/ihp_async.toml` is a patch in `tests/faults/` that sign-off plants in a copy of
-the project before it rebuilds the cell and runs the named check. `c2a_inputs_swapped.patch` swaps A
-and P of C2A in its schematic and on its pin tracks, and `logic:C2A` must fail on it.
+Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the project before it
+rebuilds the cell and runs the named check. `c2a_inputs_swapped.patch` (listed in the locked limits)
+swaps A and P of C2A in its schematic and on its pin tracks, and `logic:C2A` must fail on it.
+`c2_keeper_removed.patch` (listed in `signoff/ihp_async.toml`) removes the keeper bridges nK and pK of
+C2 from its schematic and layout, and the retention row `spec:c2_retention` must fail on it.
+
+The benches `benches/c2_retention.sp` and `benches/c2a_retention.sp` hold each state in which the
+keeper alone keeps QN (the inputs disagreeing, both stored values) for 100 us at 125 C, and print the
+largest distance of QN from its rail as a share of the supply (`droop_share`).
 
 The committed views are the LEF files in `views/lef/`, the Liberty files in `views/lib/` and the Verilog models
 in `views/verilog/`. After a change to a cell, run `make views char publish` and commit the views.
