@@ -156,9 +156,9 @@ device names that the energy deck probes are checked against the extracted netli
 direction in which the deck signs their current.
 
 The difference is (Liberty - check) / check. Every check figure below comes from
-``tclsh tools/char_check.tcl build`` at commit 6b238dd with uncommitted changes, where the tool took
-3 s, and ``make check-char`` gave the same figures. The figures named "Liberty" come from
-``build/lib/ihp_async_typ_1p20V_25C.lib``, written in the same working tree by ``make views``,
+``make check-char`` (``tclsh tools/char_check.tcl build``) at commit 7ed6dd8, where the tool took
+3 s. The figures named "Liberty" come from ``build/lib/ihp_async_typ_1p20V_25C.lib``, written at the
+same commit by ``make views``,
 ``signoff extract signoff/ihp_async.toml``, ``tclsh char/char.tcl build C2 C2A`` and
 ``tclsh char/liberty.tcl build C2 C2A -corner typ_1p20V_25C -corner slow_1p08V_125C``.
 
@@ -212,13 +212,13 @@ within the tolerance.
      - second simulation (ps)
      - difference
    * - rise
-     - 139.21
+     - 139.22
      - 139.48
      - -0.19%
    * - fall
      - 142.18
      - 140.24
-     - +1.38%
+     - +1.39%
 
 Input capacitance
 ~~~~~~~~~~~~~~~~~
@@ -389,14 +389,14 @@ before the fall, where pA2 left it after A fell.
    * - rise, CV^2 6.11 with bridge -0.14 and inverter -0.68
      - 5.76
      - 5.29
-     - +8.7%
+     - +8.8%
    * - fall, CV^2 11.38 with bridge -0.19 and inverter -0.50
      - 9.72
      - 10.69
      - -9.1%
    * - cycle
-     - 15.47
-     - 15.98
+     - 15.48
+     - 15.99
      - -3.2%
 
 Over the cycle the bridges and the output inverter come to -1.51 fJ against 17.49 fJ of C V^2 in the
@@ -547,5 +547,6 @@ The fault ``c2_keeper_removed`` of ``signoff/ihp_async.toml`` plants
 ``cells/C2/netlist.tcl``, and their devices, their gate poly and the Q gate contact from
 ``cells/C2/layout.tcl``. The leads from m1, m2, n1 and n2 towards the bridges stay, open at their
 ends, and the patched cells pass sign-off's drc, lvs and pex and the kit's KLayout LVS. The figures
-of the fault with the sign-off run that judges it are in the closing record of that run
-(``build/signoff/ihp_async/report.json``).
+of the fault come from the sign-off run of commit 7ed6dd8 (``signoff run signoff/ihp_async.toml``),
+which found it caught by ``spec:c2_retention`` at 0.976 (slow) and 0.969 (typ), where the clean cell
+gave 0.00062.

@@ -4,8 +4,10 @@ C2
 ==
 
 C2 is a Muller C-element with an active-low reset. Q rises when A and B are both high, falls when
-both are low, and holds its value while they differ. RESET_B low clears Q whatever A and B are. The
-cell is a slice 3.84 um wide and 7.56 um high, with an area of 29.03 um2.
+both are low, and holds its value while they differ. RESET_B low clears Q whatever A and B are. It
+is a symmetric static C-element, whose keeper is two bridges that Q turns on only while the paths
+they join hold the stored value, so no input edge fights it. The cell is a slice 4.32 um wide and
+7.56 um high, with an area of 32.66 um2.
 
 .. image:: C2.png
    :alt: Layout of C2
@@ -61,16 +63,16 @@ The capacitance of an input is the mean of its rising and falling capacitance.
      - slow capacitance (fF)
    * - A
      - input
-     - 2.81
-     - 2.72
+     - 3.08
+     - 2.99
    * - B
      - input
-     - 2.78
-     - 2.67
+     - 3.14
+     - 3.05
    * - RESET_B
      - input
-     - 4.49
-     - 4.36
+     - 3.51
+     - 3.41
    * - Q
      - output
      -
@@ -103,12 +105,12 @@ files by running ``char/char.tcl`` and then ``char/liberty.tcl`` on the netlist 
      - typ_1p20V_25C
      - 1.20 V, 25 C
      - ``views/lib/ihp_async_typ_1p20V_25C.lib``
-     - make char at commit 08c519a
+     - make char at commit 7ed6dd8
    * - slow
      - slow_1p08V_125C
      - 1.08 V, 125 C
      - ``views/lib/ihp_async_slow_1p08V_125C.lib``
-     - make char at commit 08c519a
+     - make char at commit 7ed6dd8
 
 Delay is measured from 50 % of the input swing to 50 % of the output swing, and slew from 20 % to 80
 %. Figures are taken at an input slew of 80 ps with loads of 5 fF and 40 fF. These are points of the
@@ -126,35 +128,35 @@ Delay
      - slow, 5 fF (ps)
      - slow, 40 fF (ps)
    * - A to Q rising
-     - 198.9
-     - 368.3
-     - 316.6
-     - 584.6
+     - 139.2
+     - 263.5
+     - 211.7
+     - 406.0
    * - A to Q falling
-     - 218.1
-     - 392.8
-     - 316.1
-     - 586.4
+     - 142.2
+     - 232.6
+     - 213.0
+     - 361.9
    * - B to Q rising
-     - 200.9
-     - 370.4
-     - 322.7
-     - 590.4
+     - 139.5
+     - 264.3
+     - 212.1
+     - 407.4
    * - B to Q falling
-     - 216.5
-     - 391.5
-     - 318.2
-     - 588.4
+     - 142.4
+     - 232.9
+     - 213.3
+     - 362.4
    * - RESET_B to Q falling (clear)
-     - 117.3
-     - 225.3
-     - 169.6
-     - 349.9
+     - 198.0
+     - 296.1
+     - 300.6
+     - 461.7
    * - RESET_B to Q rising, when ``A&B``
-     - 206.1
-     - 374.4
-     - 333.5
-     - 598.5
+     - 146.7
+     - 271.6
+     - 228.4
+     - 423.7
 
 Output slew
 -----------
@@ -168,35 +170,35 @@ Output slew
      - slow, 5 fF (ps)
      - slow, 40 fF (ps)
    * - A to Q rising
-     - 63.0
-     - 238.9
-     - 98.3
-     - 368.2
+     - 51.5
+     - 219.3
+     - 80.6
+     - 340.0
    * - A to Q falling
-     - 62.5
-     - 216.2
-     - 97.2
-     - 348.2
+     - 42.5
+     - 146.8
+     - 68.1
+     - 242.0
    * - B to Q rising
-     - 63.0
-     - 238.9
-     - 98.3
-     - 368.3
+     - 51.4
+     - 219.3
+     - 80.5
+     - 339.9
    * - B to Q falling
-     - 62.6
-     - 216.3
-     - 97.2
-     - 348.2
+     - 42.4
+     - 146.8
+     - 68.0
+     - 242.0
    * - RESET_B to Q falling (clear)
-     - 41.4
-     - 180.5
-     - 66.7
-     - 300.9
+     - 55.9
+     - 155.8
+     - 90.5
+     - 256.0
    * - RESET_B to Q rising, when ``A&B``
-     - 63.0
-     - 238.8
-     - 98.2
-     - 368.2
+     - 51.4
+     - 219.2
+     - 80.4
+     - 339.9
 
 Recovery, removal and pulse width
 ---------------------------------
@@ -218,38 +220,38 @@ edge. Figures are given for equal slews on both pins.
    * - RESET_B rising
      - recovery
      - A falling
-     - 141.6
-     - 792.0
-     - 232.4
-     - 901.9
+     - 91.8
+     - 601.6
+     - 140.1
+     - 704.1
    * - RESET_B rising
      - removal
      - A falling
-     - -106.0
-     - -664.1
-     - -174.8
-     - -766.6
+     - -63.5
+     - -262.7
+     - -98.6
+     - -391.6
    * - RESET_B rising
      - recovery
      - B falling
-     - 144.5
-     - 770.0
-     - 239.8
-     - 882.8
+     - 90.3
+     - 600.1
+     - 138.7
+     - 702.6
    * - RESET_B rising
      - removal
      - B falling
-     - -106.0
-     - -626.0
-     - -176.3
-     - -734.4
+     - -63.5
+     - -264.2
+     - -97.2
+     - -394.5
    * - RESET_B low
      - least pulse width
      -
-     - 52.7
-     - 207.8
-     - 75.1
-     - 321.0
+     - 132.7
+     - 516.1
+     - 205.9
+     - 682.0
 
 Energy
 ------
@@ -266,35 +268,35 @@ rising output.
      - slow, 5 fF (fJ)
      - slow, 40 fF (fJ)
    * - A to Q rising
-     - 14.26
-     - 21.45
-     - 11.88
-     - 17.41
+     - 5.74
+     - 6.15
+     - 4.70
+     - 4.91
    * - A to Q falling
-     - 19.05
-     - 27.05
-     - 14.32
-     - 19.92
+     - 9.87
+     - 10.11
+     - 7.91
+     - 8.09
    * - B to Q rising
-     - 13.68
-     - 20.84
-     - 11.50
-     - 16.98
+     - 5.83
+     - 6.38
+     - 4.78
+     - 5.11
    * - B to Q falling
-     - 19.57
-     - 27.57
-     - 14.79
-     - 20.38
+     - 9.77
+     - 10.06
+     - 7.83
+     - 8.04
    * - RESET_B to Q rising
-     - 13.12
-     - 20.08
-     - 11.10
-     - 16.37
+     - 6.25
+     - 6.70
+     - 5.10
+     - 5.40
    * - RESET_B to Q falling
-     - 13.47
-     - 13.45
-     - 10.86
-     - 10.89
+     - 12.55
+     - 12.90
+     - 9.97
+     - 10.30
 
 Input edges that leave the outputs unchanged draw the energy below at an input slew of 80 ps. A
 negative energy means that the edge returned charge to VDD.
@@ -306,23 +308,23 @@ negative energy means that the edge returned charge to VDD.
      - typ (fJ)
      - slow (fJ)
    * - A rising
-     - -0.91
-     - -0.70
+     - -0.76
+     - -0.60
    * - A falling
-     - 1.16
-     - 0.91
-   * - B rising
-     - -1.35
-     - -1.04
-   * - B falling
-     - 1.36
+     - 1.33
      - 1.05
+   * - B rising
+     - -0.74
+     - -0.58
+   * - B falling
+     - 1.25
+     - 0.98
    * - RESET_B rising
-     - -2.15
-     - -1.68
+     - -1.03
+     - -0.82
    * - RESET_B falling
-     - 2.15
-     - 1.69
+     - 1.03
+     - 0.82
 
 Leakage
 -------
@@ -337,10 +339,10 @@ Leakage is taken over the 10 states that the cell can hold.
      - least (pW)
      - greatest (pW)
    * - typ
-     - 144.3
-     - 98.8
-     - 215.9
+     - 113.9
+     - 88.3
+     - 138.2
    * - slow
-     - 641.9
-     - 424.7
-     - 1181.4
+     - 476.6
+     - 392.7
+     - 605.0

@@ -5,8 +5,9 @@ C2A
 
 C2A is an asymmetric C-element with A as its common input and P as its plus-only input. Q rises when
 A and P are both high and falls when A falls, whatever P is, so P acts on the rising edge only. The
-cell has no reset, because A low clears it. The cell is a slice 3.36 um wide and 7.56 um high, with
-an area of 25.40 um2.
+cell has no reset, because A low clears it. Its keeper's pull-up is cut by P and its pull-down by A,
+so no input edge fights it. The cell is a slice 3.36 um wide and 7.56 um high, with an area of 25.40
+um2.
 
 .. image:: C2A.png
    :alt: Layout of C2A
@@ -50,12 +51,12 @@ The capacitance of an input is the mean of its rising and falling capacitance.
      - slow capacitance (fF)
    * - A
      - input
-     - 2.95
-     - 2.85
+     - 4.26
+     - 4.16
    * - P
      - input
-     - 1.52
-     - 1.47
+     - 3.63
+     - 3.57
    * - Q
      - output
      -
@@ -88,12 +89,12 @@ files by running ``char/char.tcl`` and then ``char/liberty.tcl`` on the netlist 
      - typ_1p20V_25C
      - 1.20 V, 25 C
      - ``views/lib/ihp_async_typ_1p20V_25C.lib``
-     - make char at commit cce23b4
+     - make char at commit 7ed6dd8
    * - slow
      - slow_1p08V_125C
      - 1.08 V, 125 C
      - ``views/lib/ihp_async_slow_1p08V_125C.lib``
-     - make char at commit cce23b4
+     - make char at commit 7ed6dd8
 
 Delay is measured from 50 % of the input swing to 50 % of the output swing, and slew from 20 % to 80
 %. Figures are taken at an input slew of 80 ps with loads of 5 fF and 40 fF. These are points of the
@@ -111,20 +112,20 @@ Delay
      - slow, 5 fF (ps)
      - slow, 40 fF (ps)
    * - A to Q rising
-     - 135.0
-     - 277.7
-     - 199.1
-     - 421.0
+     - 111.4
+     - 232.8
+     - 162.7
+     - 352.8
    * - A to Q falling
-     - 143.2
-     - 291.3
-     - 197.5
-     - 430.9
+     - 111.4
+     - 219.2
+     - 160.2
+     - 340.6
    * - P to Q rising
-     - 134.3
-     - 277.2
-     - 202.5
-     - 424.4
+     - 117.8
+     - 239.7
+     - 175.6
+     - 365.6
 
 Output slew
 -----------
@@ -138,20 +139,20 @@ Output slew
      - slow, 5 fF (ps)
      - slow, 40 fF (ps)
    * - A to Q rising
-     - 49.9
-     - 225.9
-     - 76.9
-     - 348.2
+     - 43.4
+     - 213.5
+     - 67.0
+     - 330.3
    * - A to Q falling
-     - 45.3
-     - 196.6
-     - 71.5
-     - 321.0
+     - 37.7
+     - 178.3
+     - 61.2
+     - 297.2
    * - P to Q rising
-     - 49.8
-     - 225.9
-     - 76.9
-     - 348.2
+     - 43.3
+     - 213.6
+     - 66.9
+     - 330.4
 
 Energy
 ------
@@ -168,20 +169,20 @@ rising output.
      - slow, 5 fF (fJ)
      - slow, 40 fF (fJ)
    * - A to Q rising
-     - 10.54
-     - 16.24
-     - 8.35
-     - 12.42
+     - 5.07
+     - 5.41
+     - 4.21
+     - 4.42
    * - A to Q falling
-     - 19.51
-     - 30.10
-     - 14.19
-     - 21.52
+     - 9.84
+     - 9.92
+     - 8.03
+     - 8.12
    * - P to Q rising
-     - 11.47
-     - 17.16
-     - 9.20
-     - 13.26
+     - 5.76
+     - 6.17
+     - 4.73
+     - 4.91
 
 Input edges that leave the outputs unchanged draw the energy below at an input slew of 80 ps. A
 negative energy means that the edge returned charge to VDD.
@@ -193,17 +194,17 @@ negative energy means that the edge returned charge to VDD.
      - typ (fJ)
      - slow (fJ)
    * - A rising
-     - -1.51
-     - -1.16
+     - -1.53
+     - -1.19
    * - A falling
-     - 2.00
-     - 1.56
+     - 2.03
+     - 1.60
    * - P rising
-     - -0.02
-     - -0.01
+     - -1.00
+     - -0.80
    * - P falling
-     - 0.03
-     - 0.03
+     - 1.04
+     - 0.83
 
 Leakage
 -------
@@ -218,10 +219,10 @@ Leakage is taken over the 5 states that the cell can hold.
      - least (pW)
      - greatest (pW)
    * - typ
-     - 114.4
-     - 87.3
-     - 143.6
+     - 99.1
+     - 81.5
+     - 116.4
    * - slow
-     - 554.3
-     - 454.2
-     - 624.4
+     - 473.1
+     - 423.8
+     - 515.3

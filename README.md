@@ -172,7 +172,7 @@ The drawn sizes rank third and are the best point with at most 1.36 um on each i
 ahead of them use the whole bound with the PMOS paths at 0.40 um, where the rising and falling edges of
 Q come out alike at the slow corner.
 
-| C2 sweep at 8be128d with uncommitted changes | paths (NMOS, PMOS) | keeper | gate on A and B | `tp_worst` typical | `tp_worst` slow | `e_cycle` typical |
+| C2 sweep at 6b238dd | paths (NMOS, PMOS) | keeper | gate on A and B | `tp_worst` typical | `tp_worst` slow | `e_cycle` typical |
 |---|---|---|---|---|---|---|
 | drawn sizes (p25) | 0.30, 0.38 um | 0.15 um | 1.36 um | 124.1 ps | 183.2 ps | 19.57 fJ |
 | best point (p28) | 0.30, 0.40 um | 0.15 um | 1.40 um | 121.7 ps | 180.1 ps | 19.65 fJ |
