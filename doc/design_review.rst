@@ -224,9 +224,10 @@ Findings
      - C2 lost to three kit gates wired as a C-element (218.6 against 170.2 ps from the last input to Q at
        typ, 80 ps and 5 fF), because every edge fought its keeper, which took 49 % of the cycle energy.
      - Every C-element core has a keeper that the inputs whose edge switches it turn off.
-     - C2 is a symmetric C-element and C2A has the keeper that R29 gives. ``views/lib`` gives C2 140.0 ps
-       at typ and 209.4 ps at slow, C2A 117.8 and 175.6 ps, and 15.3 and 14.9 fJ for Q from A. The
-       kit-gate comparison itself is open (``brief:kit_equiv/C2``).
+     - C2 is a symmetric C-element and C2A has the keeper that R29 gives. ``views/lib`` (``make char``
+       at commit 7ed6dd8) gives C2 142.4 ps at typ and 213.3 ps at slow, C2A 117.8 and 175.6 ps, and
+       15.6 and 14.9 fJ for Q from A. The kit-gate comparison itself is open
+       (``brief:kit_equiv/C2``).
    * - R29
      - high
      - A C2A keeper cut by A alone leaves QN floating at A = 1, P = 0, Q = 0, and one gated as in C2
@@ -489,7 +490,7 @@ figure comes from the extraction and characterisation of the drawn cell named in
        the extracted cell took 165 ps against 132 ps on its schematic.
      - Every device that an input drives sits in the lower row, and the Q path in the upper row next
        to the Q pin.
-     - The delays of ``views/lib`` (140 ps at typ for C2).
+     - The delays of ``views/lib`` (142.4 ps at typ for C2).
    * - K3
      - medium
      - The kit's generator draws a device under 0.30 um with 0.30 um contact ends 0.285 um from its

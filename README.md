@@ -105,10 +105,10 @@ commit the page and its picture, because CI holds the page equal to the committe
 
 `.ci/run` checks the tools, installs Tcl and tcllib where they are missing, runs `make test` with an
 empty HOME, prints the time of each stage and `signoff/pending`, and ends with the count of the
-project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone of commit cf574fd
-took 252 s: 88 s for the own tests, 2 s for the views, 21 s for the kit's KLayout LVS, 71 s for the
-characterisation (136 CPU-seconds for C2 and C2A at both corners), 2 s for its cross-checks and 66 s
-for sign-off with its fault.
+project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone of commit d3184f3
+took 163 s: 24 s for the own tests, 2 s for the views, 15 s for the kit's KLayout LVS, 56 s for the
+characterisation (106 CPU-seconds for C2 and C2A at both corners), 3 s for its cross-checks and 62 s
+for sign-off with its two faults.
 
 ## Sizing study
 
