@@ -42,24 +42,29 @@ proc sizing::corner_of {corners process} {
     return [lindex $found 0]
 }
 
+# Check that a table holds exactly the keys it may hold
+proc sizing::check_keys {what value allowed} {
+    if {[catch {dict size $value}]} {
+        error "$what is not a list of keys and values"
+    }
+    foreach key [dict keys $value] {
+        if {$key ni $allowed} {
+            error "$what has an unknown key $key"
+        }
+    }
+    foreach key $allowed {
+        if {![dict exists $value $key]} {
+            error "$what has no $key"
+        }
+    }
+}
+
 # Record the sizing table of a cell
 proc sizing::table {cell body} {
     variable units
     variable keys
     variable tables
-    if {[catch {dict size $body}]} {
-        error "sizing table of $cell is not a list of keys and values"
-    }
-    foreach key [dict keys $body] {
-        if {$key ni $keys} {
-            error "sizing table of $cell has an unknown key $key"
-        }
-    }
-    foreach key $keys {
-        if {![dict exists $body $key]} {
-            error "sizing table of $cell has no $key"
-        }
-    }
+    check_keys "sizing table of $cell" $body $keys
     dict with body {}
 
     # Check the figures and the checked levels against the measures
@@ -105,19 +110,7 @@ proc sizing::table {cell body} {
 proc sizing::check_sweep {cell sweep figures} {
     variable sweep_keys
     variable least
-    if {[catch {dict size $sweep}]} {
-        error "sweep of $cell is not a list of keys and values"
-    }
-    foreach key [dict keys $sweep] {
-        if {$key ni $sweep_keys} {
-            error "sweep of $cell has an unknown key $key"
-        }
-    }
-    foreach key $sweep_keys {
-        if {![dict exists $sweep $key]} {
-            error "sweep of $cell has no $key"
-        }
-    }
+    check_keys "sweep of $cell" $sweep $sweep_keys
     dict with sweep {}
 
     # Groups of devices, each device in one group
