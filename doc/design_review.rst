@@ -497,7 +497,8 @@ figure comes from the extraction and characterisation of the drawn cell named in
        gate. Two such devices at the stack pitch of 0.51 um put a wide end 0.01 um from the next gate
        (Gat.d, CntB.a1, CntB.f).
      - 0.57 um between two narrow gates and 0.54 um between a narrow and a wide one, so every shared
-       contact falls on one x (``slice::contact_offset`` in C2A, the gate positions in C2).
+       contact falls on one x (``slice::contact_distance`` in ``lib/slice.tcl``, used by both cells;
+       ``slice::shared_distance`` refuses a PMOS and NMOS pair of which only one is on a dogbone).
      - The DRC of C2 and C2A in ``signoff run signoff/ihp_async.toml``.
    * - K4
      - medium

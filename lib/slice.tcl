@@ -109,14 +109,13 @@ proc slice::device {model w x y} {
     return $name
 }
 
-# Give the offset from a device's centre of the contact row nearest it, as the kit's generator
-# stacks contacts at a 0.34 um pitch with 0.07 um of diffusion beyond the outer ones
-proc slice::contact_offset {w} {
-    set count [expr {int(floor(($w - 0.30) / 0.34 + 1e-9)) + 1}]
-    if {$count < 1} {
-        set count 1
+# Give the distance from a gate to its source and drain contacts. The kit's generator puts a device
+# narrower than a contact and its surround (0.30 um) on a dogbone, with the contacts 0.03 um further out.
+proc slice::contact_distance {w} {
+    if {$w < 0.30 - 1e-9} {
+        return 0.285
     }
-    return [expr {$count % 2 ? 0.0 : -0.17}]
+    return 0.255
 }
 
 # Place one transistor of a netlist cell with its diffusion edge on a band
@@ -129,6 +128,23 @@ proc slice::transistor {cell device x edge side} {
         set y [expr {$edge - $w / 2.0}]
     }
     slice::device $model $w $x $y
+    return $w
+}
+
+# Give the contact distance of a PMOS and an NMOS that share their contact columns, refusing a pair
+# of which one is on a dogbone and the other is not
+proc slice::shared_distance {cell pmos nmos} {
+    set distance [contact_distance [netlist::param $cell $pmos w]]
+    if {$distance != [contact_distance [netlist::param $cell $nmos w]]} {
+        error "$pmos and $nmos must both be at least or both under 0.30 um wide, because they share their contact columns"
+    }
+    return $distance
+}
+
+# Place one transistor of a netlist cell by the centre of its channel
+proc slice::centred {cell device x y} {
+    set w [netlist::param $cell $device w]
+    slice::device [netlist::param $cell $device model] $w $x $y
     return $w
 }
 
@@ -165,40 +181,6 @@ proc slice::gate_pad {x y} {
     rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.155}] [expr {$x + 0.15}] [expr {$y + 0.155}]
     rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-}
-
-# Keeper and output inverter wiring of the upper row: QN lane with the inverter gate contact, Q out on
-# its track, the QN riser from the lower lane, and the keeper gate K to Q on Metal3
-proc slice::output_stage {stage} {
-    dict with stage {}
-    set ub [template::upper $template::pmos_top]
-    set ut [template::upper $template::nmos_bottom]
-
-    # QN lane in the upper gap, with the inverter gate contact at its end
-    set ulane [expr {($ub + $inverter_p + $ut - $inverter_n) / 2.0}]
-    set qn_pad [expr {$output_x - 0.13 - 0.18 - 0.08}]
-    rect poly [expr {$qn_pad - 0.15}] [expr {$ulane - 0.15}] [expr {$inverter_gate + 0.065}] [expr {$ulane + 0.15}]
-    rect pc [expr {$qn_pad - 0.08}] [expr {$ulane - 0.08}] [expr {$qn_pad + 0.08}] [expr {$ulane + 0.08}]
-    rect metal1 [expr {min($track_qn - 0.12, $keeper_x - 0.13)}] [expr {$ulane - 0.145}] [expr {$qn_pad + 0.08}] [expr {$ulane + 0.145}]
-    rect metal1 [expr {$keeper_x - 0.13}] [expr {$ub + $keeper_p - 0.10}] [expr {$keeper_x + 0.13}] [expr {$ut - $keeper_n + 0.10}]
-
-    # Q across the upper gap and out on its track
-    rect metal1 [expr {$output_x - 0.13}] [expr {$ub + $inverter_p - 0.10}] [expr {$output_x + 0.13}] [expr {$ut - $inverter_n + 0.10}]
-    rect metal1 [expr {$output_x - 0.13}] [expr {$ulane - 0.145}] [expr {$track_q + 0.105}] [expr {$ulane + 0.145}]
-    via1 $track_q $ulane
-    rect metal2 [expr {$track_q - 0.10}] [expr {$ulane - 0.15}] [expr {$track_q + 0.10}] $template::height
-
-    # QN riser from the lower lane to the upper lane
-    via1 $track_qn $lane
-    via1 $track_qn $ulane
-    rect metal2 [expr {$track_qn - 0.10}] [expr {$lane - 0.15}] [expr {$track_qn + 0.10}] [expr {$ulane + 0.15}]
-
-    # K to Q on Metal3, above the Metal2 tracks between them
-    via1 $keeper_gate $pad_y
-    rect metal2 [expr {$keeper_gate - 0.10}] [expr {$pad_y - 0.38}] [expr {$keeper_gate + 0.10}] [expr {$pad_y + 0.38}]
-    via2 $keeper_gate $pad_y
-    via2 $track_q $pad_y
-    rect metal3 [expr {$keeper_gate - 0.15}] [expr {$pad_y - 0.105}] [expr {$track_q + 0.15}] [expr {$pad_y + 0.105}]
 }
 
 # Rails, ties and wells of both rows; Magic derives pSD from the tie and PMOS diffusion

@@ -62,8 +62,8 @@ if {$reset_bottom < 0.75} {
 set wnr [slice::transistor C2 nR $reset $reset_bottom bottom]
 set wpr [slice::transistor C2 pR $reset $pt top]
 slice::rect poly [expr {$reset - 0.065}] [expr {$reset_bottom + $wnr + 0.02}] [expr {$reset + 0.065}] [expr {$pt - $wpr - 0.02}]
-set reset_left [expr {$reset - 0.255}]
-set reset_right [expr {$reset + 0.255}]
+set reset_left [expr {$reset - [slice::shared_distance C2 pR nR]}]
+set reset_right [expr {$reset + [slice::shared_distance C2 pR nR]}]
 
 # Pads below the NMOS for the pins; each input joins its second gate across the gap
 foreach column {1 3} {
@@ -152,13 +152,11 @@ slice::rect metal4 [expr {$track_qn - 0.15}] [expr {$link_y - 0.105}] [expr {$re
 set bridge $track_qn
 set y_pk [expr {$ub + 0.15}]
 set y_nk [expr {$ut - 0.15}]
-set wpk [netlist::param C2 pK w]
-set wnk [netlist::param C2 nK w]
-slice::device sg13_lv_pmos $wpk $bridge $y_pk
-slice::device sg13_lv_nmos $wnk $bridge $y_nk
+set wpk [slice::centred C2 pK $bridge $y_pk]
+set wnk [slice::centred C2 nK $bridge $y_nk]
 slice::rect poly [expr {$bridge - 0.065}] [expr {$y_pk + $wpk / 2.0 + 0.02}] [expr {$bridge + 0.065}] [expr {$y_nk - $wnk / 2.0 - 0.02}]
-set bridge_left [expr {$bridge - 0.285}]
-set bridge_right [expr {$bridge + 0.285}]
+set bridge_left [expr {$bridge - [slice::shared_distance C2 pK nK]}]
+set bridge_right [expr {$bridge + [slice::shared_distance C2 pK nK]}]
 foreach {track y side} [list $track_n1 $y_pk left $track_n2 $y_pk right $track_m1 $y_nk left $track_m2 $y_nk right] {
     set contact [expr {$side eq "left" ? $bridge_left : $bridge_right}]
     slice::via1 $track $y
@@ -172,7 +170,7 @@ foreach {track low high} [list $track_n1 $p_mid $y_pk $track_n2 $p_mid $y_pk $tr
 set inverter [expr {$track_q + 0.235}]
 set wpq [slice::transistor C2 pQ $inverter $ub bottom]
 set wnq [slice::transistor C2 nQ $inverter $ut top]
-set inverter_source [expr {$inverter + 0.255}]
+set inverter_source [expr {$inverter + [slice::shared_distance C2 pQ nQ]}]
 slice::rect poly [expr {$inverter - 0.065}] [expr {$ub + $wpq + 0.02}] [expr {$inverter + 0.065}] [expr {$ut - $wnq - 0.02}]
 slice::rect metal1 [expr {$inverter_source - 0.13}] [expr {$vdd_top - 0.05}] [expr {$inverter_source + 0.13}] [expr {$ub + 0.20}]
 slice::rect metal1 [expr {$inverter_source - 0.13}] [expr {$ut - 0.20}] [expr {$inverter_source + 0.13}] [expr {$vss_bottom + 0.05}]

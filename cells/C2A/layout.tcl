@@ -4,22 +4,6 @@ source [file join [file dirname [file dirname [file dirname [file normalize [inf
 source [file join $slice::root cells C2A netlist.tcl]
 source [file join $slice::root cells C2A pins.tcl]
 
-# Give the distance from a gate to its source and drain contacts. The kit's generator puts a device
-# narrower than a contact and its surround (0.30 um) on a dogbone, with the contacts 0.03 um further out.
-proc slice::contact_offset {w} {
-    if {$w < 0.30 - 1e-9} {
-        return 0.285
-    }
-    return 0.255
-}
-
-# Place one transistor of a netlist cell by the centre of its channel
-proc slice::centred {cell device x y} {
-    set w [netlist::param $cell $device w]
-    slice::device [netlist::param $cell $device model] $w $x $y
-    return $w
-}
-
 set pitch 0.51
 slice::begin C2A $width
 slice::frame
@@ -82,10 +66,10 @@ slice::rect metal1 $jog [expr {$template::vss_top - 0.05}] [expr {$jog + 0.16}] 
 
 # Place the keeper's Q column so that its QN contacts clear the P landing by a Metal1 space
 set keeper_q [expr {$track_p + 0.105 + 0.18 + 0.13 - 0.255}]
-set offset(pKQ) [slice::contact_offset [netlist::param C2A pKQ w]]
-set offset(pKP) [slice::contact_offset [netlist::param C2A pKP w]]
-set offset(nKQ) [slice::contact_offset [netlist::param C2A nKQ w]]
-set offset(nKA) [slice::contact_offset [netlist::param C2A nKA w]]
+set offset(pKQ) [slice::contact_distance [netlist::param C2A pKQ w]]
+set offset(pKP) [slice::contact_distance [netlist::param C2A pKP w]]
+set offset(nKQ) [slice::contact_distance [netlist::param C2A nKQ w]]
+set offset(nKA) [slice::contact_distance [netlist::param C2A nKA w]]
 set kp [expr {$keeper_q - $offset(pKQ)}]
 set kn [expr {$keeper_q - $offset(nKQ)}]
 set gate_p [expr {$kp - $offset(pKP)}]
@@ -108,8 +92,8 @@ set w(nKQ) [slice::centred C2A nKQ $keeper_q $yn]
 
 # Place the output inverter one Activ space right of the keeper
 set keeper_right [expr {max($qn_p, $qn_n) + 0.15}]
-set offset(pQ) [slice::contact_offset [netlist::param C2A pQ w]]
-set offset(nQ) [slice::contact_offset [netlist::param C2A nQ w]]
+set offset(pQ) [slice::contact_distance [netlist::param C2A pQ w]]
+set offset(nQ) [slice::contact_distance [netlist::param C2A nQ w]]
 set inverter_gate [expr {$keeper_right + 0.21 + 0.15 + max($offset(pQ), $offset(nQ))}]
 set wpq [slice::transistor C2A pQ $inverter_gate $ub bottom]
 set wnq [slice::transistor C2A nQ $inverter_gate $ut top]
