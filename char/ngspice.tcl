@@ -5,6 +5,30 @@ namespace eval ngspice {
     variable marker "char run complete"
 }
 
+# Read a whole file
+proc ngspice::slurp {path {what file}} {
+    if {![file isfile $path]} {
+        error "no $what at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Read a SPICE number with its scale
+proc ngspice::spice_number {text} {
+    variable number
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase "^($number)(meg|\[tgkmunpf\])?\$" $text -> value scale]} {
+        error "\"$text\" is not a SPICE number"
+    }
+    if {$scale ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $scale]]}]
+    }
+    return [expr {double($value)}]
+}
+
 # Read the corners of a signoff limits file
 proc ngspice::corners {path} {
     if {![file isfile $path]} {

@@ -21,7 +21,7 @@ proc located {name} {
 
 # Read a case file
 proc case {name} {
-    return [char_check::slurp [located $name] case]
+    return [ngspice::slurp [located $name] case]
 }
 
 # Write a scratch copy of a case with one piece of text replaced
@@ -298,7 +298,7 @@ test deck-probes-swapped {a netlist with pK and pQ named the other way round fai
 # Write a scratch copy of the energy deck with pieces of text replaced
 proc edited_deck {name edits} {
     global benches scratch
-    set text [char_check::slurp [file join $benches c2_energy.sp] deck]
+    set text [ngspice::slurp [file join $benches c2_energy.sp] deck]
     foreach {from to} $edits {
         if {[string first $from $text] < 0} {
             error "edit '$from' not found in c2_energy.sp"

@@ -14,7 +14,7 @@ set tolerance 0.001
 # Read a case file
 proc case {name} {
     global cases
-    return [sizing::slurp [file join $cases $name]]
+    return [ngspice::slurp [file join $cases $name]]
 }
 
 # Read an expected output, leaving out its header comments
@@ -43,7 +43,7 @@ proc scratch_project {name {cell C2}} {
 
 # Replace one piece of text in a scratch file
 proc edit {path from to} {
-    set text [sizing::slurp $path]
+    set text [ngspice::slurp $path]
     if {[string first $from $text] < 0} {
         error "edit '$from' not found in $path"
     }
@@ -243,7 +243,7 @@ proc bench_copy {name from to} {
     global root scratch
     set path [file join $scratch $name.sp]
     set channel [open $path w]
-    puts -nonewline $channel [string map [list $from $to] [sizing::slurp [file join $root benches c2_sizing.sp]]]
+    puts -nonewline $channel [string map [list $from $to] [ngspice::slurp [file join $root benches c2_sizing.sp]]]
     close $channel
     return $path
 }
@@ -259,6 +259,15 @@ test deck-past {a window 1 ps past the stop time fails} -body {
 test deck-expression {a window given as an expression fails} -body {
     sizing::check_deck [bench_copy deck_expression "FROM=33n TO=34n" "FROM=33n TO={34n}"]
 } -returnCodes error -result {measure q_low_reset_hold gives to={34n}, which is not a plain time}
+test deck-seconds-unit {a time written with its unit, 34ns, reads as 34n} {
+    expr {[sizing::seconds 34ns] == [sizing::seconds 34n] && abs([sizing::seconds 34n] - 34e-9) < 1e-21}
+} 1
+test deck-past-unit {a window 1 ps past the stop time fails when written as 34.001ns} -body {
+    sizing::check_deck [bench_copy deck_past_unit "FROM=33n TO=34n" "FROM=33n TO=34.001ns"]
+} -returnCodes error -result {measure q_low_reset_hold of deck_past_unit.sp gives to at 3.4001e-08 s, after the run stops at 3.4e-08 s}
+test deck-signed {a signed time fails} -body {
+    sizing::seconds -1n
+} -returnCodes error -result {"-1n" is not a time}
 test deck-no-tran {a bench without .tran fails} -body {
     sizing::check_deck [bench_copy deck_no_tran ".tran 1p 34n 0 5p" ""]
 } -returnCodes error -result {the bench has no .tran line}
@@ -496,7 +505,7 @@ test none-chosen {no point is chosen when every one failed} {
 
 # Read a wrdata file into one list per column
 proc waveforms {path} {
-    set lines [split [string trim [sizing::slurp $path]] \n]
+    set lines [split [string trim [ngspice::slurp $path]] \n]
     set names [lindex $lines 0]
     set columns [dict create]
     foreach line [lrange $lines 1 end] {
@@ -597,7 +606,7 @@ proc typical_runs {cell} {
     dict set runs measured [sizing::run_corner $cell $build $corner $process $supply $temp $netlist]
     dict set runs waves [waveforms [file join $build sizing $cell $corner [string tolower $cell]_sizing.data]]
 
-    set bench [sizing::slurp [sizing::deck $cell]]
+    set bench [ngspice::slurp [sizing::deck $cell]]
     if {[string first ".param slew=80p load=5f" $bench] < 0} {
         error "no load parameter of 5 fF in the $cell bench"
     }
@@ -737,7 +746,7 @@ proc netlist_width {text cell device} {
     return $width
 }
 try {
-    set text [sizing::slurp [typical C2A netlist]]
+    set text [ngspice::slurp [typical C2A netlist]]
     set groups {}
     foreach {group devices widths} [sizing::entry C2A sweep groups] {
         lappend groups $group $devices [list [netlist_width $text C2A [lindex $devices 0]]]

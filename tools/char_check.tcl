@@ -91,34 +91,10 @@ namespace eval char_check {
 source [file join $char_check::root char libparse.tcl]
 source [file join $char_check::root char ngspice.tcl]
 
-# Read a whole file
-proc char_check::slurp {path what} {
-    if {![file isfile $path]} {
-        error "no $what at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Read a SPICE number with its scale
-proc char_check::spice_number {text} {
-    variable number
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase "^($number)(meg|\[tgkmunpf\])?\$" $text -> value scale]} {
-        error "\"$text\" is not a SPICE number"
-    }
-    if {$scale ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $scale]]}]
-    }
-    return [expr {double($value)}]
-}
-
 # Read the ports, devices and wiring capacitors of one subcircuit of an extracted netlist
 proc char_check::read_netlist {path cell} {
     variable kit
-    set text [slurp $path "extracted netlist"]
+    set text [ngspice::slurp $path "extracted netlist"]
 
     # Join continuation lines, keeping the number of each first line
     set statements {}
@@ -172,7 +148,7 @@ proc char_check::read_netlist {path cell} {
                     if {![dict exists $device $key]} {
                         error "line $count of $path: $name has no $key"
                     }
-                    dict set device $key [spice_number [dict get $device $key]]
+                    dict set device $key [ngspice::spice_number [dict get $device $key]]
                 }
 
                 # Refuse schematic devices, because the kit's constants differ for them
@@ -186,7 +162,7 @@ proc char_check::read_netlist {path cell} {
                     error "line $count of $path: cannot read \"$line\""
                 }
                 lassign $words name first_node second_node value
-                lappend capacitors [list $first_node $second_node [spice_number $value]]
+                lappend capacitors [list $first_node $second_node [ngspice::spice_number $value]]
             }
             default {
                 error "line $count of $path: cannot read \"$line\""
@@ -305,13 +281,13 @@ proc char_check::switched {branches vdd} {
 
 # Read the supply, slew and load a deck sets, in V, ns and pF
 proc char_check::deck_point {deck} {
-    set text [slurp $deck deck]
+    set text [ngspice::slurp $deck deck]
     set point [dict create]
     foreach key {vdd slew load} {
         if {![regexp -line -nocase "^\\.param\\M.*\\s$key=(\\S+)" $text -> value]} {
             error "$deck sets no $key"
         }
-        dict set point $key [spice_number $value]
+        dict set point $key [ngspice::spice_number $value]
     }
     dict set point slew [expr {[dict get $point slew] * 1e9}]
     dict set point load [expr {[dict get $point load] * 1e12}]
@@ -334,7 +310,7 @@ proc char_check::deck_node {netlist node} {
 # charge is signed from VDD towards VSS
 proc char_check::check_probes {deck netlist} {
     variable probes
-    set text [slurp $deck deck]
+    set text [ngspice::slurp $deck deck]
     dict for {measure role} $probes {
         lassign $role model gate channel
         set node {v\(([\w.]+)\)}

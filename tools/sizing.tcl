@@ -211,14 +211,6 @@ proc sizing::write_netlist {cell build} {
     return $netlist
 }
 
-# Read a whole file
-proc sizing::slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Give the device lines of a cell in a netlist, keyed by their lower-case names
 proc sizing::device_lines {text cell} {
     set lines [split $text \n]
@@ -386,13 +378,12 @@ proc sizing::compose {bench setup} {
     return [join [lreplace $lines $found $found $setup] \n]
 }
 
-# Read a SPICE time such as 17.9n in seconds
+# Read a SPICE time such as 17.9n or 17.9ns in seconds
 proc sizing::seconds {text} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1 s 1}
-    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?$} $text -> number suffix]} {
+    if {[string match {[-+]*} $text] || [catch {ngspice::spice_number [regsub -nocase {s$} $text ""]} value]} {
         error "\"$text\" is not a time"
     }
-    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+    return $value
 }
 
 # Give the stop time of a bench and the times named by each of its measures
@@ -431,7 +422,7 @@ proc sizing::check_deck {path} {
     if {![file isfile $path]} {
         error "no deck at $path"
     }
-    lassign [deck_times [slurp $path]] stop times
+    lassign [deck_times [ngspice::slurp $path deck]] stop times
     dict for {name pairs} $times {
         foreach {key time} $pairs {
             if {$time > $stop * (1 + 1e-9)} {
@@ -447,7 +438,7 @@ proc sizing::parse {cell text} {
     set measures [entry $cell measures]
 
     # ngspice cuts an INTEG window at the end of the run without a word, so compare each end
-    lassign [deck_times [slurp [deck $cell]]] stop times
+    lassign [deck_times [ngspice::slurp [deck $cell] deck]] stop times
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set pattern "^(\\w+)\\s*=\\s*($number)((?:\\s+\\w+=\\s*$number)*)\\s*\$"
     set found [dict create]
@@ -597,8 +588,8 @@ proc sizing::sweep {cell build netlist corners workers} {
     set inputs [dict get $sweep inputs]
     set typical [corner_of $corners tt]
     set slow [corner_of $corners ss]
-    set bench [slurp [deck $cell]]
-    set base [slurp $netlist]
+    set bench [ngspice::slurp [deck $cell] deck]
+    set base [ngspice::slurp $netlist netlist]
     set root [file join $build sizing $cell sweep]
     file delete -force $root
     file mkdir $root
@@ -840,7 +831,7 @@ proc sizing::print_sweep {cell rows corners} {
 proc sizing::single {cell build corners} {
     set netlist [write_netlist $cell $build]
     set sweep [entry $cell sweep]
-    set gates [gate_widths [slurp $netlist] $cell [dict get $sweep inputs]]
+    set gates [gate_widths [ngspice::slurp $netlist netlist] $cell [dict get $sweep inputs]]
     set failures {}
     foreach {corner process vdd temp} $corners {
         set measured [run_corner $cell $build $corner $process $vdd $temp $netlist]
