@@ -542,3 +542,16 @@ figure comes from the extraction and characterisation of the drawn cell named in
      - None. The row judges the extracted netlist, where the step is caught, and the fault of the
        specification removes both bridges.
      - ``c2_retention`` with the fault ``c2_keeper_removed``.
+   * - K10
+     - low
+     - The C2A layout defined its own ``slice::contact_offset`` (gate-to-contact distance), a name
+       that ``lib/slice.tcl`` already used for a contact-row offset, and C2 wrote the same distances
+       as bare 0.255 and 0.285 um. The shared helper then gave a width of ``0.3u`` the distance of a
+       device of 0.30 um or more, since
+       Tcl compares a non-number as a string.
+     - One ``slice::contact_distance`` in ``lib/slice.tcl`` that refuses a width that is not a plain
+       number, and ``slice::shared_distance`` that refuses a PMOS and NMOS pair of which only one is
+       on a dogbone; both cells use them. The GDS of C2, C2A and both arrays came out the same on
+       every layer (KLayout XOR against the GDS drawn at 24b25af).
+     - ``tests/slice.test``, and the drc and lvs checks of ``signoff run signoff/ihp_async.toml`` in
+       ``.ci/run``.

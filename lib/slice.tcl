@@ -112,6 +112,9 @@ proc slice::device {model w x y} {
 # Give the distance from a gate to its source and drain contacts. The kit's generator puts a device
 # narrower than a contact and its surround (0.30 um) on a dogbone, with the contacts 0.03 um further out.
 proc slice::contact_distance {w} {
+    if {![string is double -strict $w] || $w <= 0} {
+        error "width \"$w\" is not a plain width above zero in um"
+    }
     if {$w < 0.30 - 1e-9} {
         return 0.285
     }
