@@ -547,8 +547,7 @@ figure comes from the extraction and characterisation of the drawn cell named in
      - The C2A layout defined its own ``slice::contact_offset`` (gate-to-contact distance), a name
        that ``lib/slice.tcl`` already used for a contact-row offset, and C2 wrote the same distances
        as bare 0.255 and 0.285 um. The shared helper then gave a width of ``0.3u`` the distance of a
-       device of 0.30 um or more, since
-       Tcl compares a non-number as a string.
+       device of 0.30 um or more, since Tcl compares a non-number as a string.
      - One ``slice::contact_distance`` in ``lib/slice.tcl`` that refuses a width that is not a plain
        number, and ``slice::shared_distance`` that refuses a PMOS and NMOS pair of which only one is
        on a dogbone; both cells use them. The GDS of C2, C2A and both arrays came out the same on
