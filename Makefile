@@ -2,19 +2,23 @@ TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 
 # Slices first, then the arrays built from them
-SLICES = C2 C2A
-ARRAYS = ARRAY_C2 ARRAY_C2A
+SLICES = C2 C2A MUTEX2
+ARRAYS = ARRAY_C2 ARRAY_C2A ARRAY_MUTEX2
 CELLS  = $(SLICES) $(ARRAYS)
 
 # Characterised cells and the corners of signoff/ihp_async.limits.toml
-CHAR_CELLS = C2 C2A
+CHAR_CELLS = C2 C2A MUTEX2
 CORNERS    = typ_1p20V_25C slow_1p08V_125C
 TYPICAL    = build/lib/ihp_async_typ_1p20V_25C.lib
 LIBS       = $(foreach corner,$(CORNERS),views/lib/ihp_async_$(corner).lib)
 PYTHON_EXE ?= python3
 RUN        ?= make char at commit $(shell git rev-parse --short HEAD)
+BENCH_RUN  ?= make signoff at commit $(shell git rev-parse --short HEAD)
 
-.PHONY: all views cell klvs char check-char signoff test unit lock publish datasheets check-datasheets clean
+# Runs of the MUTEX2 bench in the last sign-off run, read by its datasheet and tau check
+MUTEX2_BENCH = build/signoff/ihp_async/spec/mutex2
+
+.PHONY: all views cell klvs char check-char check-tau signoff test unit lock publish datasheets check-datasheets clean
 
 all: views char signoff
 
@@ -41,6 +45,13 @@ char:
 # Compare the typical library with a second simulation and hand figures
 check-char:
 	$(TCLSH) tools/char_check.tcl build
+	$(TCLSH) tools/handover_check.tcl build $(TYPICAL)
+
+# Compare the MUTEX2 bench's fitted tau with the small-signal figure, after a sign-off run
+check-tau:
+	$(TCLSH) tools/tau_hand.tcl build typ_1p20V_25C build/extracted/MUTEX2.spice \
+		$(MUTEX2_BENCH)/typ_1p20V_25C/command.log
+	$(TCLSH) tools/tau_hand.tcl build slow_1p08V_125C build/extracted/MUTEX2.spice
 
 signoff:
 	$(SIGNOFF) run signoff/ihp_async.toml
@@ -49,7 +60,8 @@ signoff:
 datasheets:
 	@for cell in $(CHAR_CELLS); do \
 		$(PYTHON_EXE) tools/layout_picture.py build/gds/$$cell.gds doc/datasheets/$$cell.png || exit 1; \
-		$(TCLSH) tools/datasheet.tcl $$cell doc/datasheets/$$cell.rst $(LIBS) -run "$(RUN)" || exit 1; \
+		set -- ; test $$cell != MUTEX2 || set -- -bench $(MUTEX2_BENCH) -bench-run "$(BENCH_RUN)"; \
+		$(TCLSH) tools/datasheet.tcl $$cell doc/datasheets/$$cell.rst $(LIBS) -run "$(RUN)" "$$@" || exit 1; \
 	done
 
 # Write each datasheet again and compare it with the committed page, leaving out the run that made it
@@ -57,9 +69,10 @@ check-datasheets:
 	@mkdir -p build/datasheets
 	@for cell in $(CHAR_CELLS); do \
 		cp doc/datasheets/$$cell.png build/datasheets/ || exit 1; \
-		$(TCLSH) tools/datasheet.tcl $$cell build/datasheets/$$cell.rst $(LIBS) -run "check" || exit 1; \
-		grep -v -e '- make char at commit' -e '- check$$' doc/datasheets/$$cell.rst > build/datasheets/$$cell.committed; \
-		grep -v -e '- make char at commit' -e '- check$$' build/datasheets/$$cell.rst > build/datasheets/$$cell.built; \
+		bench=; test $$cell != MUTEX2 || bench="-bench $(MUTEX2_BENCH)"; \
+		$(TCLSH) tools/datasheet.tcl $$cell build/datasheets/$$cell.rst $(LIBS) -run "check" $$bench || exit 1; \
+		grep -v -e '- make char at commit' -e '- make signoff at commit' -e '- check$$' doc/datasheets/$$cell.rst > build/datasheets/$$cell.committed; \
+		grep -v -e '- make char at commit' -e '- make signoff at commit' -e '- check$$' build/datasheets/$$cell.rst > build/datasheets/$$cell.built; \
 		diff build/datasheets/$$cell.committed build/datasheets/$$cell.built \
 			|| { echo "check-datasheets: doc/datasheets/$$cell.rst is not the page that its Liberty files give"; exit 1; }; \
 		echo "check-datasheets: doc/datasheets/$$cell.rst agrees with $(LIBS)"; \
@@ -79,7 +92,7 @@ unit:
 
 # Print the time of every step, as CI reports it
 test:
-	@for step in lock unit views klvs char check-char check-datasheets signoff; do \
+	@for step in lock unit views klvs char check-char signoff check-tau check-datasheets; do \
 		start=$$(date +%s); \
 		echo "== $$step"; \
 		$(MAKE) --no-print-directory $$step || exit 1; \

@@ -12,7 +12,7 @@ proc describe::load {root name} {
         error "describe: no characterisation description at $path"
     }
     set cell [dict create name $name inputs {} outputs {} arcs {} races {} pulses {} quiet {} \
-        leakage {} statetable {} functions {}]
+        leakage {} statetable {} functions {} inner {}]
     namespace eval commands [list source $path]
     check
     return $cell
@@ -87,6 +87,11 @@ proc describe::commands::quiet {pin states} {
     dict set describe::cell quiet $pin $states
 }
 
+# Name inner nodes that are pulled with the outputs, each to the level of a pin or its inverse (!PIN)
+proc describe::commands::inner {nodes} {
+    dict set describe::cell inner $nodes
+}
+
 # Add the leakage states
 proc describe::commands::leakage {states} {
     dict set describe::cell leakage $states
@@ -159,5 +164,17 @@ proc describe::check {} {
     }
     foreach state [dict get $cell leakage] {
         state $state
+    }
+    if {[catch {dict size [dict get $cell inner]}]} {
+        error "describe: inner nodes of $name are not pairs of a node and a pin"
+    }
+    dict for {node pin} [dict get $cell inner] {
+        if {![regexp {^\w+$} $node]} {
+            error "describe: inner node \"$node\" of $name is not a plain net name"
+        }
+        if {![regexp {^!?(\w+)$} $pin -> follows]
+                || $follows ni [concat [dict get $cell inputs] [dict get $cell outputs]]} {
+            error "describe: inner node $node of $name follows \"$pin\", which is not a pin or its inverse"
+        }
     }
 }

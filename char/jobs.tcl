@@ -56,7 +56,28 @@ proc jobs::sources {cell state vdd} {
             "bpull_$node $node 0 i=v(pull_$node)*(v($node)-v(set_$node))" \
             "cload_$node $node 0 1f"
     }
+
+    # Pull named inner nodes too, where the outputs alone cannot set the state
+    dict for {inner level} [inner_levels $cell $state] {
+        set end [expr {$release - 0.1e-9}]
+        lappend lines "vpull_$inner pull_$inner 0 pwl(0 $pull $end $pull $release 0 1 0)" \
+            "vset_$inner set_$inner 0 [expr {$level ? $vdd : 0}]" \
+            "bpull_$inner xdut.$inner 0 i=v(pull_$inner)*(v(xdut.$inner)-v(set_$inner))"
+    }
     return [join $lines \n]
+}
+
+# Give the level of each inner node in a state, keyed by its lower-case name
+proc jobs::inner_levels {cell state} {
+    set levels [dict create]
+    dict for {node pin} [dict get $cell inner] {
+        set level [dict get $state [string trimleft $pin !]]
+        if {[string index $pin 0] eq "!"} {
+            set level [expr {!$level}]
+        }
+        dict set levels [string tolower $node] $level
+    }
+    return $levels
 }
 
 # Write the alter lines that set every pull to a state
@@ -69,6 +90,9 @@ proc jobs::hold {cell state vdd} {
     foreach pin [dict get $cell outputs] {
         set node [string tolower $pin]
         lappend lines "alter vset_$node = [expr {[dict get $state $pin] ? $vdd : 0}]"
+    }
+    dict for {inner level} [inner_levels $cell $state] {
+        lappend lines "alter vset_$inner = [expr {$level ? $vdd : 0}]"
     }
     return $lines
 }

@@ -138,12 +138,17 @@ proc liberty::cell {figures area} {
                 }
                 lappend lines [table 8 cell_$edge $grid [dict get $arc $edge delay] $slews $loads] \
                     [table 8 ${edge}_transition $grid [dict get $arc $edge slew] $slews $loads]
-                dict set energies $related $edge [dict get $arc $edge energy]
+                dict set energies [list $related [dict get $arc when]] $edge [dict get $arc $edge energy]
             }
             lappend lines "      \}"
         }
-        dict for {related edges} $energies {
+        # Keep the energy of each side condition apart, because a hand-over also switches the other output
+        dict for {key edges} $energies {
+            lassign $key related when
             lappend lines "      internal_power () \{" "        related_pin : \"$related\";"
+            if {$when ne ""} {
+                lappend lines "        when : \"$when\";"
+            }
             dict for {edge values} $edges {
                 lappend lines [table 8 ${edge}_power $energy_grid $values $slews $loads]
             }
@@ -152,11 +157,13 @@ proc liberty::cell {figures area} {
         lappend lines "    \}"
     }
 
-    # State
-    set node [dict get $statetable node]
+    # State, on one internal node or several
+    set nodes [dict get $statetable node]
     set rows [lmap row [dict get $statetable rows] {join $row " "}]
-    lappend lines "    pin ($node) \{" "      direction : internal;" "      internal_node : \"$node\";" "    \}" \
-        "    statetable (\"[dict get $statetable inputs]\", \"$node\") \{" \
+    foreach node $nodes {
+        lappend lines "    pin ($node) \{" "      direction : internal;" "      internal_node : \"$node\";" "    \}"
+    }
+    lappend lines "    statetable (\"[dict get $statetable inputs]\", \"$nodes\") \{" \
         "      table : \"[join $rows ", \\\n               "]\";" "    \}" "  \}"
     return [join $lines \n]
 }

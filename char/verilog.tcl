@@ -18,6 +18,14 @@ proc verilog::entry {table row column} {
     return [lindex $rows $row $column]
 }
 
+# Write a Liberty when condition as a Verilog expression
+proc verilog::condition {when} {
+    if {![regexp {^!?\w+([&|]!?\w+)*$} $when]} {
+        error "verilog: when condition \"$when\" is not a plain product or sum of pins"
+    }
+    return [string map {& " && " | " || "} $when]
+}
+
 # Write the specify block of one cell from its Liberty group
 proc verilog::specify {cell} {
     variable slew_index
@@ -34,19 +42,23 @@ proc verilog::specify {cell} {
         set delays [dict create]
         foreach timing [libparse::find $pin timing] {
             set related [libparse::attr $timing related_pin]
+            set when [expr {[dict exists $timing attrs when] ? [libparse::attr $timing when] : ""}]
             foreach edge {rise fall} {
                 set found [libparse::find $timing cell_$edge]
                 if {[llength $found] == 1} {
-                    dict set delays $related $edge [entry [lindex $found 0] $slew_index $load_index]
+                    dict set delays [list $related $when] $edge [entry [lindex $found 0] $slew_index $load_index]
                 }
             }
         }
+
         # Give a path that moves the output one way only its one delay (C2A's P raises Q, never lowers it)
-        dict for {related edges} $delays {
+        dict for {key edges} $delays {
+            lassign $key related when
+            set condition [expr {$when eq "" ? "" : "if ([condition $when]) "}]
             if {[dict size $edges] == 2} {
-                lappend lines "        ($related => $output) = ([dict get $edges rise], [dict get $edges fall]);"
+                lappend lines "        ${condition}($related => $output) = ([dict get $edges rise], [dict get $edges fall]);"
             } else {
-                lappend lines "        ($related => $output) = [lindex $edges 1];"
+                lappend lines "        ${condition}($related => $output) = [lindex $edges 1];"
             }
         }
     }

@@ -550,3 +550,95 @@ ends, and the patched cells pass sign-off's drc, lvs and pex and the kit's KLayo
 of the fault come from the sign-off run of commit 7ed6dd8 (``signoff run signoff/ihp_async.toml``),
 which found it caught by ``spec:c2_retention`` at 0.976 (slow) and 0.969 (typ), where the clean cell
 gave 0.00062.
+
+MUTEX2
+------
+
+MUTEX2 has two outputs and a state on two internal nodes, so its Liberty carries
+``statetable ("R1 R2", "IG1 IG2")``, in which a tie from no grant is ``X X``. The request-to-grant arcs
+hold the other request low (``when : "!R2"``), and the hand-over arcs hold it high (``when : "R2"``).
+The grants do not feed back into the latch, so ``cells/MUTEX2/char.tcl`` names the latch nodes as
+inner nodes (``inner {FB1 !G1 FB2 !G2}``). Each is pulled, like an output, to the inverse of its
+grant until 0.2 ns into a run. The pull reaches the node as ``xdut.fb1`` of the extracted netlist.
+
+Sign-off's arcs check does not simulate the hand-over arcs or the quiet request edges, because
+every step of the vectors in which both requests are high is marked ``?``. You compare the hand-over
+arcs with a second simulation by running::
+
+    tclsh tools/handover_check.tcl build build/lib/ihp_async_typ_1p20V_25C.lib
+
+It raises R1, then R2 1 ns later, and drops R1 1.5 ns after that, with straight 80 ps ramps and
+5 fF on each grant. Both delays from the fall of R1 must be within 10 % of the Liberty at 80 ps and
+5 fF, so a swapped edge (about half the delay) fails. ``make check-char`` runs it after
+``tools/char_check.tcl``.
+
+.. list-table:: Hand-over at typ, ``make check-char`` on the working tree of the MUTEX2 work
+   :header-rows: 1
+
+   * - figure
+     - Liberty
+     - second simulation
+     - difference
+   * - R1 falling to G2 rising, when R2
+     - 223.9 ps
+     - 226.2 ps
+     - -1.0%
+   * - R1 falling to G1 falling, when R2
+     - 111.0 ps
+     - 110.8 ps
+     - +0.2%
+
+The quiet energy of R1 while G2 holds the grant is not compared. It depends on what the floating
+stack node s1 last held: the characteriser's state gives 0.58 fJ, the first R1 pulse after a
+hand-over 1.0 fJ and the next pulse 0.02 fJ.
+
+Resolution time constant
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/mutex2.tcl`` fits tau to the grant delay against the logarithm of the request
+separation, from 1e-17 s to 1e-13 s on each side of the balance. ``tools/tau_hand.tcl`` works out
+tau from the small-signal values of the latch at its balance point instead. It holds both requests
+high and sweeps FB1 with FB2 tied to it by a unity-gain source, and takes the balance voltage where
+the two sources together deliver no current. It then holds both nodes there with separate sources,
+drives FB1 with a unit AC source at 1 MHz and reads the admittances. The output conductance go and
+the node capacitance C11 (with FB2 held) are the real and imaginary parts of the current into FB1. The
+transconductance gm and the coupling capacitance C12 come from the current that holds FB2. The two
+nodes swing in opposite directions, so the coupling counts once more::
+
+    tau = (C11 + C12) / (gm - go)
+
+``make check-tau`` runs it on ``build/extracted/MUTEX2.spice`` at both corners after sign-off and
+fails when the fitted tau of the typical corner, read from the bench's ``command.log``, is more than
+1.2 times the hand figure or less than the hand figure divided by 1.2. A factor of 2 either way fails.
+
+.. list-table:: Tau, ``signoff run signoff/ihp_async.toml`` and ``make check-tau`` on the working tree of the MUTEX2 work
+   :header-rows: 1
+
+   * - corner
+     - balance voltage
+     - gm
+     - go
+     - C11
+     - C12
+     - hand tau
+     - fitted tau
+   * - typ
+     - 0.606 V
+     - 232.5 uS
+     - 8.9 uS
+     - 7.51 fF
+     - 3.07 fF
+     - 47.3 ps
+     - 45.8 ps
+   * - slow
+     - 0.547 V
+     - 120.1 uS
+     - 4.5 uS
+     - 7.30 fF
+     - 2.90 fF
+     - 88.3 ps
+     - 85.7 ps
+
+The hand figure lies 3 % above the fit at both corners. Counting C11 alone, without the coupling,
+gives 33.6 ps at typ, 27 % under the fit. The bench balanced at a separation of 94.7 fs (typ) and
+110.0 fs (slow), R2 after R1, from the asymmetry of the drawn cell.

@@ -102,15 +102,19 @@ Findings
        and corner, and no fixed model matches.
      - Own vectors raise the requests one at a time with ties marked ``?``. The request-to-grant arcs
        carry a ``when`` condition with the other request low.
-     - Open. ``logic:MUTEX2`` at both corners (MUTEX2, release 1).
+     - ``logic:MUTEX2`` at both corners in ``signoff run signoff/ihp_async.toml``, on the twelve
+       vectors of its ``[[cell]]`` entry. The model drives both grants to x when the requests rise in
+       the same time step, so no tie is judged.
    * - R12
      - high
      - The cut filter node could float on gates and crash ngspice, or escape at fixed separations. A
        bisection without a bracket check gives a plausible but wrong tau.
      - A bisection that checks its ends first finds the balance separation at each corner. Both rows
        are measured on good and faulty cells, and the patch leaves the cut piece on a defined node.
-     - Open. ``signoff run --only spec`` on a patched copy, which must fail on a number (MUTEX2,
-       release 1).
+     - The ``faults`` check of ``signoff run signoff/ihp_async.toml``: with
+       ``mutex2_filter_feedback_cut.patch`` the row ``mutex2_filter`` fails on 0.111 of the supply at
+       typ and 0.120 at slow. ``tests/mutex2_bench.test`` holds a bracket whose ends give one winner
+       (fails), a fit on points off the line (refused) and missing or garbled ngspice output (fails).
    * - R13
      - medium
      - CSTORE written through one data path recovers from its own write, and single-node pulses never
@@ -554,3 +558,62 @@ figure comes from the extraction and characterisation of the drawn cell named in
        every layer (KLayout XOR against the GDS drawn at 24b25af).
      - ``tests/slice.test``, and the drc and lvs checks of ``signoff run signoff/ihp_async.toml`` in
        ``.ci/run``.
+
+Findings of the MUTEX2 work
+---------------------------
+
+These findings came up while MUTEX2, its bench, its array and its fault were built. The figures come
+from ``make views char`` and ``signoff run signoff/ihp_async.toml`` on the working tree of this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 33 27 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - M1
+     - high
+     - The characteriser sets a state by pulling the outputs, but the grants of MUTEX2 do not feed
+       back into its latch. From the state with both requests high and G1 granted, G1 fell to 0 V
+       once the pulls let go, and the hand-over arcs measured the wrong edge.
+     - A description may name inner nodes that are pulled with the outputs (``inner {FB1 !G1 FB2
+       !G2}``), through the hierarchical node ``xdut.fb1`` of the extracted netlist.
+     - ``tests/char.test`` (``describe-inner-*``, ``jobs-inner-*``), and the leakage states of
+       MUTEX2, which must hold their grants.
+   * - M2
+     - medium
+     - Sign-off's arcs check does not simulate the hand-over arcs (R1 to G2 when R2, R1 to G1 falling
+       when R2, and their mirror images), because every step with both requests high is marked
+       ``?``.
+     - ``tools/handover_check.tcl`` runs R1, then R2, then R1 falling on the extracted cell and
+       compares both hand-over delays with the typical Liberty at 80 ps and 5 fF within 10 %.
+     - ``make check-char`` and ``tests/handover_check.test``.
+   * - M3
+     - medium
+     - The Liberty writer kept one ``internal_power`` group for each related pin, so the hand-over
+       fall of G2 (which also raises G1) overwrote the fall energy of a lone request, and sign-off
+       found 17.99 fJ against 10.12 fJ. The Verilog writer likewise gave one path for each pin pair.
+       C2's RESET_B rise and clear shared a group and a path in the same way.
+     - ``internal_power`` groups and specify paths are kept apart by their ``when`` condition
+       (``if (A && B) (RESET_B => Q)``). C2's figures are unchanged, and its energy and Verilog
+       now carry the condition.
+     - The arcs and liberty checks, and ``tests/char.test`` (``verilog-when*``).
+   * - M4
+     - low
+     - The quiet energy of R1 with G2 granted depends on what the floating stack node s1 last held:
+       the characteriser's state gives 0.58 fJ, the first R1 pulse after a hand-over 1.0 fJ and the
+       next pulse 0.02 fJ (typ, extracted). Sign-off does not simulate it either.
+     - None yet. The characteriser could measure the second of two pulses. The figure is left out of
+       ``tools/handover_check.tcl``, whose source says why.
+     - Open.
+   * - M5
+     - low
+     - With the filter feedback cut, G1 comes from an inverter of FB1 in which the 0.45 um filter NMOS
+       outweighs the 0.40 um PMOS, so the glitch peaks at 0.111 of the supply at typ and 0.120 at
+       slow, close to the 0.1 bound.
+     - None. The cell is not changed to suit the fault. The filter NMOS is sized for a clean
+       hand-over (``cells/MUTEX2/netlist.tcl``).
+     - The ``faults`` check of ``signoff run signoff/ihp_async.toml``.

@@ -246,6 +246,31 @@ proc slice::edge_pin {name track edge direction} {
     pin $name metal2 [expr {$x - 0.10}] $y1 [expr {$x + 0.10}] [expr {$y1 + 0.20}] $direction
 }
 
+# Label a slice's Metal2 pin on an array, at the y of the slice edge that carries it
+proc slice::array_pin {name x y edge direction} {
+    set y1 [expr {$edge eq "bottom" ? $y : $y - 0.20}]
+    pin $name metal2 [expr {$x - 0.10}] $y1 [expr {$x + 0.10}] [expr {$y1 + 0.20}] $direction
+}
+
+# Label an array's supplies on the lowest rails of its power column, which its straps join to the rest
+proc slice::array_supply_pins {} {
+    set dy [expr {$template::vdd_width / 2.0}]
+    set x2 [expr {$template::power_column - 0.08}]
+    pin VDD metal1 0.08 [expr {$template::vdd_y - $dy}] $x2 [expr {$template::vdd_y + $dy}] inout power
+    pin VSS metal1 0.08 0 $x2 $template::vss_top inout ground
+}
+
+# Refuse devices that are not as wide as the one whose contacts they share
+proc slice::equal_widths {cell reference devices} {
+    set w [netlist::param $cell $reference w]
+    foreach device $devices {
+        if {[netlist::param $cell $device w] != $w} {
+            error "$device shares contacts with $reference and must be as wide"
+        }
+    }
+    return $w
+}
+
 # Label the three rails inside the power column
 proc slice::supply_pins {} {
     set h $template::height

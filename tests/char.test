@@ -259,6 +259,32 @@ test describe-pulse {a pulse from a state with the output low fails} -body {
     describe::check
 } -returnCodes error -result {describe: pulse R must start from states with R and Q high}
 
+test describe-mutex2 {the MUTEX2 description loads with its latch nodes} -body {
+    set cell [describe::load $root MUTEX2]
+    list [llength [dict get $cell arcs]] [dict get $cell inner] [dict get $cell statetable node]
+} -result {6 {FB1 !G1 FB2 !G2} {IG1 IG2}}
+test describe-inner-pin {an inner node that follows no pin fails} -body {
+    set describe::cell {name T inputs {A} outputs {Q} arcs {} races {} pulses {} quiet {} leakage {} inner {N !B}}
+    describe::check
+} -returnCodes error -result {describe: inner node N of T follows "!B", which is not a pin or its inverse}
+test describe-inner-garbled {an inner node that follows a doubled inverse fails} -body {
+    set describe::cell {name T inputs {A} outputs {Q} arcs {} races {} pulses {} quiet {} leakage {} inner {N !!Q}}
+    describe::check
+} -returnCodes error -result {describe: inner node N of T follows "!!Q", which is not a pin or its inverse}
+test describe-inner-odd {inner nodes without their pins fail} -body {
+    set describe::cell {name T inputs {A} outputs {Q} arcs {} races {} pulses {} quiet {} leakage {} inner {N}}
+    describe::check
+} -returnCodes error -result {describe: inner nodes of T are not pairs of a node and a pin}
+test jobs-inner {inner nodes take the level of their pin or its inverse} -body {
+    set cell {inner {FB1 !G1 FB2 G2}}
+    list [jobs::inner_levels $cell {R1 1 G1 1 G2 0}] [jobs::inner_levels $cell {R1 0 G1 0 G2 1}]
+} -result {{fb1 0 fb2 0} {fb1 1 fb2 1}}
+test jobs-inner-pulls {each inner node gets a pull at its hierarchical name} -body {
+    set cell {inputs {R} outputs {G} inner {FB !G}}
+    set lines [split [jobs::sources $cell {R 1 G 1} 1.2] \n]
+    list [lsearch -inline -glob $lines bpull_fb*] [lsearch -inline -glob $lines vset_fb*]
+} -result {{bpull_fb xdut.fb 0 i=v(pull_fb)*(v(xdut.fb)-v(set_fb))} {vset_fb set_fb 0 0}}
+
 puts "char.test: Liberty"
 test liberty-size {a table of the wrong size fails} -body {
     liberty::table 0 cell_rise delay_2x2 {1 2 3} {0.1 0.2} {0.001 0.002}
@@ -294,5 +320,20 @@ test verilog-point {the delay is the entry at 80 ps and 5 fF} -body {
         [liberty::table 0 cell_fall d {5 6 7 8} {0.02 0.08} {0.001 0.005}] \} \} \} \}"
     lindex [split [verilog::specify [libparse::one [libparse::parse $text] cell X]] \n] 1
 } -result {        (A => Y) = (4, 8);}
+
+test verilog-when {an arc with a when condition gives a conditional path} -body {
+    set text "library (t) \{ cell (X) \{ pin (Y) \{ direction : output; timing () \{ related_pin : \"A\"; when : \"!B&C\";\
+        [liberty::table 0 cell_rise d {1 2 3 4} {0.02 0.08} {0.001 0.005}] \} \} \} \}"
+    lindex [split [verilog::specify [libparse::one [libparse::parse $text] cell X]] \n] 1
+} -result {        if (!B && C) (A => Y) = 4;}
+test verilog-when-apart {the same pins under two conditions keep two paths} -body {
+    set text "library (t) \{ cell (X) \{ pin (Y) \{ direction : output;\
+        timing () \{ related_pin : \"A\"; when : \"!B\"; [liberty::table 0 cell_rise d {1 2 3 4} {0.02 0.08} {0.001 0.005}] \}\
+        timing () \{ related_pin : \"A\"; when : \"B\"; [liberty::table 0 cell_fall d {5 6 7 8} {0.02 0.08} {0.001 0.005}] \} \} \} \}"
+    lrange [split [verilog::specify [libparse::one [libparse::parse $text] cell X]] \n] 1 2
+} -result {{        if (!B) (A => Y) = 4;} {        if (B) (A => Y) = 8;}}
+test verilog-when-garbled {a condition that is no product or sum of pins fails} -body {
+    verilog::condition "B&(C"
+} -returnCodes error -result {verilog: when condition "B&(C" is not a plain product or sum of pins}
 
 cleanupTests

@@ -97,4 +97,41 @@ test array-keeps-slices {an array run leaves its slices and their device cells a
     list [expr {$before eq $after}] [llength [lsearch -all -not -glob $after "*magscale 1 2*"]]
 } {1 0}
 
+puts "generator.test: MUTEX2 widths"
+
+# Set the width of some MUTEX2 devices in a scratch project's netlist
+proc set_widths {project devices width} {
+    set path [file join $project cells MUTEX2 netlist.tcl]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach device $devices {
+        regsub "(device $device \\S+ \\S+ \\S+ \\S+ \\S+ w=)\\S+" $text "\\1$width" text
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+test mutex2-good {MUTEX2 draws with its netlist as it is} {
+    lindex [draw [scratch_project mutex2_good MUTEX2] MUTEX2] 0
+} 0
+test mutex2-latch-nmos {a latch NMOS of 0.71 um, past the NWell spacing, stops the run with the reason} {
+    set project [scratch_project mutex2_nmos MUTEX2]
+    set_widths $project {nR1 nF1 nR2 nF2} 0.71
+    lassign [draw $project MUTEX2] status output
+    list $status [string match "*nR1 is 0.71 um wide, but must be at most 0.70 um*" $output]
+} {1 1}
+test mutex2-latch-pmos {a latch PMOS of 0.29 um, on a dogbone, stops the run with the reason} {
+    set project [scratch_project mutex2_pmos MUTEX2]
+    set_widths $project {pR1 pF1 pR2 pF2} 0.29
+    lassign [draw $project MUTEX2] status output
+    list $status [string match "*pR1 is 0.29 um wide, but must be at least 0.30 um*" $output]
+} {1 1}
+test mutex2-unequal {a latch NMOS narrower than its neighbour stops the run} {
+    set project [scratch_project mutex2_unequal MUTEX2]
+    set_widths $project {nF2} 0.60
+    lassign [draw $project MUTEX2] status output
+    list $status [string match "*nF2 shares contacts with nR1 and must be as wide*" $output]
+} {1 1}
+
 cleanupTests

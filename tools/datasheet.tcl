@@ -19,7 +19,21 @@ namespace eval datasheet {
         "Q rises when A and P are both high and falls when A falls, whatever P is, so P acts on the rising edge only."
         "The cell has no reset, because A low clears it."
         "Its keeper's pull-up is cut by P and its pull-down by A, so no input edge fights it."
+    }] MUTEX2 [join {
+        "MUTEX2 is a mutual-exclusion element for two requests."
+        "G1 follows R1 and G2 follows R2, except that while both requests are high only one grant is high, and that grant stays high until its own request falls."
+        "It is a cross-coupled NAND2 latch on the nodes FB1 and FB2 with a metastability filter on each side."
+        "The PMOS of each grant is sourced from the other latch node, so a grant rises only once the latch has resolved by more than a PMOS threshold."
     }]]
+
+    # Metastability benches and the figures shown from their logs, with head, factor and format
+    variable benches {MUTEX2 benches/mutex2.tcl}
+    variable measures {
+        tau_ps {"tau (ps)" 1 %.1f}
+        balance_fs {"balance (fs)" 1 %.4g}
+        exclusive_share {"exclusive share (% of VDD)" 100 %.2f}
+        filter_share {"filter share (% of VDD)" 100 %.2f}
+    }
 }
 source [file join $datasheet::root char libparse.tcl]
 source [file join $datasheet::root tech template.tcl]
@@ -84,25 +98,41 @@ proc datasheet::number {group name} {
     return $value
 }
 
-# Split a statetable into its rows of inputs, state and next state
+# Split a statetable into its rows of inputs, states and next states
 proc datasheet::statetable {group} {
-    set inputs [lindex [dict get $group args] 0]
-    set node [lindex [dict get $group args] 1]
+    lassign [dict get $group args] inputs nodes
     set rows {}
     foreach line [split [libparse::attr $group table] ,] {
         set parts [split $line :]
         if {[llength $parts] != 3 || [llength [lindex $parts 0]] != [llength $inputs]
-                || [llength [lindex $parts 1]] != 1 || [llength [lindex $parts 2]] != 1} {
-            error "statetable row \"[string trim $line]\" does not fit inputs ($inputs) and node $node"
+                || [llength [lindex $parts 1]] != [llength $nodes]
+                || [llength [lindex $parts 2]] != [llength $nodes]} {
+            error "statetable row \"[string trim $line]\" does not fit inputs ($inputs) and nodes ($nodes)"
         }
-        foreach symbol [concat {*}$parts] {
-            if {$symbol ni {L H - N}} {
-                error "statetable row \"[string trim $line]\" holds \"$symbol\", which the page cannot show"
+        foreach part $parts symbols {{L H -} {L H -} {L H - N X}} {
+            foreach symbol $part {
+                if {$symbol ni $symbols} {
+                    error "statetable row \"[string trim $line]\" holds \"$symbol\", which the page cannot show"
+                }
             }
         }
         lappend rows [concat {*}$parts]
     }
-    return [dict create inputs $inputs node $node rows $rows]
+    return [dict create inputs $inputs nodes $nodes rows $rows]
+}
+
+# Give the outputs whose next value is a tie in some row
+proc datasheet::tied {table} {
+    set size [llength [dict get $table nodes]]
+    set tied {}
+    foreach row [dict get $table rows] {
+        foreach symbol [lrange $row end-[expr {$size - 1}] end] output [dict get $table outputs] {
+            if {$symbol eq "X" && $output ni $tied} {
+                lappend tied $output
+            }
+        }
+    }
+    return $tied
 }
 
 # Read one corner's figures of a cell
@@ -166,12 +196,17 @@ proc datasheet::corner {path cell} {
     }
     dict set figures pins $pins
     set state [statetable [libparse::one $group statetable]]
-    dict set state output [dict get $state node]
-    foreach {pin_name pin} $outputs {
-        if {[optional $pin state_function] eq [dict get $state node]} {
-            dict set state output $pin_name
+    set names {}
+    foreach node [dict get $state nodes] {
+        set name $node
+        foreach {pin_name pin} $outputs {
+            if {[optional $pin state_function] eq $node} {
+                set name $pin_name
+            }
         }
+        lappend names $name
     }
+    dict set state outputs $names
     dict set figures statetable $state
 
     # Delay, slew and energy of every output arc
@@ -205,9 +240,13 @@ proc datasheet::corner {path cell} {
         }
         foreach power [libparse::find $pin internal_power] {
             set related [libparse::attr $power related_pin]
+            set when [optional $power when]
             foreach edge {rise fall} {
                 foreach table [libparse::find $power ${edge}_power] {
                     set label "$related to $output [dict get $moves $edge]"
+                    if {$when ne ""} {
+                        append label ", when ``$when``"
+                    }
                     if {[dict exists $energies $label]} {
                         error "two internal_power tables of $label"
                     }
@@ -233,9 +272,16 @@ proc datasheet::corner {path cell} {
             continue
         }
         foreach power [libparse::find $pin internal_power] {
+            set when [optional $power when]
             foreach edge {rise fall} {
                 foreach table [libparse::find $power ${edge}_power] {
                     set label "$pin_name [dict get $moves $edge]"
+                    if {$when ne ""} {
+                        append label ", when ``$when``"
+                    }
+                    if {[dict exists $quiet $label]} {
+                        error "two internal_power tables of $label"
+                    }
                     lappend quiet $label [value $table "${edge}_power of $label" $slew]
                 }
             }
@@ -330,6 +376,64 @@ proc datasheet::corners {cell paths} {
     return $corners
 }
 
+# Read the metastability figures of every corner from the bench's command.log
+proc datasheet::bench {cell folder corners} {
+    variable benches
+    variable measures
+    set where [relative $folder]
+    if {![dict exists $benches $cell]} {
+        error "datasheet: $cell has no metastability bench, so -bench $where cannot be shown"
+    }
+    set script [dict get $benches $cell]
+    if {![file isdirectory $folder]} {
+        error "datasheet: no bench folder at $where"
+    }
+    set name [file rootname [file tail $script]]
+    if {[file tail [file normalize $folder]] ne $name} {
+        error "datasheet: $where is not a folder of the bench $name ($script)"
+    }
+
+    # Take each shown figure once per corner
+    set figures {}
+    foreach corner $corners {
+        if {![file isdirectory [file join $folder $corner]]} {
+            error "datasheet: $where has no folder for the corner $corner"
+        }
+        set log [file join $folder $corner command.log]
+        if {![file isfile $log]} {
+            error "datasheet: no command.log at [relative $log]"
+        }
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        set found {}
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> figure value]
+                    || ![dict exists $measures $figure]} {
+                continue
+            }
+            if {[dict exists $found $figure]} {
+                error "datasheet: [relative $log] gives $figure twice, on lines [dict get $found $figure line] and $number"
+            }
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "datasheet: [relative $log] line $number gives $figure as \"$value\", which is not a number"
+            }
+            dict set found $figure [dict create value $value line $number]
+        }
+        set values {}
+        foreach figure [dict keys $measures] {
+            if {![dict exists $found $figure]} {
+                error "datasheet: [relative $log] has no $figure"
+            }
+            dict set values $figure [dict get $found $figure value]
+        }
+        lappend figures $corner $values
+    }
+    return [dict create folder $folder script $script figures $figures]
+}
+
 # Write an rst list table
 proc datasheet::table {header rows} {
     set lines [list ".. list-table::" "   :header-rows: 1" ""]
@@ -380,13 +484,18 @@ proc datasheet::wrap {line} {
 }
 
 # Write the page text
-proc datasheet::page {cell corners run picture} {
+proc datasheet::page {cell corners run picture {bench {}}} {
     variable about
     variable slew
     variable loads
+    variable measures
     set first [lindex $corners 0]
     set paths [lmap figures $corners {relative [dict get $figures path]}]
-    set lines [list ".. Written by tools/datasheet.tcl from [words $paths]; do not edit." ""]
+    set sources $paths
+    if {$bench ne ""} {
+        lappend sources [relative [dict get $bench folder]]
+    }
+    set lines [list ".. Written by tools/datasheet.tcl from [words $sources]; do not edit." ""]
 
     # Column heads
     set shorts [lmap figures $corners {dict get $figures short}]
@@ -423,34 +532,51 @@ proc datasheet::page {cell corners run picture} {
 
     # Function
     set table [dict get $first statetable]
-    set output [dict get $table output]
+    set inputs [dict get $table inputs]
+    set nodes [dict get $table nodes]
+    set outputs [dict get $table outputs]
+    set count [llength $inputs]
+    set last [expr {$count + [llength $nodes] - 1}]
     set show_state 0
     foreach row [dict get $table rows] {
-        if {[lindex $row end-1] ne "-"} {
+        if {[lsearch -exact -not [lrange $row $count $last] -] >= 0} {
             set show_state 1
         }
     }
-    set header [dict get $table inputs]
+    set header $inputs
     if {$show_state} {
-        lappend header "$output before"
+        lappend header {*}[lmap output $outputs {string cat "$output before"}]
     }
-    lappend header $output
+    lappend header {*}$outputs
     set rows {}
     foreach row [dict get $table rows] {
-        set symbols [lrange $row 0 end-2]
+        set symbols [lrange $row 0 [expr {$count - 1}]]
         if {$show_state} {
-            lappend symbols [lindex $row end-1]
+            lappend symbols {*}[lrange $row $count $last]
         }
-        lappend symbols [lindex $row end]
+        lappend symbols {*}[lrange $row [expr {$last + 1}] end]
         lappend rows [string map {L 0 H 1 - x N holds} $symbols]
     }
     set text ""
-    if {$output ne [dict get $table node]} {
-        set text "$output is driven from the internal node [dict get $table node]. "
+    if {[llength $outputs] == 1} {
+        if {$outputs ne $nodes} {
+            set text "$outputs is driven from the internal node $nodes. "
+        }
+        append text "The next value of $outputs is given by the state table below, in which x stands for any\
+            value and \"holds\" means that $outputs keeps its value."
+    } else {
+        if {$outputs ne $nodes} {
+            set text "[words $outputs] are driven from the internal nodes [words $nodes] respectively. "
+        }
+        append text "The next values of [words $outputs] are given by the state table below, in which x\
+            stands for any value and \"holds\" means that an output keeps its value."
     }
-    lappend lines "" [heading Function -] "" "${text}The next value of $output is given by the state table\
-        below, in which x stands for any value and \"holds\" means that $output keeps its value." "" \
-        [table $header $rows]
+    set tied [tied $table]
+    if {[llength $tied] > 0} {
+        append text " X marks a tie between [words $tied]. The winner is not a logic function of the inputs\
+            and is decided by the transistors, as described under Metastability below."
+    }
+    lappend lines "" [heading Function -] "" $text "" [table $header $rows]
 
     # Pins
     set rows {}
@@ -558,6 +684,40 @@ proc datasheet::page {cell corners run picture} {
     lappend lines "" [heading Leakage -] "" \
         "Leakage is taken over the [llength $values] states that the cell can hold." "" \
         [table {corner "mean (pW)" "least (pW)" "greatest (pW)"} $rows]
+
+    # Metastability
+    if {$bench ne ""} {
+        set rows {}
+        foreach figures $corners {
+            set values [dict get $bench figures [dict get $figures corner]]
+            set row [list [dict get $figures short]]
+            dict for {figure form} $measures {
+                lassign $form head factor format
+                lappend row [scaled [dict get $values $figure] $format $factor]
+            }
+            lappend row [dict get $bench run]
+            lappend rows $row
+        }
+        set heads [list corner {*}[lmap {figure form} $measures {lindex $form 0}] run]
+        lappend lines "" [heading Metastability -] "" \
+            "Simultaneous requests are judged by the bench ``[dict get $bench script]`` and not by the logic\
+            check, which raises the requests one at a time. Sign-off runs the bench at every corner. It\
+            searches for the separation of the two requests at which the latch balances and then times\
+            the winning grant at separations on both sides of the balance." "" \
+            "While the latch is metastable, FB1 and FB2 stay close together and both grants stay low,\
+            because the PMOS of each grant is sourced from the other latch node. A grant rises only once\
+            the latch has resolved, so a slow decision delays the winning grant. The losing grant can\
+            still lift a little while the latch nodes part." "" \
+            "Tau is the time constant of the resolution, fitted to the grant delay against the logarithm\
+            of the separation on each side of the balance. The larger of the two sides is given. The\
+            balance is the time by which R2 follows R1 at the tie. The exclusive share is the highest\
+            level that the lower of the two grants reaches in any run, so it shows how close the grants\
+            come to being high together. The filter share is the highest level that a losing grant\
+            reaches. Both shares are given in % of the supply of their corner." "" \
+            [table $heads $rows] "" \
+            "The figures are the lines [words [lmap figure [dict keys $measures] {string cat ``$figure``}]]\
+            of the ``command.log`` of each corner in ``[relative [dict get $bench folder]]``."
+    }
     set text {}
     foreach line [split [join $lines \n] \n] {
         if {[regexp {^[A-Za-z]} $line]} {
@@ -568,36 +728,65 @@ proc datasheet::page {cell corners run picture} {
     return "[join $text \n]\n"
 }
 
-# Write the page of a cell from its Liberty files
-proc datasheet::write {cell page paths {run "make char"}} {
+# Write the page of a cell from its Liberty files and, for a cell with ties, its bench folder
+proc datasheet::write {cell page paths {run "make char"} {folder ""} {bench_run ""}} {
     set picture [file rootname $page].png
     if {![file isfile $picture]} {
         error "datasheet: no layout picture at [relative $picture]; run tools/layout_picture.py first"
     }
-    set text [page $cell [corners $cell $paths] $run [file tail $picture]]
+    set corners [corners $cell $paths]
+
+    # Ties need the metastability figures, and only ties can use them
+    set tied [tied [dict get [lindex $corners 0] statetable]]
+    set bench ""
+    if {$folder eq ""} {
+        if {[llength $tied] > 0} {
+            error "datasheet: the state table of $cell has a tie (X), so its page needs the bench folder\
+                of -bench"
+        }
+    } elseif {[llength $tied] == 0} {
+        error "datasheet: the state table of $cell has no tie (X), so -bench [relative $folder] has nothing to show"
+    } else {
+        set bench [bench $cell $folder [lmap figures $corners {dict get $figures corner}]]
+        dict set bench run [expr {$bench_run eq "" ? $run : $bench_run}]
+    }
+
+    set text [page $cell $corners $run [file tail $picture] $bench]
     file mkdir [file dirname $page]
     set channel [open $page w]
     puts -nonewline $channel $text
     close $channel
-    puts "datasheet: wrote [relative $page] from [words [lmap path $paths {relative $path}]]"
+    set sources [lmap path $paths {relative $path}]
+    if {$folder ne ""} {
+        lappend sources [relative $folder]
+    }
+    puts "datasheet: wrote [relative $page] from [words $sources]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set run "make char"
+    set folder ""
+    set bench_run ""
     set words {}
     for {set index 0} {$index < [llength $argv]} {incr index} {
         set word [lindex $argv $index]
         if {$word eq "-run" && $index + 1 < [llength $argv]} {
             set run [lindex $argv [incr index]]
+        } elseif {$word eq "-bench" && $index + 1 < [llength $argv]} {
+            set folder [lindex $argv [incr index]]
+        } elseif {$word eq "-bench-run" && $index + 1 < [llength $argv]} {
+            set bench_run [lindex $argv [incr index]]
         } else {
             lappend words $word
         }
     }
     if {[llength $words] < 3} {
-        puts stderr "usage: tclsh tools/datasheet.tcl CELL PAGE LIBERTY... ?-run TEXT?"
+        puts stderr "usage: tclsh tools/datasheet.tcl CELL PAGE LIBERTY... ?-run TEXT? ?-bench FOLDER? ?-bench-run TEXT?"
         exit 2
     }
-    if {[catch {datasheet::write [lindex $words 0] [lindex $words 1] [lrange $words 2 end] $run} message]} {
+    if {[catch {datasheet::write [lindex $words 0] [lindex $words 1] [lrange $words 2 end] $run $folder \
+            $bench_run} \
+            message]} {
         puts stderr $message
         exit 1
     }

@@ -33,14 +33,10 @@ foreach column {0 1} {
             } else {
                 set port ${name}_${column}_$row
             }
-            set y1 [expr {$edge eq "bottom" ? $y : $y - 0.20}]
-            slice::pin $port metal2 [expr {$x - 0.10}] $y1 [expr {$x + 0.10}] [expr {$y1 + 0.20}] $direction
+            slice::array_pin $port $x $y $edge $direction
         }
     }
 }
-set dy [expr {$template::vdd_width / 2.0}]
-set x2 [expr {$template::power_column - 0.08}]
-slice::pin VDD metal1 0.08 [expr {$template::vdd_y - $dy}] $x2 [expr {$template::vdd_y + $dy}] inout power
-slice::pin VSS metal1 0.08 0 $x2 $template::vss_top inout ground
+slice::array_supply_pins
 
 slice::finish

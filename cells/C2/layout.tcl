@@ -21,18 +21,8 @@ set vdd_top [expr {$template::vdd_y + $template::vdd_width / 2.0}]
 set vss_bottom [template::upper $template::vss_top]
 
 # Check the widths that the shared contacts assume
-set wn [netlist::param C2 nA1 w]
-set wp [netlist::param C2 pA1 w]
-foreach device {nB1 nB2 nA2} {
-    if {[netlist::param C2 $device w] != $wn} {
-        error "$device shares contacts with nA1 and must be as wide"
-    }
-}
-foreach device {pB1 pB2 pA2} {
-    if {[netlist::param C2 $device w] != $wp} {
-        error "$device shares contacts with pA1 and must be as wide"
-    }
-}
+set wn [slice::equal_widths C2 nA1 {nB1 nB2 nA2}]
+set wp [slice::equal_widths C2 pA1 {pB1 pB2 pA2}]
 if {$wn >= 0.64 || $wp >= 0.64} {
     error "the path devices must have one contact row, so they must be narrower than 0.64 um"
 }

@@ -105,12 +105,12 @@ files by running ``char/char.tcl`` and then ``char/liberty.tcl`` on the netlist 
      - typ_1p20V_25C
      - 1.20 V, 25 C
      - ``views/lib/ihp_async_typ_1p20V_25C.lib``
-     - make char at commit 7ed6dd8
+     - make char at commit 7f3851e
    * - slow
      - slow_1p08V_125C
      - 1.08 V, 125 C
      - ``views/lib/ihp_async_slow_1p08V_125C.lib``
-     - make char at commit 7ed6dd8
+     - make char at commit 7f3851e
 
 Delay is measured from 50 % of the input swing to 50 % of the output swing, and slew from 20 % to 80
 %. Figures are taken at an input slew of 80 ps with loads of 5 fF and 40 fF. These are points of the
@@ -287,16 +287,16 @@ rising output.
      - 10.06
      - 7.83
      - 8.04
-   * - RESET_B to Q rising
-     - 6.25
-     - 6.70
-     - 5.10
-     - 5.40
    * - RESET_B to Q falling
      - 12.55
      - 12.90
      - 9.97
      - 10.30
+   * - RESET_B to Q rising, when ``A&B``
+     - 6.25
+     - 6.70
+     - 5.10
+     - 5.40
 
 Input edges that leave the outputs unchanged draw the energy below at an input slew of 80 ps. A
 negative energy means that the edge returned charge to VDD.

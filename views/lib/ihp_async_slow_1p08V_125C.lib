@@ -382,6 +382,10 @@ library (ihp_async_slow_1p08V_125C) {
             "0.009789, 0.0098489, 0.0099871, 0.010173, 0.010339", \
             "0.010261, 0.010234, 0.010291, 0.010444, 0.010632");
         }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        when : "A&B";
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
@@ -573,6 +577,372 @@ library (ihp_async_slow_1p08V_125C) {
       table : "L - : - : L, \
                H H : - : H, \
                H L : - : N";
+    }
+  }
+  cell (MUTEX2) {
+    area : 29.0304;
+    cell_leakage_power : 973.59;
+    leakage_power () {
+      value : 568.73;
+      when : "!R1&!R2&!G1&!G2";
+    }
+    leakage_power () {
+      value : 1038.9;
+      when : "R1&!R2&G1&!G2";
+    }
+    leakage_power () {
+      value : 1038.9;
+      when : "!R1&R2&!G1&G2";
+    }
+    leakage_power () {
+      value : 1110.7;
+      when : "R1&R2&G1&!G2";
+    }
+    leakage_power () {
+      value : 1110.7;
+      when : "R1&R2&!G1&G2";
+    }
+    pin (R1) {
+      direction : input;
+      capacitance : 0.0026716;
+      rise_capacitance : 0.002642;
+      rise_capacitance_range (0.0017901, 0.0028149);
+      fall_capacitance : 0.0027011;
+      fall_capacitance_range (0.0018918, 0.0028231);
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("-0.0011229, -0.0011208, -0.0011188, -0.0011168, -0.001113");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("0.0015246, 0.0015245, 0.0015285, 0.0015299, 0.0015325");
+        }
+      }
+    }
+    pin (R2) {
+      direction : input;
+      capacitance : 0.0026773;
+      rise_capacitance : 0.0026476;
+      rise_capacitance_range (0.0017926, 0.0028211);
+      fall_capacitance : 0.0027071;
+      fall_capacitance_range (0.0018943, 0.0028295);
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("-0.0011246, -0.0011224, -0.0011204, -0.0011185, -0.0011146");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("0.0015262, 0.0015261, 0.0015301, 0.0015314, 0.0015341");
+        }
+      }
+    }
+    pin (G1) {
+      direction : output;
+      state_function : "IG1";
+      timing () {
+        related_pin : "R1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!R2";
+        sdf_cond : "!R2";
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.16207, 0.22545, 0.37478, 0.74393, 1.6281", \
+            "0.18514, 0.24826, 0.39716, 0.76631, 1.6505", \
+            "0.2516, 0.31462, 0.46375, 0.83255, 1.717", \
+            "0.3515, 0.41705, 0.56736, 0.93718, 1.8218", \
+            "0.50774, 0.58145, 0.73279, 1.1037, 1.9888");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.066462, 0.14459, 0.34845, 0.86287, 2.0979", \
+            "0.066587, 0.1447, 0.34856, 0.86293, 2.0979", \
+            "0.067724, 0.14504, 0.34857, 0.86312, 2.098", \
+            "0.076412, 0.14982, 0.3502, 0.86315, 2.098", \
+            "0.099477, 0.16305, 0.35428, 0.8658, 2.0989");
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.099932, 0.12975, 0.19432, 0.35161, 0.72847", \
+            "0.12639, 0.15634, 0.22075, 0.37793, 0.75478", \
+            "0.19574, 0.22716, 0.29244, 0.44939, 0.82625", \
+            "0.2848, 0.32181, 0.39051, 0.54946, 0.92613", \
+            "0.40924, 0.45888, 0.53671, 0.69759, 1.0752");
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.033367, 0.064694, 0.14636, 0.35748, 0.86742", \
+            "0.033633, 0.064951, 0.1466, 0.35759, 0.86749", \
+            "0.03744, 0.067025, 0.14716, 0.35779, 0.86762", \
+            "0.049984, 0.077022, 0.15258, 0.35955, 0.86772", \
+            "0.075256, 0.10084, 0.16704, 0.36458, 0.87001");
+        }
+      }
+      timing () {
+        related_pin : "R1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "R2";
+        sdf_cond : "R2";
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.1009, 0.133, 0.20573, 0.38319, 0.75978", \
+            "0.12747, 0.15974, 0.2324, 0.40975, 0.78629", \
+            "0.19742, 0.23143, 0.30542, 0.48212, 0.85858", \
+            "0.28857, 0.3304, 0.41021, 0.58702, 0.96344", \
+            "0.41817, 0.47809, 0.56982, 0.74764, 1.1243");
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.034762, 0.069693, 0.17291, 0.37905, 0.86827", \
+            "0.034993, 0.069881, 0.17286, 0.379, 0.86828", \
+            "0.039089, 0.072013, 0.17343, 0.37855, 0.86841", \
+            "0.053656, 0.08572, 0.18029, 0.37855, 0.86832", \
+            "0.084213, 0.11844, 0.1973, 0.38206, 0.86936");
+        }
+      }
+      timing () {
+        related_pin : "R2";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "R1";
+        sdf_cond : "R1";
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.25029, 0.31642, 0.47049, 0.84287, 1.7281", \
+            "0.27649, 0.34267, 0.49677, 0.86904, 1.7542", \
+            "0.34547, 0.41167, 0.56555, 0.93751, 1.823", \
+            "0.44559, 0.512, 0.66576, 1.0392, 1.9247", \
+            "0.60379, 0.67272, 0.83219, 1.2121, 2.0987");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.066026, 0.14423, 0.34839, 0.86286, 2.0979", \
+            "0.06613, 0.14429, 0.34852, 0.86293, 2.0979", \
+            "0.066048, 0.14429, 0.34852, 0.86304, 2.098", \
+            "0.066596, 0.14471, 0.34852, 0.8632, 2.0981", \
+            "0.069318, 0.15125, 0.35925, 0.8699, 2.0983");
+        }
+      }
+      internal_power () {
+        related_pin : "R1";
+        when : "!R2";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0052851, 0.0053612, 0.0053909, 0.0044832, -0.00066435", \
+            "0.0051544, 0.0052183, 0.0052401, 0.0044052, -0.00062121", \
+            "0.0051132, 0.0051632, 0.0051997, 0.004504, -0.00019154", \
+            "0.0053571, 0.0053922, 0.005441, 0.00509, 0.0011711", \
+            "0.0063713, 0.0063832, 0.0064179, 0.0063956, 0.0043314");
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0065342, 0.006597, 0.0066216, 0.0066298, 0.0066319", \
+            "0.0063691, 0.0064317, 0.0064166, 0.0064119, 0.0064155", \
+            "0.0062836, 0.0063664, 0.0064431, 0.0065442, 0.0065592", \
+            "0.0064947, 0.0065586, 0.006632, 0.0066841, 0.0067087", \
+            "0.0074644, 0.0074958, 0.0075574, 0.0076227, 0.0076614");
+        }
+      }
+      internal_power () {
+        related_pin : "R1";
+        when : "R2";
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.015481, 0.015782, 0.016023, 0.01613, 0.01618", \
+            "0.015263, 0.015571, 0.015752, 0.015847, 0.015898", \
+            "0.015011, 0.015372, 0.015642, 0.015764, 0.015822", \
+            "0.015092, 0.015474, 0.015761, 0.015907, 0.015983", \
+            "0.016028, 0.016408, 0.01669, 0.016835, 0.016913");
+        }
+      }
+      internal_power () {
+        related_pin : "R2";
+        when : "R1";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.014188, 0.014387, 0.014585, 0.013522, 0.0079918", \
+            "0.013969, 0.014159, 0.014313, 0.013313, 0.0078816", \
+            "0.013719, 0.013916, 0.014117, 0.013292, 0.0081815", \
+            "0.013805, 0.013994, 0.014231, 0.013861, 0.0095643", \
+            "0.014749, 0.014918, 0.015142, 0.015234, 0.012944");
+        }
+      }
+    }
+    pin (G2) {
+      direction : output;
+      state_function : "IG2";
+      timing () {
+        related_pin : "R2";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!R1";
+        sdf_cond : "!R1";
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.16136, 0.22462, 0.37385, 0.74295, 1.6271", \
+            "0.18443, 0.24742, 0.39623, 0.76533, 1.6495", \
+            "0.25088, 0.31379, 0.46282, 0.83156, 1.7159", \
+            "0.35057, 0.41602, 0.56628, 0.93603, 1.8206", \
+            "0.5064, 0.58003, 0.73132, 1.1022, 1.9872");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.066404, 0.14448, 0.34834, 0.86276, 2.0978", \
+            "0.066497, 0.14457, 0.34844, 0.86281, 2.0978", \
+            "0.067706, 0.14493, 0.34844, 0.86303, 2.0979", \
+            "0.076359, 0.14969, 0.35012, 0.86303, 2.0979", \
+            "0.099285, 0.16287, 0.3541, 0.86572, 2.0988");
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.09954, 0.12928, 0.19381, 0.35108, 0.72793", \
+            "0.126, 0.15587, 0.22023, 0.3774, 0.75423", \
+            "0.19529, 0.22665, 0.29188, 0.44881, 0.82565", \
+            "0.28411, 0.32108, 0.38973, 0.54867, 0.92533", \
+            "0.40818, 0.45773, 0.53552, 0.69638, 1.074");
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.033381, 0.064675, 0.14633, 0.35745, 0.8674", \
+            "0.033654, 0.06494, 0.14657, 0.35757, 0.86747", \
+            "0.037515, 0.067002, 0.14716, 0.35779, 0.86759", \
+            "0.050029, 0.07699, 0.15254, 0.35952, 0.8677", \
+            "0.075106, 0.10064, 0.16683, 0.36446, 0.86998");
+        }
+      }
+      timing () {
+        related_pin : "R1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "R2";
+        sdf_cond : "R2";
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.25051, 0.31642, 0.47019, 0.84216, 1.7271", \
+            "0.27672, 0.34268, 0.49649, 0.86835, 1.7532", \
+            "0.34575, 0.41174, 0.56534, 0.93693, 1.822", \
+            "0.44608, 0.51227, 0.66579, 1.0389, 1.9241", \
+            "0.60478, 0.67349, 0.83273, 1.2124, 2.0987");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.065979, 0.14413, 0.34828, 0.86276, 2.0978", \
+            "0.066079, 0.14419, 0.34841, 0.86282, 2.0978", \
+            "0.065998, 0.14419, 0.34841, 0.86295, 2.0979", \
+            "0.066563, 0.14461, 0.34841, 0.86309, 2.098", \
+            "0.069273, 0.15109, 0.35908, 0.86977, 2.0982");
+        }
+      }
+      timing () {
+        related_pin : "R2";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "R1";
+        sdf_cond : "R1";
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.10045, 0.13227, 0.20448, 0.38233, 0.75895", \
+            "0.12702, 0.15901, 0.23118, 0.40889, 0.78546", \
+            "0.19689, 0.23065, 0.30413, 0.48122, 0.8577", \
+            "0.28774, 0.32931, 0.40869, 0.58597, 0.9624", \
+            "0.41684, 0.47639, 0.5679, 0.74637, 1.123");
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.03457, 0.06916, 0.17258, 0.37945, 0.86833", \
+            "0.034796, 0.069384, 0.17256, 0.37941, 0.86835", \
+            "0.038843, 0.071506, 0.17315, 0.37895, 0.86847", \
+            "0.053323, 0.085224, 0.18022, 0.37904, 0.86839", \
+            "0.083698, 0.11771, 0.19747, 0.38268, 0.86942");
+        }
+      }
+      internal_power () {
+        related_pin : "R2";
+        when : "!R1";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0052923, 0.005365, 0.0053923, 0.0044868, -0.00065463", \
+            "0.005161, 0.0052216, 0.0052407, 0.0044074, -0.00061365", \
+            "0.0051208, 0.0051681, 0.005202, 0.0045071, -0.00018398", \
+            "0.0053661, 0.0053991, 0.0054453, 0.0050936, 0.0011787", \
+            "0.006382, 0.0063923, 0.0064247, 0.0064003, 0.004339");
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0064694, 0.0065286, 0.0065516, 0.0065592, 0.0065612", \
+            "0.006304, 0.0063633, 0.0063472, 0.0063419, 0.0063451", \
+            "0.0062202, 0.0062998, 0.0063737, 0.0064734, 0.0064879", \
+            "0.0064331, 0.0064942, 0.0065647, 0.0066147, 0.0066382", \
+            "0.0074046, 0.0074341, 0.007493, 0.0075556, 0.0075927");
+        }
+      }
+      internal_power () {
+        related_pin : "R1";
+        when : "R2";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.014315, 0.014507, 0.014694, 0.013619, 0.0080826", \
+            "0.014096, 0.014279, 0.014422, 0.013408, 0.0079691", \
+            "0.013845, 0.014034, 0.014225, 0.013385, 0.0082679", \
+            "0.013925, 0.014107, 0.014335, 0.013955, 0.0096507", \
+            "0.014862, 0.015024, 0.015241, 0.015327, 0.013026");
+        }
+      }
+      internal_power () {
+        related_pin : "R2";
+        when : "R1";
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.015354, 0.015652, 0.015893, 0.016001, 0.016052", \
+            "0.015135, 0.015441, 0.015623, 0.015719, 0.01577", \
+            "0.014886, 0.015243, 0.015512, 0.015636, 0.015694", \
+            "0.014971, 0.015349, 0.015634, 0.01578, 0.015855", \
+            "0.015915, 0.01629, 0.01657, 0.016714, 0.016792");
+        }
+      }
+    }
+    pin (IG1) {
+      direction : internal;
+      internal_node : "IG1";
+    }
+    pin (IG2) {
+      direction : internal;
+      internal_node : "IG2";
+    }
+    statetable ("R1 R2", "IG1 IG2") {
+      table : "L L : - - : L L, \
+               H L : - - : H L, \
+               L H : - - : L H, \
+               H H : L L : X X, \
+               H H : H L : N N, \
+               H H : L H : N N";
     }
   }
 }

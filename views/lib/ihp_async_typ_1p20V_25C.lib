@@ -382,6 +382,10 @@ library (ihp_async_typ_1p20V_25C) {
             "0.012744, 0.012744, 0.012846, 0.013082, 0.013288", \
             "0.014258, 0.014072, 0.014026, 0.014139, 0.014329");
         }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        when : "A&B";
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
@@ -573,6 +577,372 @@ library (ihp_async_typ_1p20V_25C) {
       table : "L - : - : L, \
                H H : - : H, \
                H L : - : N";
+    }
+  }
+  cell (MUTEX2) {
+    area : 29.0304;
+    cell_leakage_power : 201.4;
+    leakage_power () {
+      value : 181.38;
+      when : "!R1&!R2&!G1&!G2";
+    }
+    leakage_power () {
+      value : 208.7;
+      when : "R1&!R2&G1&!G2";
+    }
+    leakage_power () {
+      value : 208.7;
+      when : "!R1&R2&!G1&G2";
+    }
+    leakage_power () {
+      value : 204.12;
+      when : "R1&R2&G1&!G2";
+    }
+    leakage_power () {
+      value : 204.12;
+      when : "R1&R2&!G1&G2";
+    }
+    pin (R1) {
+      direction : input;
+      capacitance : 0.002775;
+      rise_capacitance : 0.0027433;
+      rise_capacitance_range (0.0018407, 0.0029456);
+      fall_capacitance : 0.0028066;
+      fall_capacitance_range (0.0019467, 0.002932);
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("-0.0014682, -0.0014646, -0.0014622, -0.0014606, -0.0014577");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("0.0019604, 0.0019605, 0.0019654, 0.0019665, 0.0019685");
+        }
+      }
+    }
+    pin (R2) {
+      direction : input;
+      capacitance : 0.0027807;
+      rise_capacitance : 0.0027488;
+      rise_capacitance_range (0.0018432, 0.0029518);
+      fall_capacitance : 0.0028126;
+      fall_capacitance_range (0.0019492, 0.002938);
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("-0.0014703, -0.0014666, -0.0014642, -0.0014627, -0.0014597");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          values ("0.0019624, 0.0019625, 0.0019673, 0.0019684, 0.0019705");
+        }
+      }
+    }
+    pin (G1) {
+      direction : output;
+      state_function : "IG1";
+      timing () {
+        related_pin : "R1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!R2";
+        sdf_cond : "!R2";
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.10142, 0.14141, 0.23537, 0.46745, 1.0231", \
+            "0.12434, 0.16413, 0.258, 0.49013, 1.0459", \
+            "0.18, 0.2207, 0.31475, 0.547, 1.1029", \
+            "0.25018, 0.29318, 0.38786, 0.62124, 1.1771", \
+            "0.35776, 0.40917, 0.50611, 0.73913, 1.2961");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.042071, 0.091719, 0.22144, 0.54891, 1.3351", \
+            "0.042267, 0.0919, 0.22157, 0.54903, 1.3352", \
+            "0.045531, 0.093577, 0.22191, 0.54934, 1.3353", \
+            "0.053876, 0.097992, 0.22392, 0.55019, 1.3353", \
+            "0.072524, 0.11191, 0.22838, 0.55166, 1.3369");
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.06499, 0.083268, 0.12188, 0.21504, 0.43806", \
+            "0.090272, 0.10877, 0.14732, 0.24028, 0.46326", \
+            "0.14194, 0.16308, 0.2037, 0.29737, 0.52023", \
+            "0.1988, 0.22498, 0.26901, 0.3642, 0.58746", \
+            "0.27286, 0.30907, 0.36248, 0.46161, 0.68512");
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.020697, 0.039386, 0.087679, 0.21317, 0.51712", \
+            "0.021161, 0.039873, 0.088005, 0.21331, 0.51725", \
+            "0.027265, 0.044465, 0.09061, 0.21446, 0.51755", \
+            "0.037649, 0.053832, 0.09656, 0.21732, 0.51834", \
+            "0.056247, 0.073896, 0.1121, 0.22414, 0.5202");
+        }
+      }
+      timing () {
+        related_pin : "R1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "R2";
+        sdf_cond : "R2";
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.065645, 0.085357, 0.12891, 0.23453, 0.45751", \
+            "0.091065, 0.11102, 0.1546, 0.26005, 0.48298", \
+            "0.1437, 0.16713, 0.21348, 0.31866, 0.54139", \
+            "0.2026, 0.2333, 0.28481, 0.39107, 0.6139", \
+            "0.28085, 0.32621, 0.38609, 0.4924, 0.71513");
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.021596, 0.04246, 0.10338, 0.22648, 0.51773", \
+            "0.022105, 0.042868, 0.10358, 0.2266, 0.51778", \
+            "0.028779, 0.048577, 0.10607, 0.22656, 0.51804", \
+            "0.041176, 0.06149, 0.11358, 0.22852, 0.51852", \
+            "0.064503, 0.087534, 0.12591, 0.23108, 0.51909");
+        }
+      }
+      timing () {
+        related_pin : "R2";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "R1";
+        sdf_cond : "R1";
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.15716, 0.19879, 0.29574, 0.52992, 1.0864", \
+            "0.18207, 0.22388, 0.32112, 0.55518, 1.1115", \
+            "0.23688, 0.27853, 0.37544, 0.6098, 1.1662", \
+            "0.30689, 0.34959, 0.44808, 0.68361, 1.2404", \
+            "0.40953, 0.45346, 0.55551, 0.79991, 1.3638");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.041857, 0.091501, 0.2214, 0.5489, 1.3351", \
+            "0.042001, 0.091637, 0.22156, 0.54902, 1.3352", \
+            "0.041915, 0.09163, 0.22157, 0.54922, 1.3353", \
+            "0.043159, 0.093964, 0.2237, 0.54973, 1.3353", \
+            "0.044891, 0.097728, 0.23298, 0.56432, 1.3423");
+        }
+      }
+      internal_power () {
+        related_pin : "R1";
+        when : "!R2";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0063991, 0.0064978, 0.0065842, 0.006584, 0.0060821", \
+            "0.0062414, 0.0063189, 0.0063858, 0.006395, 0.0059248", \
+            "0.0063929, 0.0064453, 0.0065222, 0.0065908, 0.0061996", \
+            "0.0072069, 0.007231, 0.0072864, 0.0073605, 0.0071151", \
+            "0.0099794, 0.0099631, 0.0099813, 0.010039, 0.0099948");
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0081651, 0.0082514, 0.0082875, 0.0083004, 0.008305", \
+            "0.0079439, 0.0080127, 0.0079359, 0.0079243, 0.0079327", \
+            "0.0080971, 0.0081939, 0.0082889, 0.00838, 0.0084057", \
+            "0.0089422, 0.0090012, 0.0090929, 0.0091701, 0.0092102", \
+            "0.011805, 0.011807, 0.011863, 0.011943, 0.011999");
+        }
+      }
+      internal_power () {
+        related_pin : "R1";
+        when : "R2";
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.019194, 0.019562, 0.019875, 0.020012, 0.020073", \
+            "0.018846, 0.019247, 0.019503, 0.019622, 0.019686", \
+            "0.018757, 0.019222, 0.019569, 0.019608, 0.019679", \
+            "0.019511, 0.01999, 0.02035, 0.02059, 0.020683", \
+            "0.022273, 0.022711, 0.023054, 0.02324, 0.023354");
+        }
+      }
+      internal_power () {
+        related_pin : "R2";
+        when : "R1";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.017597, 0.01784, 0.018179, 0.018338, 0.017847", \
+            "0.017249, 0.017488, 0.017769, 0.017903, 0.017427", \
+            "0.017166, 0.017407, 0.017729, 0.017913, 0.017523", \
+            "0.017929, 0.018151, 0.018448, 0.018713, 0.018496", \
+            "0.020696, 0.020889, 0.021166, 0.021398, 0.021438");
+        }
+      }
+    }
+    pin (G2) {
+      direction : output;
+      state_function : "IG2";
+      timing () {
+        related_pin : "R2";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!R1";
+        sdf_cond : "!R1";
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.10101, 0.14091, 0.23481, 0.46685, 1.0225", \
+            "0.12392, 0.16365, 0.25745, 0.48954, 1.0453", \
+            "0.17951, 0.22015, 0.31414, 0.54635, 1.1022", \
+            "0.24953, 0.29247, 0.38711, 0.62045, 1.1763", \
+            "0.35683, 0.40818, 0.5051, 0.73809, 1.2951");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.042039, 0.091645, 0.22137, 0.54884, 1.3351", \
+            "0.0422, 0.091841, 0.22149, 0.54896, 1.3351", \
+            "0.045552, 0.093553, 0.22184, 0.54927, 1.3353", \
+            "0.053783, 0.097901, 0.22385, 0.55014, 1.3352", \
+            "0.072357, 0.11175, 0.22822, 0.55157, 1.3368");
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.064752, 0.082984, 0.12157, 0.21471, 0.43772", \
+            "0.090039, 0.10849, 0.14699, 0.23994, 0.46291", \
+            "0.1416, 0.1627, 0.20329, 0.29694, 0.51981", \
+            "0.1983, 0.22442, 0.26843, 0.36359, 0.58687", \
+            "0.2721, 0.30824, 0.36162, 0.46073, 0.68426");
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.020692, 0.039382, 0.087655, 0.21315, 0.51711", \
+            "0.021189, 0.039897, 0.088016, 0.21329, 0.51723", \
+            "0.027232, 0.044457, 0.090574, 0.21448, 0.51753", \
+            "0.037613, 0.053794, 0.096474, 0.2173, 0.51832", \
+            "0.056086, 0.073677, 0.11193, 0.2241, 0.52015");
+        }
+      }
+      timing () {
+        related_pin : "R1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "R2";
+        sdf_cond : "R2";
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.15731, 0.1988, 0.29555, 0.52947, 1.0857", \
+            "0.18222, 0.2239, 0.32096, 0.55476, 1.1109", \
+            "0.23711, 0.27863, 0.37537, 0.60951, 1.1657", \
+            "0.30731, 0.34988, 0.44821, 0.68357, 1.2401", \
+            "0.41036, 0.45416, 0.55606, 0.8003, 1.364");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.041824, 0.091441, 0.22134, 0.54884, 1.3351", \
+            "0.041966, 0.091579, 0.2215, 0.54896, 1.3351", \
+            "0.041887, 0.091572, 0.2215, 0.54917, 1.3352", \
+            "0.04311, 0.0939, 0.22361, 0.54966, 1.3353", \
+            "0.044826, 0.097615, 0.23285, 0.56422, 1.3422");
+        }
+      }
+      timing () {
+        related_pin : "R2";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "R1";
+        sdf_cond : "R1";
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.06537, 0.084914, 0.12816, 0.23401, 0.45702", \
+            "0.090788, 0.11058, 0.15388, 0.25953, 0.48248", \
+            "0.14328, 0.16656, 0.21265, 0.31808, 0.54083", \
+            "0.20196, 0.23249, 0.2838, 0.39036, 0.61322", \
+            "0.27985, 0.32493, 0.38481, 0.49157, 0.71435");
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.021473, 0.042175, 0.10318, 0.22672, 0.51778", \
+            "0.021952, 0.042546, 0.10338, 0.22682, 0.51783", \
+            "0.028653, 0.048303, 0.106, 0.22681, 0.51807", \
+            "0.040993, 0.061066, 0.11353, 0.22884, 0.51857", \
+            "0.064069, 0.087032, 0.12617, 0.23156, 0.51915");
+        }
+      }
+      internal_power () {
+        related_pin : "R2";
+        when : "!R1";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0064081, 0.0065026, 0.0065851, 0.0065832, 0.0060821", \
+            "0.0062502, 0.0063237, 0.0063851, 0.0063914, 0.00592", \
+            "0.0064038, 0.0064534, 0.0065267, 0.0065933, 0.0062008", \
+            "0.0072195, 0.0072415, 0.0072939, 0.0073641, 0.0071163", \
+            "0.0099947, 0.009977, 0.0099928, 0.010047, 0.0099996");
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0080851, 0.008167, 0.0082009, 0.008213, 0.0082173", \
+            "0.0078647, 0.0079293, 0.0078518, 0.0078394, 0.0078472", \
+            "0.0080203, 0.0081134, 0.0082043, 0.0082917, 0.0083164", \
+            "0.0088675, 0.0089237, 0.0090118, 0.0090859, 0.0091244", \
+            "0.011733, 0.011733, 0.011786, 0.011863, 0.011916");
+        }
+      }
+      internal_power () {
+        related_pin : "R1";
+        when : "R2";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.017754, 0.017989, 0.018313, 0.018451, 0.017944", \
+            "0.017406, 0.017637, 0.017905, 0.01802, 0.017528", \
+            "0.017317, 0.017549, 0.017859, 0.018026, 0.01762", \
+            "0.018071, 0.018286, 0.018573, 0.018823, 0.018591", \
+            "0.020833, 0.021019, 0.021289, 0.021505, 0.021533");
+        }
+      }
+      internal_power () {
+        related_pin : "R2";
+        when : "R1";
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.019037, 0.019402, 0.019714, 0.019853, 0.019914", \
+            "0.018689, 0.019085, 0.019339, 0.019459, 0.019524", \
+            "0.018606, 0.019065, 0.019411, 0.019446, 0.019517", \
+            "0.019369, 0.01984, 0.020198, 0.020437, 0.020529", \
+            "0.022136, 0.022568, 0.022909, 0.023098, 0.02321");
+        }
+      }
+    }
+    pin (IG1) {
+      direction : internal;
+      internal_node : "IG1";
+    }
+    pin (IG2) {
+      direction : internal;
+      internal_node : "IG2";
+    }
+    statetable ("R1 R2", "IG1 IG2") {
+      table : "L L : - - : L L, \
+               H L : - - : H L, \
+               L H : - - : L H, \
+               H H : L L : X X, \
+               H H : H L : N N, \
+               H H : L H : N N";
     }
   }
 }

@@ -18,7 +18,8 @@ module C2 (A, B, RESET_B, Q);
     specify
         (A => Q) = (0.13922, 0.14218);
         (B => Q) = (0.13947, 0.14243);
-        (RESET_B => Q) = (0.14673, 0.19803);
+        (RESET_B => Q) = 0.19803;
+        if (A && B) (RESET_B => Q) = 0.14673;
         $width(negedge RESET_B, 0.1327);
         $recrem(posedge RESET_B, negedge A, 0.091797, -0.063477);
         $recrem(posedge RESET_B, negedge B, 0.090332, -0.063477);

@@ -11,8 +11,10 @@ the schematic by `lib/netlist.tcl` and the layout in Magic around the kit's own 
 |---|---|---|---|
 | C2 | 2-input C-element with active-low reset: Q follows A and B when they agree and holds otherwise; RESET_B low forces Q low | 4.32 x 7.56 um | schematic, layout, LEF, Liberty, Verilog with delays |
 | C2A | asymmetric C-element: Q rises when A and P are both high and falls when A falls, whatever P is | 3.36 x 7.56 um | schematic, layout, LEF, Liberty, Verilog with delays |
+| MUTEX2 | mutual exclusion: G1 follows R1 and G2 follows R2, but while both requests are high only the first grant is high, and a grant stays low while the latch is metastable | 3.84 x 7.56 um | schematic, layout, LEF, Liberty, Verilog with delays |
 | ARRAY_C2 | four C2 slices, two side by side and two stacked, for abutment checks | 8.64 x 15.12 um | schematic, layout, Verilog |
 | ARRAY_C2A | C2A between two C2 slices, stacked on a C2 and under another, in a frame of C2 slices | 12.00 x 22.68 um | schematic, layout, Verilog |
+| ARRAY_MUTEX2 | MUTEX2 between two C2 slices in two rows, so it abuts C2 on both sides and is stacked on itself | 12.48 x 15.12 um | schematic, layout, Verilog |
 
 Both cells hold their state on a storage node QN behind an output inverter, with a keeper that the
 inputs switch off, so no input edge has to overpower it. C2 is a symmetric C-element: each side has
@@ -34,6 +36,13 @@ slices shares one reset. C2A has no reset, because A low clears it.
 | Q | 7 (x = 3.36 um) | 6 (x = 2.88 um) | top | output |
 | VDD | Metal1 rail on y = 3.78 um | as C2 | | power |
 | VSS | Metal1 rails on both horizontal edges | as C2 | | ground |
+
+MUTEX2 has R1 on track 3 (x = 1.44 um) and R2 on track 6 (x = 2.88 um) at the bottom edge, and G2 on
+track 4 (x = 1.92 um) and G1 on track 5 (x = 2.40 um) at the top edge. Its latch nodes are labelled
+FB1 and FB2 on metal, so the extracted netlist keeps their names. A grant's filter PMOS is sourced
+from the other latch node, so a grant stays low while FB1 and FB2 hang together and rises only once
+the latch has resolved. Which request wins a tie is judged by the bench `benches/mutex2.tcl`, not by
+the logic check, whose own vectors raise the requests one at a time.
 
 The two VSS rails of a slice are joined by the level above. In ARRAY_C2 a Metal2 strap in the power
 column of the left slices joins the VDD rails, and one in the right slices joins the VSS rails. In
@@ -59,12 +68,13 @@ SIGNOFF PASS is signed off. Every package is served as it is, so nothing stands 
 | `make cell CELL=C2` | one cell's schematic, layout and LEF |
 | `make klvs` | runs the kit's KLayout LVS on every cell built (`tools/klvs.tcl`), one folder a cell in `build/klvs`, and fails unless each cell reads PASS |
 | `make char` | `signoff extract`, then the characterisation, the Liberty files and the Verilog delays |
-| `make check-char` | compares the typical library with a second simulation and hand figures (`tools/char_check.tcl`) |
+| `make check-char` | compares the typical library with a second simulation and hand figures (`tools/char_check.tcl`, and `tools/handover_check.tcl` for the MUTEX2 hand-over arcs) |
+| `make check-tau` | after sign-off, compares the fitted tau of the MUTEX2 bench with a small-signal figure (`tools/tau_hand.tcl`) |
 | `make datasheets` | draws the layout pictures and writes `doc/datasheets/<CELL>.rst` from the committed Liberty files |
 | `make check-datasheets` | writes each datasheet again and fails when it differs from the committed page |
 | `make signoff` | the sign-off run alone, on views already built |
 | `make publish` | copies the LEF, Liberty and Verilog views just built over the committed ones |
-| `make test` | `signoff lock`, the project's own tests, the views, the kit's KLayout LVS, the characterisation, its cross-checks, the datasheet check and the sign-off run |
+| `make test` | `signoff lock`, the project's own tests, the views, the kit's KLayout LVS, the characterisation, its cross-checks, the sign-off run, the tau check and the datasheet check |
 
 A layout run stops with an error when Magic prints anything on its error output, because Magic carries
 on after most command errors. Its log is in `build/log/<CELL>.magic.out` and `.err`.
@@ -82,10 +92,20 @@ rebuilds the cell and runs the named check. `c2a_inputs_swapped.patch` (listed i
 swaps A and P of C2A in its schematic and on its pin tracks, and `logic:C2A` must fail on it.
 `c2_keeper_removed.patch` (listed in `signoff/ihp_async.toml`) removes the keeper bridges nK and pK of
 C2 from its schematic and layout, and the retention row `spec:c2_retention` must fail on it.
+`mutex2_filter_feedback_cut.patch` (also in `signoff/ihp_async.toml`) sources the G1 filter PMOS of
+MUTEX2 from VDD in place of FB2, in schematic and layout, and the row `spec:mutex2_filter` must fail.
 
 The benches `benches/c2_retention.sp` and `benches/c2a_retention.sp` hold each state in which the
 keeper alone keeps QN (the inputs disagreeing, both stored values) for 100 us at 125 C, and print the
 largest distance of QN from its rail as a share of the supply (`droop_share`).
+
+`benches/mutex2.tcl` is a command bench. At each corner it finds the request separation at which the
+winner of MUTEX2 changes, by a bisection of 32 steps between -50 ps and +50 ps whose ends must give
+opposite winners, and then runs at the balance and at 1e-18 to 1e-11 s on each side of it. It prints
+the highest level of the lower grant (`exclusive_share`) and of the grant that ends low
+(`filter_share`) as shares of the supply, the balance separation (`balance_fs`) and tau, fitted on
+1e-17 to 1e-13 s, where the grant delay follows the logarithm of the separation. A run is about
+50 ngspice runs of 0.4 s.
 
 The committed views are the LEF files in `views/lef/`, the Liberty files in `views/lib/` and the Verilog models
 in `views/verilog/`. After a change to a cell, run `make views char publish` and commit the views.
@@ -100,8 +120,10 @@ through a pool of workers (`CHAR_WORKERS` sets their count, which is otherwise t
 `char/liberty.tcl` writes `build/lib/ihp_async_<corner>.lib`, and `char/verilog.tcl` writes the specify
 block of `build/verilog/<CELL>.v` from the typical library, at 80 ps input slew and 5 fF load. The
 definitions behind each figure and the cross-checks are in `doc/characterisation.rst`, and the
-datasheet of each cell is `doc/datasheets/<CELL>.rst`. After `make publish`, run `make datasheets` and
-commit the page and its picture, because CI holds the page equal to the committed Liberty files.
+datasheet of each cell is `doc/datasheets/<CELL>.rst`. After `make publish` and `make signoff`, run
+`make datasheets` and commit the page and its picture, because CI holds the page equal to the committed
+Liberty files. The MUTEX2 page also shows the figures of its bench from the last sign-off run, so CI
+checks the pages after sign-off.
 
 `.ci/run` checks the tools, installs Tcl and tcllib where they are missing, runs `make test` with an
 empty HOME, prints the time of each stage and `signoff/pending`, and ends with the count of the
