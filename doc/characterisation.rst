@@ -572,7 +572,7 @@ It raises R1, then R2 1 ns later, and drops R1 1.5 ns after that, with straight 
 5 fF, so a swapped edge (about half the delay) fails. ``make check-char`` runs it after
 ``tools/char_check.tcl``.
 
-.. list-table:: Hand-over at typ, ``make check-char`` on the working tree of the MUTEX2 work
+.. list-table:: Hand-over at typ, ``make check-char`` in .ci/run at commit 8535b51
    :header-rows: 1
 
    * - figure
@@ -589,8 +589,9 @@ It raises R1, then R2 1 ns later, and drops R1 1.5 ns after that, with straight 
      - +0.2%
 
 The quiet energy of R1 while G2 holds the grant is not compared. It depends on what the floating
-stack node s1 last held: the characteriser's state gives 0.58 fJ, the first R1 pulse after a
-hand-over 1.0 fJ and the next pulse 0.02 fJ.
+stack node s1 last held. The Liberty gives 0.50 fJ for a rise and fall at 80 ps, the first R1 pulse
+after a hand-over draws 0.80 fJ and the next one 0.02 fJ (typ, on the extracted netlist of
+8535b51).
 
 Resolution time constant
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -611,7 +612,7 @@ nodes swing in opposite directions, so the coupling counts once more::
 fails when the fitted tau of the typical corner, read from the bench's ``command.log``, is more than
 1.2 times the hand figure or less than the hand figure divided by 1.2. A factor of 2 either way fails.
 
-.. list-table:: Tau, ``signoff run signoff/ihp_async.toml`` and ``make check-tau`` on the working tree of the MUTEX2 work
+.. list-table:: Tau, ``signoff run signoff/ihp_async.toml`` and ``make check-tau`` in .ci/run at commit 8535b51
    :header-rows: 1
 
    * - corner

@@ -563,7 +563,7 @@ Findings of the MUTEX2 work
 ---------------------------
 
 These findings came up while MUTEX2, its bench, its array and its fault were built. The figures come
-from ``make views char`` and ``signoff run signoff/ihp_async.toml`` on the working tree of this work.
+from ``make views char`` and ``signoff run signoff/ihp_async.toml`` in ``.ci/run`` at commit 8535b51.
 
 .. list-table::
    :header-rows: 1
@@ -577,8 +577,8 @@ from ``make views char`` and ``signoff run signoff/ihp_async.toml`` on the worki
    * - M1
      - high
      - The characteriser sets a state by pulling the outputs, but the grants of MUTEX2 do not feed
-       back into its latch. From the state with both requests high and G1 granted, G1 fell to 0 V
-       once the pulls let go, and the hand-over arcs measured the wrong edge.
+       back into its latch. In a run on the schematic, from the state with both requests high and G1
+       granted, G1 fell to 0 V once the pulls let go, and the hand-over arcs measured the wrong edge.
      - A description may name inner nodes that are pulled with the outputs (``inner {FB1 !G1 FB2
        !G2}``), through the hierarchical node ``xdut.fb1`` of the extracted netlist.
      - ``tests/char.test`` (``describe-inner-*``, ``jobs-inner-*``), and the leakage states of
@@ -594,8 +594,8 @@ from ``make views char`` and ``signoff run signoff/ihp_async.toml`` on the worki
    * - M3
      - medium
      - The Liberty writer kept one ``internal_power`` group for each related pin, so the hand-over
-       fall of G2 (which also raises G1) overwrote the fall energy of a lone request, and sign-off
-       found 17.99 fJ against 10.12 fJ. The Verilog writer likewise gave one path for each pin pair.
+       fall of G2 (which also raises G1) overwrote the fall energy of a lone request, and sign-off's
+       arcs check on a Liberty of the schematic found 17.99 fJ against 10.12 fJ at slow. The Verilog writer likewise gave one path for each pin pair.
        C2's RESET_B rise and clear shared a group and a path in the same way.
      - ``internal_power`` groups and specify paths are kept apart by their ``when`` condition
        (``if (A && B) (RESET_B => Q)``). C2's figures are unchanged, and its energy and Verilog
@@ -603,9 +603,11 @@ from ``make views char`` and ``signoff run signoff/ihp_async.toml`` on the worki
      - The arcs and liberty checks, and ``tests/char.test`` (``verilog-when*``).
    * - M4
      - low
-     - The quiet energy of R1 with G2 granted depends on what the floating stack node s1 last held:
-       the characteriser's state gives 0.58 fJ, the first R1 pulse after a hand-over 1.0 fJ and the
-       next pulse 0.02 fJ (typ, extracted). Sign-off does not simulate it either.
+     - The quiet energy of R1 with G2 granted depends on what the floating stack node s1 last held.
+       The Liberty gives 0.50 fJ for a rise and fall at 80 ps (-1.46 fJ and 1.96 fJ, from the
+       characteriser's held state), while the first R1 pulse after a hand-over draws 0.80 fJ and the
+       next one 0.02 fJ (typ, extracted, a deck of R1 pulses after a hand-over against one without).
+       Sign-off does not simulate the figure either.
      - None yet. The characteriser could measure the second of two pulses. The figure is left out of
        ``tools/handover_check.tcl``, whose source says why.
      - Open.

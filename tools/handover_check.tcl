@@ -19,7 +19,7 @@ source [file join $handover_check::root char measure.tcl]
 source [file join $handover_check::root char libparse.tcl]
 
 # Write the deck of the whole sequence. The quiet energy of R1 is not compared here, because it
-# depends on what the floating stack node s1 last held: 1.0 fJ for the first R1 pulse after a
+# depends on what the floating stack node s1 last held: 0.80 fJ for the first R1 pulse after a
 # hand-over and 0.02 fJ for the next.
 proc handover_check::deck {corner netlist} {
     variable slew

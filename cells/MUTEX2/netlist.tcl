@@ -7,13 +7,13 @@ netlist::subckt MUTEX2 {R1 R2 G1 G2 VDD VSS} {
     # once its own node is a PMOS threshold below the other, so it stays low while FB1 and FB2 hang
     # together at the balance point.
     #
-    # tools/sizing.tcl MUTEX2 -sweep (54 points, schematic) ranks the latch by its resolution at a
-    # 1 fs separation. The latch PMOS matters most, because it carries the gain at the balance point,
-    # so it takes the whole 1.00 um band; the NMOS stack takes its whole 0.70 um band. The filter
-    # PMOS stays small to load the latch little. The filter NMOS is 0.45 um, not the 0.15 um that
-    # ranks first, because the falling grant then crosses the rising one at 2.6 % of the supply on a
-    # hand-over instead of 17 %, for 6 % more resolution time. At slow this gives tau 81 ps,
-    # 1096 ps from request to grant at 1 fs and 230 ps for a lone request into 5 fF.
+    # tools/sizing.tcl MUTEX2 -sweep at 8535b51 (54 points, schematic) ranks the latch by its
+    # resolution at a 1 fs separation at slow. Both latch widths shorten it, so the PMOS takes its
+    # whole 1.00 um band and the NMOS stack its whole 0.70 um.
+    # The drawn filter (PMOS 0.40, NMOS 0.45 um) ranks 14th, 6 % slower to resolve than the first
+    # (0.30, 0.15 um). The wider NMOS makes the falling grant cross the rising one at 2.6 % of the
+    # supply on a hand-over, not at 17 %, and the wider PMOS brings a lone request into 5 fF from
+    # 253 ps to 230 ps. At slow this gives tau 81 ps and 1096 ps from request to grant at 1 fs.
 
     # Latch, side 1: FB1 = !(R1 & FB2)
     device nR1 sg13_lv_nmos FB1 R1 s1 VSS w=0.70

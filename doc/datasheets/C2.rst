@@ -105,12 +105,12 @@ files by running ``char/char.tcl`` and then ``char/liberty.tcl`` on the netlist 
      - typ_1p20V_25C
      - 1.20 V, 25 C
      - ``views/lib/ihp_async_typ_1p20V_25C.lib``
-     - make char at commit 7f3851e
+     - make char at commit 8535b51
    * - slow
      - slow_1p08V_125C
      - 1.08 V, 125 C
      - ``views/lib/ihp_async_slow_1p08V_125C.lib``
-     - make char at commit 7f3851e
+     - make char at commit 8535b51
 
 Delay is measured from 50 % of the input swing to 50 % of the output swing, and slew from 20 % to 80
 %. Figures are taken at an input slew of 80 ps with loads of 5 fF and 40 fF. These are points of the

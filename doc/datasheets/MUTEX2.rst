@@ -126,12 +126,12 @@ files by running ``char/char.tcl`` and then ``char/liberty.tcl`` on the netlist 
      - typ_1p20V_25C
      - 1.20 V, 25 C
      - ``views/lib/ihp_async_typ_1p20V_25C.lib``
-     - make char at commit 7f3851e
+     - make char at commit 8535b51
    * - slow
      - slow_1p08V_125C
      - 1.08 V, 125 C
      - ``views/lib/ihp_async_slow_1p08V_125C.lib``
-     - make char at commit 7f3851e
+     - make char at commit 8535b51
 
 Delay is measured from 50 % of the input swing to 50 % of the output swing, and slew from 20 % to 80
 %. Figures are taken at an input slew of 80 ps with loads of 5 fF and 40 fF. These are points of the
@@ -373,13 +373,13 @@ supply of their corner.
      - 94.75
      - 0.79
      - 0.79
-     - make signoff at commit 7f3851e
+     - make signoff at commit 8535b51
    * - slow
      - 85.7
      - 110
      - 0.79
      - 0.79
-     - make signoff at commit 7f3851e
+     - make signoff at commit 8535b51
 
 The figures are the lines ``tau_ps``, ``balance_fs``, ``exclusive_share``, and ``filter_share`` of
 the ``command.log`` of each corner in ``build/signoff/ihp_async/spec/mutex2``.

@@ -127,10 +127,10 @@ checks the pages after sign-off.
 
 `.ci/run` checks the tools, installs Tcl and tcllib where they are missing, runs `make test` with an
 empty HOME, prints the time of each stage and `signoff/pending`, and ends with the count of the
-project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone of commit d3184f3
-took 163 s: 24 s for the own tests, 2 s for the views, 15 s for the kit's KLayout LVS, 56 s for the
-characterisation (106 CPU-seconds for C2 and C2A at both corners), 3 s for its cross-checks and 62 s
-for sign-off with its two faults.
+project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone of commit 8535b51
+took 292 s: 25 s for the own tests, 2 s for the views, 26 s for the kit's KLayout LVS, 74 s for the
+characterisation (137 CPU-seconds for C2, C2A and MUTEX2 at both corners), 3 s for its cross-checks,
+160 s for sign-off with its three faults, and 1 s for the tau check.
 
 ## Sizing study
 
@@ -206,6 +206,17 @@ Q come out alike at the slow corner.
 | C2A, single point, both corners | 1 s | 1 s |
 | C2 sweep, 90 points at both corners | 84 s | 484 s |
 | C2A sweep, 54 points at both corners | 8 s | 45 s |
+
+The MUTEX2 bench (`benches/mutex2_sizing.sp`) raises each request alone, then both requests 1 fs
+apart and 1 ps apart, with R1 first, from behavioural sources. It prints the delay of a lone request
+to its grant (`tp_rise`, `tp_fall`), the hand-over from R1 falling to G2 rising (`tp_handover`), the
+delay from R2 to G1 at both separations (`tp_meta_fs`, `tp_meta_ps`), tau as their difference over
+ln 1000, the energy of a lone request cycle, the highest level of the losing grant (`loser`) and of
+the lower grant (`both`), the last two as shares of the supply. Its sweep ranks by `tp_meta_fs` at
+the slow corner. The sweep of `cells/MUTEX2/sizing.tcl` covers the latch NMOS (0.55 and 0.70 um),
+the latch PMOS (0.60 to 1.00 um), the filter PMOS (0.30 to 0.50 um) and the filter NMOS (0.15 to
+0.45 um), 54 points, and `cells/MUTEX2/netlist.tcl` gives the choice. A first sweep of narrower
+latches (NMOS from 0.40 um, PMOS up to 0.60 um) resolved more slowly at every point.
 
 `tests/sizing.test` runs both benches at the typical corner and compares every delay and cycle energy
 with the written waveforms, including the reference's delays on its own Q and its energy on its own
