@@ -216,7 +216,8 @@ the lower grant (`both`), the last two as shares of the supply. Its sweep ranks 
 the slow corner. The sweep of `cells/MUTEX2/sizing.tcl` covers the latch NMOS (0.55 and 0.70 um),
 the latch PMOS (0.60 to 1.00 um), the filter PMOS (0.30 to 0.50 um) and the filter NMOS (0.15 to
 0.45 um), 54 points, and `cells/MUTEX2/netlist.tcl` gives the choice. A first sweep of narrower
-latches (NMOS from 0.40 um, PMOS up to 0.60 um) resolved more slowly at every point.
+latches (NMOS from 0.40 um, PMOS up to 0.60 um) resolved more slowly than the chosen sizes at
+every point.
 
 `tests/sizing.test` runs both benches at the typical corner and compares every delay and cycle energy
 with the written waveforms, including the reference's delays on its own Q and its energy on its own
