@@ -49,9 +49,10 @@ check-char:
 
 # Compare the MUTEX2 bench's fitted tau with the small-signal figure, after a sign-off run
 check-tau:
-	$(TCLSH) tools/tau_hand.tcl build typ_1p20V_25C build/extracted/MUTEX2.spice \
-		$(MUTEX2_BENCH)/typ_1p20V_25C/command.log
-	$(TCLSH) tools/tau_hand.tcl build slow_1p08V_125C build/extracted/MUTEX2.spice
+	@for corner in $(CORNERS); do \
+		$(TCLSH) tools/tau_hand.tcl build $$corner build/extracted/MUTEX2.spice \
+			$(MUTEX2_BENCH)/$$corner/command.log || exit 1; \
+	done
 
 signoff:
 	$(SIGNOFF) run signoff/ihp_async.toml
@@ -69,8 +70,8 @@ check-datasheets:
 	@mkdir -p build/datasheets
 	@for cell in $(CHAR_CELLS); do \
 		cp doc/datasheets/$$cell.png build/datasheets/ || exit 1; \
-		bench=; test $$cell != MUTEX2 || bench="-bench $(MUTEX2_BENCH)"; \
-		$(TCLSH) tools/datasheet.tcl $$cell build/datasheets/$$cell.rst $(LIBS) -run "check" $$bench || exit 1; \
+		set -- ; test $$cell != MUTEX2 || set -- -bench $(MUTEX2_BENCH); \
+		$(TCLSH) tools/datasheet.tcl $$cell build/datasheets/$$cell.rst $(LIBS) -run "check" "$$@" || exit 1; \
 		grep -v -e '- make char at commit' -e '- make signoff at commit' -e '- check$$' doc/datasheets/$$cell.rst > build/datasheets/$$cell.committed; \
 		grep -v -e '- make char at commit' -e '- make signoff at commit' -e '- check$$' build/datasheets/$$cell.rst > build/datasheets/$$cell.built; \
 		diff build/datasheets/$$cell.committed build/datasheets/$$cell.built \

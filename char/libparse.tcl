@@ -185,3 +185,43 @@ proc libparse::index {group which} {
     }
     return $numbers
 }
+
+# Find the one timing or power group of a pin for a related pin under a when condition, "" for none
+proc libparse::related {pin type related {when ""}} {
+    set found {}
+    foreach group [find $pin $type] {
+        set group_when [expr {[dict exists $group attrs when] ? [attr $group when] : ""}]
+        if {[dict exists $group attrs related_pin] && [attr $group related_pin] eq $related
+                && $group_when eq $when} {
+            lappend found $group
+        }
+    }
+    if {[llength $found] != 1} {
+        set condition [expr {$when eq "" ? "" : " when \"$when\""}]
+        error "the Liberty has [llength $found] $type groups of [lindex [dict get $pin args] 0]\
+            related to $related$condition where one belongs"
+    }
+    return [lindex $found 0]
+}
+
+# Give a two-index table's value at one grid point, each index matched to a part in a million
+proc libparse::grid_value {table slew load} {
+    set position {}
+    foreach value [list $slew $load] which {1 2} {
+        set at -1
+        foreach entry [index $table $which] i [lsearch -all [index $table $which] *] {
+            if {abs($entry - $value) <= 1e-6 * abs($value)} {
+                set at $i
+            }
+        }
+        lappend position $at
+    }
+    set value [lindex [table $table] {*}$position]
+    if {-1 in $position} {
+        error "[dict get $table type] has no grid point at slew $slew ns and load $load pF"
+    }
+    if {$value eq ""} {
+        error "[dict get $table type] has no value at slew $slew ns and load $load pF"
+    }
+    return $value
+}

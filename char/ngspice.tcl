@@ -29,6 +29,34 @@ proc ngspice::spice_number {text} {
     return [expr {double($value)}]
 }
 
+# Read the figures that a bench prints as "name = number", each named one exactly once
+proc ngspice::printed {text names} {
+    variable number
+    set found {}
+    set count 0
+    foreach line [split $text \n] {
+        incr count
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value] || $name ni $names} {
+            continue
+        }
+        if {[dict exists $found $name]} {
+            error "gives $name twice, on lines [dict get $found $name line] and $count"
+        }
+        if {![regexp "^$number\$" $value]} {
+            error "line $count gives $name as \"$value\", which is not a number"
+        }
+        dict set found $name [dict create value $value line $count]
+    }
+    set values {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "has no $name"
+        }
+        dict set values $name [dict get $found $name value]
+    }
+    return $values
+}
+
 # Read the corners of a signoff limits file
 proc ngspice::corners {path} {
     if {![file isfile $path]} {

@@ -609,8 +609,8 @@ nodes swing in opposite directions, so the coupling counts once more::
     tau = (C11 + C12) / (gm - go)
 
 ``make check-tau`` runs it on ``build/extracted/MUTEX2.spice`` at both corners after sign-off and
-fails when the fitted tau of the typical corner, read from the bench's ``command.log``, is more than
-1.2 times the hand figure or less than the hand figure divided by 1.2. A factor of 2 either way fails.
+fails when the fitted tau of a corner, read from the bench's ``command.log``, is more than 1.2 times
+the hand figure or less than the hand figure divided by 1.2. A factor of 2 either way fails.
 
 .. list-table:: Tau, ``signoff run signoff/ihp_async.toml`` and ``make check-tau`` in .ci/run at commit 8535b51
    :header-rows: 1

@@ -336,4 +336,35 @@ test verilog-when-garbled {a condition that is no product or sum of pins fails} 
     verilog::condition "B&(C"
 } -returnCodes error -result {verilog: when condition "B&(C" is not a plain product or sum of pins}
 
+puts "char.test: printed bench figures and Liberty lookups"
+test printed-good {each named figure is read once, other lines left alone} -body {
+    ngspice::printed "run 3 of 51\ntau_ps = 45.8\nother = x\nbalance_fs = -9.47e+01\n" {tau_ps balance_fs}
+} -result {tau_ps 45.8 balance_fs -9.47e+01}
+test printed-twice {a figure printed twice fails with both lines} -body {
+    ngspice::printed "tau_ps = 45.8\ntau_ps = 46.0\n" {tau_ps}
+} -returnCodes error -result {gives tau_ps twice, on lines 1 and 2}
+test printed-garbled {a garbled figure fails} -body {
+    ngspice::printed "tau_ps = 4.5.8\n" {tau_ps}
+} -returnCodes error -result {line 1 gives tau_ps as "4.5.8", which is not a number}
+test printed-missing {a figure that is not printed fails} -body {
+    ngspice::printed "balance_fs = 94.7\n" {tau_ps balance_fs}
+} -returnCodes error -result {has no tau_ps}
+proc two_whens {first second} {
+    set text "library (t) \{ cell (X) \{ pin (Y) \{ direction : output;"
+    foreach when [list $first $second] value {1 2} {
+        append text " timing () \{ related_pin : \"A\"; when : \"$when\";\
+            [liberty::table 0 cell_rise d [list $value $value $value $value] {0.02 0.08} {0.001 0.005}] \}"
+    }
+    return [libparse::one [libparse::one [libparse::parse "$text \} \} \}"] cell X] pin Y]
+}
+test related-when {the group of the asked condition is taken, in either order} -body {
+    set one [libparse::related [two_whens B !B] timing A !B]
+    set two [libparse::related [two_whens !B B] timing A !B]
+    list [libparse::grid_value [libparse::one $one cell_rise] 0.08 0.005] \
+        [libparse::grid_value [libparse::one $two cell_rise] 0.08 0.005]
+} -result {2 1}
+test related-none {a condition that no group carries fails} -body {
+    libparse::related [two_whens B !B] timing A ""
+} -returnCodes error -result {the Liberty has 0 timing groups of Y related to A where one belongs}
+
 cleanupTests

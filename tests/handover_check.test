@@ -12,7 +12,7 @@ test liberty-good {both hand-over delays are read at 80 ps and 5 fF in ps} -body
 } -result {211.5 105.8}
 test liberty-when {a hand-over arc under another condition is not taken} -body {
     handover_check::liberty [file join $cases no_when.lib]
-} -returnCodes error -match glob -result {*has 0 timing groups of G2 from R1 when "R2" where one belongs}
+} -returnCodes error -match glob -result {*has 0 timing groups of G2 related to R1 when "R2" where one belongs}
 test liberty-garbled {a garbled table value fails} -body {
     handover_check::liberty [file join $cases garbled.lib]
 } -returnCodes error -match glob -result {*not a number*}

@@ -47,12 +47,12 @@ test fitted-read {the one tau_ps line is read} -body {
 } -result 47.25
 test fitted-missing {output without tau_ps fails} -body {
     tau_hand::fitted "balance_fs = 12.5\n"
-} -returnCodes error -result {tau_hand: the bench output holds 0 lines tau_ps where one belongs}
+} -returnCodes error -result {tau_hand: the bench output has no tau_ps}
 test fitted-twice {output with two tau_ps lines fails} -body {
     tau_hand::fitted "tau_ps = 47\ntau_ps = 48\n"
-} -returnCodes error -result {tau_hand: the bench output holds 2 lines tau_ps where one belongs}
-test fitted-garbled {a garbled tau fails in the comparison} -body {
-    tau_hand::compare [tau_hand::fitted "tau_ps = 4x7\n"] 50
-} -returnCodes error -result {tau_hand: fitted tau "4x7" is not a time above zero}
+} -returnCodes error -result {tau_hand: the bench output gives tau_ps twice, on lines 1 and 2}
+test fitted-garbled {a garbled tau fails} -body {
+    tau_hand::fitted "tau_ps = 4x7\n"
+} -returnCodes error -result {tau_hand: the bench output line 1 gives tau_ps as "4x7", which is not a number}
 
 cleanupTests

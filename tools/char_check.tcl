@@ -448,47 +448,6 @@ proc char_check::simulated_energy {measured vdd load} {
     return $figures
 }
 
-# Find the one timing or power group of an output pin for a related pin
-proc char_check::related_group {pin type related} {
-    set found {}
-    foreach group [libparse::find $pin $type] {
-        if {[dict exists $group attrs related_pin] && [libparse::attr $group related_pin] eq $related
-                && ![dict exists $group attrs when]} {
-            lappend found $group
-        }
-    }
-    if {[llength $found] != 1} {
-        error "the Liberty has [llength $found] $type groups of [lindex [dict get $pin args] 0]\
-            related to $related where one belongs"
-    }
-    return [lindex $found 0]
-}
-
-# Find a value in a table index, to a part in a million
-proc char_check::position {index value} {
-    foreach entry $index i [lsearch -all $index *] {
-        if {abs($entry - $value) <= 1e-6 * abs($value)} {
-            return $i
-        }
-    }
-    return -1
-}
-
-# Give a table's value at one grid point
-proc char_check::grid_value {table slew load} {
-    set rows [libparse::table $table]
-    set i [position [libparse::index $table 1] $slew]
-    set j [position [libparse::index $table 2] $load]
-    if {$i < 0 || $j < 0} {
-        error "[dict get $table type] has no grid point at slew $slew ns and load $load pF"
-    }
-    set value [lindex $rows $i $j]
-    if {$value eq ""} {
-        error "[dict get $table type] has no value at slew $slew ns and load $load pF"
-    }
-    return $value
-}
-
 # Give the Liberty figures: delays in ps, capacitances in fF, energies in fJ
 proc char_check::liberty_figures {path cell output pins delay_point energy_point} {
     set library [libparse::read_file $path]
@@ -496,9 +455,9 @@ proc char_check::liberty_figures {path cell output pins delay_point energy_point
     set output_group [libparse::one $cell_group pin $output]
     set figures [dict create]
 
-    set timing [related_group $output_group timing [dict get $delay_point related]]
+    set timing [libparse::related $output_group timing [dict get $delay_point related]]
     foreach edge {rise fall} {
-        set value [grid_value [libparse::one $timing cell_$edge] \
+        set value [libparse::grid_value [libparse::one $timing cell_$edge] \
             [dict get $delay_point slew] [dict get $delay_point load]]
         dict set figures delay $edge [expr {$value * 1e3}]
     }
@@ -514,9 +473,9 @@ proc char_check::liberty_figures {path cell output pins delay_point energy_point
         }
     }
 
-    set power [related_group $output_group internal_power [dict get $energy_point related]]
+    set power [libparse::related $output_group internal_power [dict get $energy_point related]]
     foreach edge {rise fall} {
-        set value [grid_value [libparse::one $power ${edge}_power] \
+        set value [libparse::grid_value [libparse::one $power ${edge}_power] \
             [dict get $energy_point slew] [dict get $energy_point load]]
         dict set figures energy $edge [expr {$value * 1e3}]
     }

@@ -36,6 +36,7 @@ namespace eval datasheet {
     }
 }
 source [file join $datasheet::root char libparse.tcl]
+source [file join $datasheet::root char ngspice.tcl]
 source [file join $datasheet::root tech template.tcl]
 
 # Give a path relative to the project when it lies inside it
@@ -403,31 +404,8 @@ proc datasheet::bench {cell folder corners} {
         if {![file isfile $log]} {
             error "datasheet: no command.log at [relative $log]"
         }
-        set channel [open $log]
-        set text [read $channel]
-        close $channel
-        set found {}
-        set number 0
-        foreach line [split $text \n] {
-            incr number
-            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> figure value]
-                    || ![dict exists $measures $figure]} {
-                continue
-            }
-            if {[dict exists $found $figure]} {
-                error "datasheet: [relative $log] gives $figure twice, on lines [dict get $found $figure line] and $number"
-            }
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                error "datasheet: [relative $log] line $number gives $figure as \"$value\", which is not a number"
-            }
-            dict set found $figure [dict create value $value line $number]
-        }
-        set values {}
-        foreach figure [dict keys $measures] {
-            if {![dict exists $found $figure]} {
-                error "datasheet: [relative $log] has no $figure"
-            }
-            dict set values $figure [dict get $found $figure value]
+        if {[catch {ngspice::printed [ngspice::slurp $log] [dict keys $measures]} values]} {
+            error "datasheet: [relative $log] $values"
         }
         lappend figures $corner $values
     }

@@ -60,51 +60,6 @@ proc handover_check::simulated {measured vdd} {
     return [dict create g2_rise [expr {$g2_rise * 1e12}] g1_fall [expr {$g1_fall * 1e12}]]
 }
 
-# Find the one group of a type for a related pin under a when condition
-proc handover_check::group {pin type related when} {
-    set found {}
-    foreach group [libparse::find $pin $type] {
-        set group_when [expr {[dict exists $group attrs when] ? [libparse::attr $group when] : ""}]
-        if {[dict exists $group attrs related_pin] && [libparse::attr $group related_pin] eq $related
-                && $group_when eq $when} {
-            lappend found $group
-        }
-    }
-    if {[llength $found] != 1} {
-        error "the Liberty has [llength $found] $type groups of [lindex [dict get $pin args] 0]\
-            from $related when \"$when\" where one belongs"
-    }
-    return [lindex $found 0]
-}
-
-# Give a table value at one index point, or at one point of each of two indices
-proc handover_check::point {table args} {
-    set rows [libparse::table $table]
-    set position {}
-    foreach value $args which [lrange {1 2} 0 [llength $args]-1] {
-        set index [libparse::index $table $which]
-        set at -1
-        foreach entry $index i [lsearch -all $index *] {
-            if {abs($entry - $value) <= 1e-6 * abs($value)} {
-                set at $i
-            }
-        }
-        if {$at < 0} {
-            error "[dict get $table type] has no index point $value"
-        }
-        lappend position $at
-    }
-    if {[llength $position] == 1} {
-        set value [lindex $rows 0 [lindex $position 0]]
-    } else {
-        set value [lindex $rows {*}$position]
-    }
-    if {![string is double -strict $value]} {
-        error "[dict get $table type] has no number at $args"
-    }
-    return $value
-}
-
 # Give the Liberty delays in ps
 proc handover_check::liberty {path} {
     variable slew
@@ -112,8 +67,8 @@ proc handover_check::liberty {path} {
     set cell [libparse::one [libparse::read_file $path] cell MUTEX2]
     set g2 [libparse::one $cell pin G2]
     set g1 [libparse::one $cell pin G1]
-    set rise [point [libparse::one [group $g2 timing R1 R2] cell_rise] $slew $load]
-    set fall [point [libparse::one [group $g1 timing R1 R2] cell_fall] $slew $load]
+    set rise [libparse::grid_value [libparse::one [libparse::related $g2 timing R1 R2] cell_rise] $slew $load]
+    set fall [libparse::grid_value [libparse::one [libparse::related $g1 timing R1 R2] cell_fall] $slew $load]
     return [dict create g2_rise [expr {$rise * 1e3}] g1_fall [expr {$fall * 1e3}]]
 }
 

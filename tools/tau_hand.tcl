@@ -95,11 +95,10 @@ proc tau_hand::compare {fitted hand} {
 
 # Read the fitted tau of one corner from the bench's output
 proc tau_hand::fitted {text} {
-    set found [regexp -all -inline -line {^\s*tau_ps\s*=\s*(\S+)\s*$} $text]
-    if {[llength $found] != 2} {
-        error "tau_hand: the bench output holds [expr {[llength $found] / 2}] lines tau_ps where one belongs"
+    if {[catch {ngspice::printed $text tau_ps} values]} {
+        error "tau_hand: the bench output $values"
     }
-    return [lindex $found 1]
+    return [dict get $values tau_ps]
 }
 
 # Work out the hand figure at one corner
