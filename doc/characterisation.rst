@@ -590,8 +590,8 @@ It raises R1, then R2 1 ns later, and drops R1 1.5 ns after that, with straight 
 
 The quiet energy of R1 while G2 holds the grant is not compared. It depends on what the floating
 stack node s1 last held. The Liberty gives 0.50 fJ for a rise and fall at 80 ps, the first R1 pulse
-after a hand-over draws 0.80 fJ and the next one 0.02 fJ (typ, on the extracted netlist of
-8535b51).
+after a hand-over draws 0.80 fJ and the next one 0.02 fJ (``benches/char_check/mutex2_quiet.sp``,
+run by hand on the extracted netlist of 8535b51).
 
 Resolution time constant
 ~~~~~~~~~~~~~~~~~~~~~~~~

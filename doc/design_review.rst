@@ -606,11 +606,11 @@ from ``make views char`` and ``signoff run signoff/ihp_async.toml`` in ``.ci/run
      - The quiet energy of R1 with G2 granted depends on what the floating stack node s1 last held.
        The Liberty gives 0.50 fJ for a rise and fall at 80 ps (-1.46 fJ and 1.96 fJ, from the
        characteriser's held state), while the first R1 pulse after a hand-over draws 0.80 fJ and the
-       next one 0.02 fJ (typ, extracted, a deck of R1 pulses after a hand-over against one without).
-       Sign-off does not simulate the figure either.
+       next one 0.02 fJ (``benches/char_check/mutex2_quiet.sp`` by hand on the extracted netlist of
+       8535b51). Sign-off does not simulate the figure either.
      - None yet. The characteriser could measure the second of two pulses. The figure is left out of
        ``tools/handover_check.tcl``, whose source says why.
-     - Open.
+     - Open. ``benches/char_check/mutex2_quiet.sp`` shows the case; it is not run in CI.
    * - M5
      - low
      - With the filter feedback cut, G1 comes from an inverter of FB1 in which the 0.45 um filter NMOS
