@@ -619,3 +619,68 @@ from ``make views char`` and ``signoff run signoff/ihp_async.toml`` in ``.ci/run
      - None. The cell is not changed to suit the fault. The filter NMOS is sized for a clean
        hand-over (``cells/MUTEX2/netlist.tcl``).
      - The ``faults`` check of ``signoff run signoff/ihp_async.toml``.
+
+Findings of the mutation draw
+-----------------------------
+
+A seeded draw of 24 single-token mutations over ``tools/``, ``char/`` and ``lib/netlist.tcl``, each
+planted in its own copy of the project, left the seven below alive under ``tclsh tests/all.tcl``. In
+each case the code was right and a test was missing. Each new test was run on a copy with its mutation
+planted and failed there. None of the mutations is committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 33 27 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - medium
+     - In ``tools/lef_pins.tcl``, the test that a pin rectangle lies on a listed track with
+       ``$pin eq $name ||`` in place of ``&&`` lets a pin's metal sit anywhere at an edge once the
+       name matches.
+     - Cases with a second A rectangle at the bottom edge on track 6, and one at the top edge, where
+       A has no pin.
+     - ``tests/lef.test`` (``stray``, ``stray-top``)
+   * - T2
+     - medium
+     - The capacitance tolerance of ``tools/char_check.tcl`` raised from 0.20 to 0.40 passes, because
+       the cases just past each tolerance read the value from the tool itself.
+     - The cases take their limits from the tolerance table of ``doc/characterisation.rst`` and judge
+       with the tool's own value. A further case holds the tool to the same set of kinds.
+     - ``tests/char_check.test`` (``tolerances-kinds``, ``*-above-past``, ``*-below-past``)
+   * - T3
+     - medium
+     - ``netlist::check_name`` returning instead of raising an error writes a net, cell or instance
+       with an invalid name.
+     - Cases with a hyphen in a net, a space in a cell name and a slash in an instance name.
+     - ``tests/netlist.test`` (``name-net``, ``name-cell``, ``name-instance``)
+   * - T4
+     - low
+     - ``netlist::inst`` returning instead of raising an error on a cell that contains itself builds
+       the cell without the instance. A cell defined again to contain itself would only be stopped when
+       it is written.
+     - Cases for a new cell and for a cell defined again, both matched on the message.
+     - ``tests/netlist.test`` (``self-new``, ``self-redefined``)
+   * - T5
+     - medium
+     - ``ngspice::corners`` with ``&&`` in place of ``||`` takes a corner in which only one of supply
+       and temperature is garbled.
+     - A case with a word for the supply and one with a word for the temperature.
+     - ``tests/char.test`` (``corners-vdd-word``, ``corners-temp-word``)
+   * - T6
+     - medium
+     - ``char_check::check_probes`` with ``&&`` in place of the first ``||`` passes a probe whose model
+       name differs from the device's in the deck or in the netlist.
+     - A deck that probes pK as ``nsg13_lv_nmos``, and a netlist in which X2 is an NMOS on the pK
+       nodes.
+     - ``tests/char_check.test`` (``deck-probes-model``, ``deck-probes-netlist-model``)
+   * - T7
+     - low
+     - ``libparse::parse`` returning instead of raising an error reads a Liberty file with a group after
+       its library group.
+     - A case with a cell group after the library group.
+     - ``tests/char.test`` (``libparse-trailing``)

@@ -223,6 +223,12 @@ test corners-garbled {a garbled line fails} -body {
 test corners-key {a corner without its supply fails} -body {
     ngspice::corners [file join $cases limits_no_vdd.toml]
 } -returnCodes error -match glob -result {*has no vdd}
+test corners-vdd-word {a supply that is not a number fails, the temperature being one} -body {
+    ngspice::corners [file join $cases limits_vdd_word.toml]
+} -returnCodes error -result {ngspice: corner typ_1p20V_25C has a supply or temperature that is not a number}
+test corners-temp-word {a temperature that is not a number fails, the supply being one} -body {
+    ngspice::corners [file join $cases limits_temp_word.toml]
+} -returnCodes error -result {ngspice: corner typ_1p20V_25C has a supply or temperature that is not a number}
 test corners-process {an unknown process fails} -body {
     ngspice::corners [file join $cases limits_process.toml]
 } -returnCodes error -match glob -result {*unknown process 'nokit_tt'}
@@ -303,6 +309,9 @@ test liberty-read {a written table reads back} -body {
 test libparse-garbled {an unclosed group fails} -body {
     libparse::parse "library (t) \{\n  cell (X) \{\n    area : 1;\n"
 } -returnCodes error -match glob -result {libparse: * ends inside group cell (X)}
+test libparse-trailing {a group after the library group fails} -body {
+    libparse::parse "library (t) \{ cell (X) \{ area : 1; \} \}\ncell (Y) \{ area : 2; \}\n"
+} -returnCodes error -result {libparse: Liberty text has text after its library group}
 test libparse-value {a table entry that is not a number fails} -body {
     set text "library (t) \{ cell (X) \{ cell_rise (d) \{ values (\"1, x\"); \} \} \}"
     libparse::table [libparse::one [libparse::one [libparse::parse $text] cell X] cell_rise]

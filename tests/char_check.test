@@ -68,20 +68,32 @@ proc verdict {liberty check tolerance} {
     dict get [char_check::compare test $liberty $check $tolerance fF] pass
 }
 
+# Tolerances as doc/characterisation.rst gives them
+set stated {
+    delay       0.02
+    energy      0.03
+    capacitance 0.20
+    cv2         0.20
+}
+
 puts "char_check.test: tolerances, a figure above and below the check figure"
-dict for {kind tolerance} $char_check::tolerances {
-    set inside [expr {$tolerance - 0.0001}]
-    set past [expr {$tolerance + 0.0001}]
-    test $kind-above-inside "$kind: a Liberty figure just inside [expr {$tolerance * 100}]% above passes" {
+test tolerances-kinds {the tool has a tolerance for each stated kind and no other} {
+    lsort [dict keys $char_check::tolerances]
+} [lsort [dict keys $stated]]
+dict for {kind limit} $stated {
+    set tolerance [dict get $char_check::tolerances $kind]
+    set inside [expr {$limit - 0.0001}]
+    set past [expr {$limit + 0.0001}]
+    test $kind-above-inside "$kind: a Liberty figure just inside [expr {$limit * 100}]% above passes" {
         verdict [expr {100.0 * (1 + $inside)}] 100.0 $tolerance
     } 1
-    test $kind-above-past "$kind: a Liberty figure just past [expr {$tolerance * 100}]% above fails" {
+    test $kind-above-past "$kind: a Liberty figure just past [expr {$limit * 100}]% above fails" {
         verdict [expr {100.0 * (1 + $past)}] 100.0 $tolerance
     } 0
-    test $kind-below-inside "$kind: a Liberty figure just inside [expr {$tolerance * 100}]% below passes" {
+    test $kind-below-inside "$kind: a Liberty figure just inside [expr {$limit * 100}]% below passes" {
         verdict [expr {100.0 * (1 - $inside)}] 100.0 $tolerance
     } 1
-    test $kind-below-past "$kind: a Liberty figure just past [expr {$tolerance * 100}]% below fails" {
+    test $kind-below-past "$kind: a Liberty figure just past [expr {$limit * 100}]% below fails" {
         verdict [expr {100.0 * (1 - $past)}] 100.0 $tolerance
     } 0
 }
@@ -310,6 +322,14 @@ proc edited_deck {name edits} {
     close $channel
     return $path
 }
+test deck-probes-model {a deck that probes pK under the NMOS model name fails} -body {
+    set path [edited_deck model.sp {"@n.x1.x2.nsg13_lv_pmos" "@n.x1.x2.nsg13_lv_nmos"}]
+    char_check::check_probes $path $c2
+} -returnCodes error -match glob -result {*probes x2 for keeper_rise, but the sg13_lv_pmos with gate Q*}
+test deck-probes-netlist-model {a netlist whose X2 is an NMOS on the pK nodes fails} -body {
+    set path [edited C2.spice "X2 n2 Q n1 VDD sg13_lv_pmos" "X2 n2 Q n1 VDD sg13_lv_nmos"]
+    char_check::check_probes [file join $benches c2_energy.sp] [char_check::read_netlist $path C2]
+} -returnCodes error -match glob -result {*probes x2 for keeper_rise, but the sg13_lv_pmos with gate Q*}
 test deck-probes-sign {a deck that signs the pK charge from n1 to n2 fails} -body {
     set path [edited_deck sign.sp {
         "((v(x1.n2) gt v(x1.n1)) - (v(x1.n2) lt v(x1.n1)))" "((v(x1.n1) gt v(x1.n2)) - (v(x1.n1) lt v(x1.n2)))"

@@ -43,6 +43,16 @@ test lifted {a copy with B lifted off the bottom edge by 0.005 um fails} {
     set path [edited lifted.lef "RECT 1.340 0.000 1.540 0.845" "RECT 1.340 0.005 1.540 0.845"]
     expr {[llength [lef_pins::check $path C2 $pins]] > 0}
 } 1
+test stray {a second A rect at the bottom edge off its track fails} {
+    set path [edited stray.lef "RECT 0.860 0.000 1.060 0.845 ;" "RECT 0.860 0.000 1.060 0.845 ;
+        RECT 2.780 0.000 2.980 0.845 ;"]
+    lef_pins::check $path C2 $pins
+} {{A: Metal2 at the bottom edge off its listed track (2.780 to 2.980)}}
+test stray-top {an A rect at the top edge, where A has no pin, fails} {
+    set path [edited stray_top.lef "RECT 0.860 0.000 1.060 0.845 ;" "RECT 0.860 0.000 1.060 0.845 ;
+        RECT 2.780 6.715 2.980 7.560 ;"]
+    lef_pins::check $path C2 $pins
+} {{A: Metal2 at the top edge off its listed track (2.780 to 2.980)}}
 test wrong-edge {a pin listed on the top edge but drawn at the bottom fails} {
     set table [string map {"Q       7 top" "Q       7 bottom"} $pins]
     expr {[llength [lef_pins::check $committed C2 $table]] > 0}

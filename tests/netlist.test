@@ -56,6 +56,33 @@ test garbled-nowidth {a device without w is refused} -body {
     cell sg13_lv_pmos D G S B
 } -returnCodes error -match glob -result {*w is required*}
 
+test name-net {a net name with a hyphen is refused} -body {
+    cell sg13_lv_nmos D n-1 S B w=0.50
+} -returnCodes error -result {net of device n1 in cell T: "n-1" is not a valid name}
+test name-cell {a cell name with a space is refused} -body {
+    netlist::subckt {T 2} {A} {}
+} -returnCodes error -result {cell: "T 2" is not a valid name}
+test name-instance {an instance name with a slash is refused} -body {
+    buffer
+    netlist::subckt TOP {A Y VDD VSS} {
+        inst i/0 INV A Y VDD VSS
+    }
+} -returnCodes error -result {instance in cell TOP: "i/0" is not a valid name}
+
+test self-new {a cell that contains itself is refused} -body {
+    netlist::subckt LOOP {A} {
+        inst i0 LOOP A
+    }
+} -returnCodes error -result {instance i0 in cell LOOP: a cell cannot contain itself}
+test self-redefined {a cell defined again to contain itself is refused} -body {
+    netlist::subckt LOOP {A} {
+        device n sg13_lv_nmos A A A A w=0.50
+    }
+    netlist::subckt LOOP {A} {
+        inst i0 LOOP A
+    }
+} -returnCodes error -result {instance i0 in cell LOOP: a cell cannot contain itself}
+
 test spice-lines {SPICE writes X lines with the subcircuit first} -body {
     buffer
     set text [netlist::spice BUF]
