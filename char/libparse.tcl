@@ -204,24 +204,35 @@ proc libparse::related {pin type related {when ""}} {
     return [lindex $found 0]
 }
 
-# Give a two-index table's value at one grid point, each index matched to a part in a million
-proc libparse::grid_value {table slew load} {
-    set position {}
-    foreach value [list $slew $load] which {1 2} {
-        set at -1
-        foreach entry [index $table $which] i [lsearch -all [index $table $which] *] {
-            if {abs($entry - $value) <= 1e-6 * abs($value)} {
-                set at $i
-            }
+# Find the position of a value in a table index
+proc libparse::position {numbers value where} {
+    foreach number $numbers position [lsearch -all $numbers *] {
+        if {abs($number - $value) < 1e-9} {
+            return $position
         }
-        lappend position $at
     }
-    set value [lindex [table $table] {*}$position]
-    if {-1 in $position} {
-        error "[dict get $table type] has no grid point at slew $slew ns and load $load pF"
+    error "$where has no point at $value in its index ($numbers)"
+}
+
+# Give one table value at one or two index points
+proc libparse::value {group where args} {
+    set rows [table $group]
+    set first [index $group 1]
+    if {[llength $args] == 1} {
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength $first]} {
+            error "$where has values that do not fit its index"
+        }
+        return [lindex $rows 0 [position $first [lindex $args 0] "$where index_1"]]
     }
-    if {$value eq ""} {
-        error "[dict get $table type] has no value at slew $slew ns and load $load pF"
+    set second [index $group 2]
+    if {[llength $rows] != [llength $first]} {
+        error "$where has [llength $rows] rows for [llength $first] points of index_1"
     }
-    return $value
+    foreach row $rows {
+        if {[llength $row] != [llength $second]} {
+            error "$where has a row of [llength $row] values for [llength $second] points of index_2"
+        }
+    }
+    lassign $args one two
+    return [lindex $rows [position $first $one "$where index_1"] [position $second $two "$where index_2"]]
 }

@@ -661,8 +661,8 @@ planted and failed there. None of the mutations is committed.
    * - T4
      - low
      - ``netlist::inst`` returning instead of raising an error on a cell that contains itself builds
-       the cell without the instance. A cell defined again to contain itself would only be stopped when
-       it is written.
+       the cell without the instance and without a message, whether or not the cell was defined
+       before.
      - Cases for a new cell and for a cell defined again, both matched on the message.
      - ``tests/netlist.test`` (``self-new``, ``self-redefined``)
    * - T5

@@ -369,8 +369,8 @@ proc two_whens {first second} {
 test related-when {the group of the asked condition is taken, in either order} -body {
     set one [libparse::related [two_whens B !B] timing A !B]
     set two [libparse::related [two_whens !B B] timing A !B]
-    list [libparse::grid_value [libparse::one $one cell_rise] 0.08 0.005] \
-        [libparse::grid_value [libparse::one $two cell_rise] 0.08 0.005]
+    list [libparse::value [libparse::one $one cell_rise] one 0.08 0.005] \
+        [libparse::value [libparse::one $two cell_rise] two 0.08 0.005]
 } -result {2 1}
 test related-none {a condition that no group carries fails} -body {
     libparse::related [two_whens B !B] timing A ""

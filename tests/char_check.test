@@ -163,7 +163,11 @@ test liberty-missing {a missing Liberty file fails} -body {
 test liberty-point {a point off the grid fails} -body {
     char_check::liberty_figures [file join $cases c2_typ.lib] C2 Q {A} {related A slew 0.1 load 0.005} \
         $energy_point
-} -returnCodes error -result {cell_rise has no grid point at slew 0.1 ns and load 0.005 pF}
+} -returnCodes error -result {cell_rise of Q index_1 has no point at 0.1 in its index (0.02 0.08 0.25 0.6 1.5)}
+test liberty-load {a load off the grid fails} -body {
+    char_check::liberty_figures [file join $cases c2_typ.lib] C2 Q {A} {related A slew 0.08 load 0.006} \
+        $energy_point
+} -returnCodes error -result {cell_rise of Q index_2 has no point at 0.006 in its index (0.001 0.005 0.015 0.04 0.1)}
 test liberty-power {a Liberty without the B internal power fails} -body {
     set path [edited c2_typ.lib "internal_power () \{\n        related_pin : \"B\";" \
         "internal_power () \{\n        related_pin : \"A\";"]

@@ -11,7 +11,7 @@ file mkdir $scratch
 # Read a case file
 proc case {name} {
     global cases
-    return [klvs::slurp [file join $cases $name] case]
+    return [ngspice::slurp [file join $cases $name] case]
 }
 
 # Make a run folder from case files, each given with its name in the folder
@@ -56,7 +56,7 @@ proc build_folder {name {views {gds cdl}}} {
 
 # Replace one piece of text in a scratch file
 proc edit {path from to} {
-    set text [klvs::slurp $path "file to edit"]
+    set text [ngspice::slurp $path "file to edit"]
     if {[string first $from $text] < 0} {
         error "edit '$from' not found in $path"
     }
@@ -186,11 +186,11 @@ test rerun-mismatch {a mismatched C2 run in the folder of a passing run fails} {
     lassign [run_tool $build C2] first output
     puts $output
     set cdl [file join $build cdl C2.cdl]
-    regexp {MnQ Q QN VSS VSS sg13_lv_nmos w=([0-9.]+)u} [klvs::slurp $cdl "netlist"] line width
+    regexp {MnQ Q QN VSS VSS sg13_lv_nmos w=([0-9.]+)u} [ngspice::slurp $cdl "netlist"] line width
     edit $cdl $line [string map [list w=${width}u w=[expr {$width + 0.05}]u] $line]
     lassign [run_tool $build C2] second output
     puts $output
     list $first $second [regexp {klvs: C2 +FAIL} $output] \
-        [klvs::deck_result [klvs::slurp [file join $build klvs C2 C2.log] "deck log"]]
+        [klvs::deck_result [ngspice::slurp [file join $build klvs C2 C2.log] "deck log"]]
 } {0 1 1 FAIL}
 cleanupTests

@@ -457,7 +457,7 @@ proc char_check::liberty_figures {path cell output pins delay_point energy_point
 
     set timing [libparse::related $output_group timing [dict get $delay_point related]]
     foreach edge {rise fall} {
-        set value [libparse::grid_value [libparse::one $timing cell_$edge] \
+        set value [libparse::value [libparse::one $timing cell_$edge] "cell_$edge of $output" \
             [dict get $delay_point slew] [dict get $delay_point load]]
         dict set figures delay $edge [expr {$value * 1e3}]
     }
@@ -475,7 +475,7 @@ proc char_check::liberty_figures {path cell output pins delay_point energy_point
 
     set power [libparse::related $output_group internal_power [dict get $energy_point related]]
     foreach edge {rise fall} {
-        set value [libparse::grid_value [libparse::one $power ${edge}_power] \
+        set value [libparse::value [libparse::one $power ${edge}_power] "${edge}_power of $output" \
             [dict get $energy_point slew] [dict get $energy_point load]]
         dict set figures energy $edge [expr {$value * 1e3}]
     }

@@ -49,39 +49,6 @@ proc datasheet::relative {path} {
     return $path
 }
 
-# Find the position of a value in a table index
-proc datasheet::position {numbers value where} {
-    foreach number $numbers position [lsearch -all $numbers *] {
-        if {abs($number - $value) < 1e-9} {
-            return $position
-        }
-    }
-    error "$where has no point at $value in its index ($numbers)"
-}
-
-# Give one table value at one or two index points
-proc datasheet::value {group where args} {
-    set rows [libparse::table $group]
-    set first [libparse::index $group 1]
-    if {[llength $args] == 1} {
-        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength $first]} {
-            error "$where has values that do not fit its index"
-        }
-        return [lindex $rows 0 [position $first [lindex $args 0] "$where index_1"]]
-    }
-    set second [libparse::index $group 2]
-    if {[llength $rows] != [llength $first]} {
-        error "$where has [llength $rows] rows for [llength $first] points of index_1"
-    }
-    foreach row $rows {
-        if {[llength $row] != [llength $second]} {
-            error "$where has a row of [llength $row] values for [llength $second] points of index_2"
-        }
-    }
-    lassign $args one two
-    return [lindex $rows [position $first $one "$where index_1"] [position $second $two "$where index_2"]]
-}
-
 # Give an optional attribute
 proc datasheet::optional {group name} {
     if {[dict exists $group attrs $name]} {
@@ -235,8 +202,8 @@ proc datasheet::corner {path cell} {
                 set delay [libparse::one $timing cell_$edge]
                 set transition [libparse::one $timing ${edge}_transition]
                 lappend arcs $label [dict create \
-                    delay [lmap load $loads {value $delay "cell_$edge of $label" $slew $load}] \
-                    slew [lmap load $loads {value $transition "${edge}_transition of $label" $slew $load}]]
+                    delay [lmap load $loads {libparse::value $delay "cell_$edge of $label" $slew $load}] \
+                    slew [lmap load $loads {libparse::value $transition "${edge}_transition of $label" $slew $load}]]
             }
         }
         foreach power [libparse::find $pin internal_power] {
@@ -252,7 +219,7 @@ proc datasheet::corner {path cell} {
                         error "two internal_power tables of $label"
                     }
                     lappend energies $label \
-                        [lmap load $loads {value $table "${edge}_power of $label" $slew $load}]
+                        [lmap load $loads {libparse::value $table "${edge}_power of $label" $slew $load}]
                 }
             }
         }
@@ -283,7 +250,7 @@ proc datasheet::corner {path cell} {
                     if {[dict exists $quiet $label]} {
                         error "two internal_power tables of $label"
                     }
-                    lappend quiet $label [value $table "${edge}_power of $label" $slew]
+                    lappend quiet $label [libparse::value $table "${edge}_power of $label" $slew]
                 }
             }
         }
@@ -302,14 +269,14 @@ proc datasheet::corner {path cell} {
                     if {$type eq "min_pulse_width"} {
                         set label [list "$pin_name [expr {$edge eq "rise" ? "high" : "low"}]" \
                             "least pulse width" ""]
-                        set values [lmap point $index {value $table $where $point}]
+                        set values [lmap point $index {libparse::value $table $where $point}]
                     } elseif {[regexp {^(recovery|removal)_(rising|falling)$} $type -> check related_edge]} {
                         if {[libparse::index $table 2] ne $index} {
                             error "$where has other slews in index_2 than in index_1"
                         }
                         set label [list "$pin_name [dict get $moves $edge]" \
                             $check "$related $related_edge"]
-                        set values [lmap point $index {value $table $where $point $point}]
+                        set values [lmap point $index {libparse::value $table $where $point $point}]
                     } else {
                         error "$where is a check that the page cannot show"
                     }

@@ -67,8 +67,10 @@ proc handover_check::liberty {path} {
     set cell [libparse::one [libparse::read_file $path] cell MUTEX2]
     set g2 [libparse::one $cell pin G2]
     set g1 [libparse::one $cell pin G1]
-    set rise [libparse::grid_value [libparse::one [libparse::related $g2 timing R1 R2] cell_rise] $slew $load]
-    set fall [libparse::grid_value [libparse::one [libparse::related $g1 timing R1 R2] cell_fall] $slew $load]
+    set rise [libparse::value [libparse::one [libparse::related $g2 timing R1 R2] cell_rise] "cell_rise of G2" \
+        $slew $load]
+    set fall [libparse::value [libparse::one [libparse::related $g1 timing R1 R2] cell_fall] "cell_fall of G1" \
+        $slew $load]
     return [dict create g2_rise [expr {$rise * 1e3}] g1_fall [expr {$fall * 1e3}]]
 }
 

@@ -14,6 +14,7 @@ namespace eval klvs {
         FAIL "ERROR : Netlists don't match"
     }
 }
+source [file join [file dirname [file dirname [file normalize [info script]]]] char ngspice.tcl]
 
 # Read the Status row of the summary table of run_lvs.py
 proc klvs::status {text} {
@@ -72,17 +73,6 @@ proc klvs::verdict {summary log} {
     return $status
 }
 
-# Read a whole file
-proc klvs::slurp {path what} {
-    if {![file isfile $path]} {
-        error "no $what at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Give the verdict of a run folder, which must hold exactly one run
 proc klvs::check {folder cell} {
     set summaries [glob -nocomplain -directory $folder -type f lvs_run_*.log]
@@ -94,7 +84,7 @@ proc klvs::check {folder cell} {
     }
     set summary [lindex $summaries 0]
     set log [file join $folder $cell.log]
-    if {[catch {verdict [slurp $summary summary] [slurp $log "deck log"]} verdict]} {
+    if {[catch {verdict [ngspice::slurp $summary summary] [ngspice::slurp $log "deck log"]} verdict]} {
         error "$cell: $verdict, see $summary"
     }
     return $verdict
