@@ -42,10 +42,9 @@ char:
 	$(TCLSH) char/liberty.tcl build $(CHAR_CELLS) $(foreach corner,$(CORNERS),-corner $(corner))
 	$(TCLSH) char/verilog.tcl build $(TYPICAL) $(CHAR_CELLS)
 
-# Compare the typical library with a second simulation and hand figures
+# Compare the typical library's energy per edge and input capacitance with a second simulation and hand figures
 check-char:
 	$(TCLSH) tools/char_check.tcl build
-	$(TCLSH) tools/handover_check.tcl build $(TYPICAL)
 
 # Compare the MUTEX2 bench's fitted tau with the small-signal figure, after a sign-off run
 check-tau:

@@ -140,14 +140,18 @@ bracket from 1 ps to 1 ns ten times.
 Cross-checks
 ------------
 
-``tools/char_check.tcl`` compares the typical library with figures made apart from the
-characteriser. You run it after the libraries have been written::
+Sign-off's arcs check simulates every delay and slew table again at one grid point, within 5 % or
+2 ps, so the project keeps no second simulation of delays or slews. The arcs check compares only the
+sum of rise and fall energy from one related pin, and a pin's capacitance within a factor of 1.35, so a
+swap of the rise and fall energy or a halved edge would pass it. ``tools/char_check.tcl`` therefore
+compares the energy of each Q edge of C2 and the rise and fall capacitance of each input with figures
+made apart from the characteriser. You run it after the libraries have been written::
 
     tclsh tools/char_check.tcl build
 
 A second argument names another Liberty file, for example the committed one in ``views/lib/``. The
-tool runs the two decks in ``benches/char_check/`` with ``ngspice -b`` on one thread, each in its own
-folder under ``build/char_check/`` beside a copy of the extracted netlist and the kit's
+tool runs the energy deck ``benches/char_check/c2_energy.sp`` with ``ngspice -b`` on one thread, in its
+own folder under ``build/char_check/`` beside a copy of the extracted netlist and the kit's
 ``.spiceinit``. It reads the Liberty with ``char/libparse.tcl``, works out the hand figures from the
 extracted netlist and the kit's model constants, prints every pair of figures with their difference,
 and exits non-zero when a difference is past its tolerance. A missing input, a failed or missing
@@ -168,10 +172,6 @@ same commit by ``make views``,
    * - comparison
      - tolerance
      - reason
-   * - delay, second simulation
-     - 2%
-     - The deck measures the same edge with another integration method and a finer step. On the
-       falling edge n1 starts from another level than in the characteriser.
    * - energy, second simulation
      - 3%
      - The deck reaches its side states by input edges, so a floating path node starts from another
@@ -183,42 +183,6 @@ same commit by ``make views``,
    * - switching energy, CV^2 and device charge
      - 20%
      - Rise and fall energies swapped are 84% and 46% off. A factor of 2 is 100% or 50% off.
-
-Delays
-~~~~~~
-
-``c2_delay.sp`` starts with B high and RESET_B low, releases RESET_B, and then raises A with an 80 ps
-slew into 5 fF. It lowers B and then A to give the falling edge. The deck uses the default
-trapezoidal integration with a 0.5 ps largest step, and it checks that Q held its level before each A
-edge.
-
-B is high from the operating point on because m1 floats behind nB1 while A is low, and it climbs
-towards its DC level for microseconds after B rises. In a run of the extracted netlist with B raised
-at 0.2 ns and A held low, m1 was at 0.69 V 0.4 ns after B and at 0.89 V after 100 ns. A copy of the
-characteriser's deck for this point, with a measure of m1 added, starts the edge from the DC point
-with m1 at 1.02 V. With B raised 0.4 ns ahead of A, as in an earlier form of the deck, the rise came
-out at 135.54 ps, so at this point an A edge that closely follows B is 2.6% faster than the library
-gives.
-
-On the falling edge n1 starts from 0.48 V, where pB1 has left it 0.6 ns after B fell, rather than
-from its DC level of 0.19 V in the characteriser's deck. The deck leaves this difference, which is
-within the tolerance.
-
-.. list-table:: A to Q at 80 ps and 5 fF
-   :header-rows: 1
-
-   * - Q edge
-     - Liberty (ps)
-     - second simulation (ps)
-     - difference
-   * - rise
-     - 139.22
-     - 139.48
-     - -0.19%
-   * - fall
-     - 142.18
-     - 140.24
-     - +1.39%
 
 Input capacitance
 ~~~~~~~~~~~~~~~~~
@@ -394,10 +358,6 @@ before the fall, where pA2 left it after A fell.
      - 9.72
      - 10.69
      - -9.1%
-   * - cycle
-     - 15.48
-     - 15.99
-     - -3.2%
 
 Over the cycle the bridges and the output inverter come to -1.51 fJ against 17.49 fJ of C V^2 in the
 hand figures, so nearly all of the cycle energy goes into charging the switched nodes. No input edge meets a keeper that holds the old value, so
@@ -414,10 +374,12 @@ further.
 What is not cross-checked
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The cross-checks cover one point of the A to Q delay tables, one point of the B to Q energy tables
-and the capacitance of every input, at typ_1p20V_25C only. The output transitions, the RESET_B arcs,
-the input energies, leakage, recovery, removal and the least pulse width are not checked against a
-second method, and nothing at slow_1p08V_125C is.
+The own cross-checks cover one point of the B to Q energy tables, edge by edge, and the rise and fall
+capacitance of every input, at typ_1p20V_25C only. Delays and slews of every arc, the rise plus fall
+energy from one related pin, leakage states, pin capacitance, recovery, removal and the least pulse
+width are compared by sign-off's arcs check at both corners. The energy of an input edge that switches
+no output (a quiet edge) is compared by neither at a bound that would catch a factor of 2, and the
+per-edge energies of C2A and MUTEX2 are not compared with a second method.
 
 Retention
 ---------
@@ -541,7 +503,7 @@ gave 0.279 and 0.124 without its keeper pull-up, and 1.00 without its pull-down.
 The keeper-removed fault
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The fault ``c2_keeper_removed`` of ``signoff/ihp_async.toml`` plants
+The fault ``c2_keeper_removed`` of the locked ``signoff/ihp_async.limits.toml`` plants
 ``tests/faults/c2_keeper_removed.patch`` in a copy of the project, rebuilds C2 with
 ``make cell CELL=C2`` and must fail ``spec:c2_retention``. The patch removes nK and pK from
 ``cells/C2/netlist.tcl``, and their devices, their gate poly and the Q gate contact from
@@ -561,35 +523,33 @@ The grants do not feed back into the latch, so ``cells/MUTEX2/char.tcl`` names t
 inner nodes (``inner {FB1 !G1 FB2 !G2}``). Each is pulled, like an output, to the inverse of its
 grant until 0.2 ns into a run. The pull reaches the node as ``xdut.fb1`` of the extracted netlist.
 
-Sign-off's arcs check does not simulate the hand-over arcs or the quiet request edges, because
-every step of the vectors in which both requests are high is marked ``?``. You compare the hand-over
-arcs with a second simulation by running::
+Sign-off's logic check runs the vectors of MUTEX2's ``[[cell]]`` entry, which change one request at a
+time and mark no step, so its arcs check reaches the hand-over arcs too (R1-G1@R2, R2-G1@R1, R1-G2@R2
+and R2-G2@R1 in its report). Each is simulated again at one grid point, with the delay and the slew
+within 5 % or 2 ps, at both corners, so the project keeps no second simulation of them.
 
-    tclsh tools/handover_check.tcl build build/lib/ihp_async_typ_1p20V_25C.lib
-
-It raises R1, then R2 1 ns later, and drops R1 1.5 ns after that, with straight 80 ps ramps and
-5 fF on each grant. Both delays from the fall of R1 must be within 10 % of the Liberty at 80 ps and
-5 fF, so a swapped edge (about half the delay) fails. ``make check-char`` runs it after
-``tools/char_check.tcl``.
-
-.. list-table:: Hand-over at typ, ``make check-char`` in .ci/run at commit 8535b51
+.. list-table:: Hand-over arcs at 80 ps and 5 fF, ``views/lib`` as written at commit 8535b51
    :header-rows: 1
 
-   * - figure
-     - Liberty
-     - second simulation
-     - difference
-   * - R1 falling to G2 rising, when R2
-     - 223.9 ps
-     - 226.2 ps
-     - -1.0%
+   * - arc
+     - typ_1p20V_25C
+     - slow_1p08V_125C
    * - R1 falling to G1 falling, when R2
      - 111.0 ps
-     - 110.8 ps
-     - +0.2%
+     - 159.7 ps
+   * - R1 falling to G2 rising, when R2
+     - 223.9 ps
+     - 342.7 ps
+   * - R2 falling to G1 rising, when R1
+     - 223.9 ps
+     - 342.7 ps
+   * - R2 falling to G2 falling, when R1
+     - 110.6 ps
+     - 159.0 ps
 
-The quiet energy of R1 while G2 holds the grant is not compared. It depends on what the floating
-stack node s1 last held. The Liberty gives 0.50 fJ for a rise and fall at 80 ps, the first R1 pulse
+The quiet energy of R1 while G2 holds the grant is not compared. Sign-off's arcs notes list the
+energy of R1 and R2 as not simulated, and the figure depends on what the floating stack node s1 last
+held. The Liberty gives 0.50 fJ for a rise and fall at 80 ps, the first R1 pulse
 after a hand-over draws 0.80 fJ and the next one 0.02 fJ (``benches/char_check/mutex2_quiet.sp``,
 run by hand on the extracted netlist of 8535b51).
 

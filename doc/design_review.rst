@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding of the design review of the plan, R1 to R41, with its severity, the
+This table lists every finding of the design review of the plan, R1 to R43 and R45, with its severity, the
 failing case, the fix that the plan took and the test or run that covers it. A finding whose part is not
 built yet is marked open, with the release or part that will cover it.
 
@@ -100,11 +100,14 @@ Findings
      - high
      - The logic check of MUTEX2 raises both requests together. The winner then depends on parasitics
        and corner, and no fixed model matches.
-     - Own vectors raise the requests one at a time with ties marked ``?``. The request-to-grant arcs
-       carry a ``when`` condition with the other request low.
+     - Own vectors change one request at a time and mark no step, because none of them is a tie. A
+       request raised while the other grant is held must wait and take the grant when the other
+       request falls. True ties are judged by the ``mutex2`` bench. The request-to-grant arcs carry a
+       ``when`` condition with the other request low. The first form of the vectors marked the two
+       waiting steps with ``?`` (R42).
      - ``logic:MUTEX2`` at both corners in ``signoff run signoff/ihp_async.toml``, on the twelve
-       vectors of its ``[[cell]]`` entry. The model drives both grants to x when the requests rise in
-       the same time step, so no tie is judged.
+       vectors of its ``[[cell]]`` entry, all twelve steps judged. The model drives both grants to x
+       only when the requests rise in the same time step, which no vector does.
    * - R12
      - high
      - The cut filter node could float on gates and crash ngspice, or escape at fixed separations. A
@@ -314,6 +317,45 @@ Findings
      - Whether both values of a figure printed once per environment are judged was doubted.
      - Each value printed under a name is judged (``signoff help spec``), so one row covers both.
      - Open until the STG rows are run.
+   * - R42
+     - high
+     - MUTEX2's vectors marked "R2=1" after "R1=1", and its mirror image, with ``?``, though neither
+       step is a tie: each raises one request while the other grant is held. Sign-off then judged no
+       step in which a request waits, so two buffers would have passed logic, and its arcs notes listed
+       the four hand-over arcs of each corner as not simulated.
+     - The marks are dropped and the comment above the vectors says that a raised request must wait.
+     - ``logic:MUTEX2`` at 12 of 12 steps and the sixteen hand-over delay and slew items of ``arcs``
+       (R1-G1@R2, R2-G1@R1, R1-G2@R2 and R2-G2@R1 at both corners) in ``signoff run
+       signoff/ihp_async.toml``.
+   * - R43
+     - high
+     - ``tools/handover_check.tcl`` simulated the hand-over delays a second time, and
+       ``tools/char_check.tcl`` C2's A to Q delays and its cycle energy from B, all of which sign-off's
+       arcs check simulates again (each delay and slew table at a point within 5 % or 2 ps, and rise
+       plus fall energy from one related pin). Sign-off compares no energy edge by edge and a pin's
+       capacitance only within a factor of 1.35, so a swap of C2's rise and fall energy (5.83 and
+       9.77 fJ) or a halved rise would pass it.
+     - ``tools/handover_check.tcl`` with its test and the delay deck of ``tools/char_check.tcl``, its
+       delay rows and its cycle energy row are removed. The energy of each edge against a second
+       simulation and the hand capacitance of each input edge stay, because no other check compares
+       them.
+     - The ``arcs`` items of ``signoff run signoff/ihp_async.toml``, and ``make check-char`` for the
+       energy and capacitance rows, with ``tests/char_check.test`` (``energy-swapped``,
+       ``energy-half``, ``capacitance-half``, ``liberty-no-delay``).
+   * - R45
+     - medium
+     - A seeded draw of single-token mutations over the own checks left five that no unit test caught:
+       a deck without its supply, slew or load and a netlist device without w, l, as, ad, ps or pd,
+       both accepted by ``tools/char_check.tcl`` when its ``error`` turns into a ``return``; a
+       one-dimensional table whose values do not fit its index, accepted by ``libparse::value`` the
+       same way; a spread in ``tools/sizing.tcl`` that keeps its least value as its greatest when
+       ``max`` turns into ``min``; and a LEF without SIZE, accepted by ``liberty::area``.
+     - A short test for each. The spread moved into ``sizing::spread`` so that it can be tested with
+       unequal values in both orders.
+     - ``tests/char_check.test`` (``deck-no-*``, ``netlist-no-*``), ``tests/char.test``
+       (``value-one-misfit``, ``value-one-rows``, ``liberty-area-size``) and ``tests/sizing.test``
+       (``spread-rising``, ``spread-falling``). Each was run on a copy with its mutation planted and
+       failed there.
 
 Cases from the second review
 ----------------------------
@@ -585,12 +627,12 @@ from ``make views char`` and ``signoff run signoff/ihp_async.toml`` in ``.ci/run
        MUTEX2, which must hold their grants.
    * - M2
      - medium
-     - Sign-off's arcs check does not simulate the hand-over arcs (R1 to G2 when R2, R1 to G1 falling
-       when R2, and their mirror images), because every step with both requests high is marked
-       ``?``.
-     - ``tools/handover_check.tcl`` runs R1, then R2, then R1 falling on the extracted cell and
-       compares both hand-over delays with the typical Liberty at 80 ps and 5 fF within 10 %.
-     - ``make check-char`` and ``tests/handover_check.test``.
+     - Sign-off's arcs check did not simulate the hand-over arcs (R1 to G2 when R2, R1 to G1 falling
+       when R2, and their mirror images), because the vectors marked the two steps with both
+       requests high with ``?``. Those steps were no ties, and the marks were the fault (R42).
+     - The marks are dropped, so sign-off simulates the hand-over arcs. A second simulation of the
+       hand-over delays (``tools/handover_check.tcl``) was kept until then and is removed (R43).
+     - The hand-over items of ``arcs`` in ``signoff run signoff/ihp_async.toml`` at both corners.
    * - M3
      - medium
      - The Liberty writer kept one ``internal_power`` group for each related pin, so the hand-over
@@ -608,8 +650,8 @@ from ``make views char`` and ``signoff run signoff/ihp_async.toml`` in ``.ci/run
        characteriser's held state), while the first R1 pulse after a hand-over draws 0.80 fJ and the
        next one 0.02 fJ (``benches/char_check/mutex2_quiet.sp`` by hand on the extracted netlist of
        8535b51). Sign-off does not simulate the figure either.
-     - None yet. The characteriser could measure the second of two pulses. The figure is left out of
-       ``tools/handover_check.tcl``, whose source says why.
+     - None yet. The quiet edges are to be characterised from the state that legal operation leaves,
+       with s1 and s2 discharged, and compared edge by edge with a second simulation.
      - Open. ``benches/char_check/mutex2_quiet.sp`` shows the case; it is not run in CI.
    * - M5
      - low
@@ -650,7 +692,8 @@ planted and failed there. None of the mutations is committed.
      - The capacitance tolerance of ``tools/char_check.tcl`` raised from 0.20 to 0.40 passes, because
        the cases just past each tolerance read the value from the tool itself.
      - The cases take their limits from the tolerance table of ``doc/characterisation.rst`` and judge
-       with the tool's own value. A further case holds the tool to the same set of kinds.
+       with the tool's own value. A further case holds the tool to the same set of kinds, which are
+       energy, capacitance and CV^2 since the delay rows were removed (R43).
      - ``tests/char_check.test`` (``tolerances-kinds``, ``*-above-past``, ``*-below-past``)
    * - T3
      - medium
@@ -675,8 +718,8 @@ planted and failed there. None of the mutations is committed.
      - medium
      - ``char_check::check_probes`` with ``&&`` in place of the first ``||`` passes a probe whose model
        name differs from the device's in the deck or in the netlist.
-     - A deck that probes pK as ``nsg13_lv_nmos``, and a netlist in which X2 is an NMOS on the pK
-       nodes.
+     - An energy deck that probes pK as ``nsg13_lv_nmos``, and a netlist in which X2 is an NMOS on
+       the pK nodes.
      - ``tests/char_check.test`` (``deck-probes-model``, ``deck-probes-netlist-model``)
    * - T7
      - low

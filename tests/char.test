@@ -301,6 +301,27 @@ test liberty-number {a value that is not a number fails} -body {
 test liberty-area {the area comes from the committed LEF} -body {
     liberty::area [file join $root views lef C2.lef]
 } -result 32.6592
+test liberty-area-size {a LEF without SIZE fails} -body {
+    set path [file join $root build tests char no_size.lef]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "MACRO C2\n  CLASS BLOCK ;\n  ORIGIN 0 0 ;\nEND C2"
+    close $channel
+    liberty::area $path
+} -returnCodes error -match glob -result {liberty: no SIZE in *no_size.lef}
+proc one_dimensional {values} {
+    set text "library (t) \{ cell (X) \{ pin (Y) \{ rise_power (p) \{ index_1 (\"0.02, 0.08\"); values ($values); \} \} \} \}"
+    return [libparse::one [libparse::one [libparse::one [libparse::parse $text] cell X] pin Y] rise_power]
+}
+test value-one-index {a one-dimensional table gives the value at its index point} -body {
+    libparse::value [one_dimensional {"1.5, 2.5"}] rise 0.08
+} -result 2.5
+test value-one-misfit {a one-dimensional table with more values than index points fails} -body {
+    libparse::value [one_dimensional {"1.5, 2.5, 3.5"}] rise 0.08
+} -returnCodes error -result {rise has values that do not fit its index}
+test value-one-rows {a one-dimensional lookup in a table of two rows fails} -body {
+    libparse::value [one_dimensional {"1.5, 2.5", "3.5, 4.5"}] rise 0.08
+} -returnCodes error -result {rise has values that do not fit its index}
 test liberty-read {a written table reads back} -body {
     set text "library (t) \{\n  cell (X) \{\n[liberty::table 4 cell_rise delay_2x2 {1 2 3 4} {0.1 0.2} {0.001 0.002}]\n  \}\n\}\n"
     set table [libparse::one [libparse::one [libparse::parse $text] cell X] cell_rise]

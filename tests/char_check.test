@@ -70,7 +70,6 @@ proc verdict {liberty check tolerance} {
 
 # Tolerances as doc/characterisation.rst gives them
 set stated {
-    delay       0.02
     energy      0.03
     capacitance 0.20
     cv2         0.20
@@ -115,67 +114,68 @@ test conclude-empty {no comparison at all fails} -body {
 } -returnCodes error -result {no comparison was made}
 
 puts "char_check.test: reading ngspice output"
-set delay_measures [dict get $char_check::runs delay measures]
 set energy_measures [dict get $char_check::runs energy measures]
-test log-delay {the delay log gives both delays} {
-    set measured [char_check::parse [case delay_good.out] $delay_measures]
-    list [dict get $measured delay_rise] [dict get $measured delay_fall]
-} {1.394765e-10 1.402380e-10}
+test log-runs {the energy deck is the only run} {
+    dict keys $char_check::runs
+} energy
 test log-energy {the energy log gives every measure and its window} {
     set measured [char_check::parse [case energy_good.out] $energy_measures]
     list [llength [lmap name $energy_measures {dict get $measured $name}]] \
         [dict get $measured charge_rise.from] [dict get $measured charge_rise.to]
 } {10 2.50000e-09 3.50000e-09}
-test log-missing {a log without delay_fall fails} -body {
-    char_check::parse [case delay_missing.out] $delay_measures
-} -returnCodes error -result {measure delay_fall is missing}
-test log-failed {a log where delay_fall failed fails} -body {
-    char_check::parse [case delay_failed.out] $delay_measures
-} -returnCodes error -result {measure delay_fall failed}
-test log-garbled {a garbled delay_fall line fails} -body {
-    char_check::parse [case delay_garbled.out] $delay_measures
-} -returnCodes error -match glob -result {cannot read log line 46 "delay_fall *=  1.40x2380e-10 *"}
+test log-missing {a log without crowbar_fall fails} -body {
+    char_check::parse [case energy_missing.out] $energy_measures
+} -returnCodes error -result {measure crowbar_fall is missing}
+test log-failed {a log where crowbar_fall failed fails} -body {
+    char_check::parse [case energy_failed.out] $energy_measures
+} -returnCodes error -result {measure crowbar_fall failed}
+test log-garbled {a garbled crowbar_fall line fails} -body {
+    char_check::parse [case energy_garbled.out] $energy_measures
+} -returnCodes error -match glob -result {cannot read log line 53 "crowbar_fall *=  -4.18x570e-16 *"}
+test log-outside {an integral whose window starts past the run fails} -body {
+    char_check::parse [case energy_outside.out] $energy_measures
+} -returnCodes error -match glob -result {cannot read log line 53 "crowbar_fall *from=  nan *"}
 test log-truncated {a log cut short fails} -body {
-    char_check::parse [case delay_truncated.out] $delay_measures
+    char_check::parse [case energy_truncated.out] $energy_measures
 } -returnCodes error -result {the log ends before "char_check run complete", so the run was cut short}
 test log-kit {a log of a run without the kit fails} -body {
-    char_check::parse [case kit_error.out] $delay_measures
+    char_check::parse [case kit_error.out] $energy_measures
 } -returnCodes error -match glob -result {ngspice error at log line 1: Error opening osdi lib*nokit*}
 test log-window {a MAX or MIN over a window outside the run fails} -body {
-    char_check::parse [case delay_empty_window.out] $delay_measures
+    char_check::parse [case energy_empty_window.out] $energy_measures
 } -returnCodes error -result {measure q_high has an empty window}
 test log-empty {an empty log fails} -body {
-    char_check::parse "" $delay_measures
+    char_check::parse "" $energy_measures
 } -returnCodes error -match glob -result {the log ends before*}
 
 puts "char_check.test: reading the Liberty"
-set delay_point {related A slew 0.08 load 0.005000000000000001}
 set energy_point {related B slew 0.02 load 0.001}
-test liberty-figures {the Liberty gives the figures at both points} {
-    set published [char_check::liberty_figures [file join $cases c2_typ.lib] C2 Q {A B RESET_B} \
-        $delay_point $energy_point]
-    lmap figure {{delay rise} {delay fall} {capacitance RESET_B rise} {capacitance RESET_B fall} {energy rise}
-            {energy fall}} {format %.5g [dict get $published {*}$figure]}
-} {139.21 142.18 3.5537 3.4597 5.7556 9.7192}
+test liberty-figures {the Liberty gives the capacitances and the energies at the point} {
+    set published [char_check::liberty_figures [file join $cases c2_typ.lib] C2 Q {A B RESET_B} $energy_point]
+    lmap figure {{capacitance RESET_B rise} {capacitance RESET_B fall} {energy rise} {energy fall}} {
+        format %.5g [dict get $published {*}$figure]
+    }
+} {3.5537 3.4597 5.7556 9.7192}
+test liberty-no-delay {the Liberty figures hold no delay} {
+    dict keys [char_check::liberty_figures [file join $cases c2_typ.lib] C2 Q {A} $energy_point]
+} {capacitance energy}
 test liberty-missing {a missing Liberty file fails} -body {
-    char_check::liberty_figures [file join $scratch none.lib] C2 Q {A} $delay_point $energy_point
+    char_check::liberty_figures [file join $scratch none.lib] C2 Q {A} $energy_point
 } -returnCodes error -match glob -result {libparse: no Liberty file at *none.lib}
-test liberty-point {a point off the grid fails} -body {
-    char_check::liberty_figures [file join $cases c2_typ.lib] C2 Q {A} {related A slew 0.1 load 0.005} \
-        $energy_point
-} -returnCodes error -result {cell_rise of Q index_1 has no point at 0.1 in its index (0.02 0.08 0.25 0.6 1.5)}
+test liberty-point {a slew off the grid fails} -body {
+    char_check::liberty_figures [file join $cases c2_typ.lib] C2 Q {A} {related B slew 0.03 load 0.001}
+} -returnCodes error -result {rise_power of Q index_1 has no point at 0.03 in its index (0.02 0.08 0.25 0.6 1.5)}
 test liberty-load {a load off the grid fails} -body {
-    char_check::liberty_figures [file join $cases c2_typ.lib] C2 Q {A} {related A slew 0.08 load 0.006} \
-        $energy_point
-} -returnCodes error -result {cell_rise of Q index_2 has no point at 0.006 in its index (0.001 0.005 0.015 0.04 0.1)}
+    char_check::liberty_figures [file join $cases c2_typ.lib] C2 Q {A} {related B slew 0.02 load 0.006}
+} -returnCodes error -result {rise_power of Q index_2 has no point at 0.006 in its index (0.001 0.005 0.015 0.04 0.1)}
 test liberty-power {a Liberty without the B internal power fails} -body {
     set path [edited c2_typ.lib "internal_power () \{\n        related_pin : \"B\";" \
         "internal_power () \{\n        related_pin : \"A\";"]
-    char_check::liberty_figures $path C2 Q {A} $delay_point $energy_point
+    char_check::liberty_figures $path C2 Q {A} $energy_point
 } -returnCodes error -result {the Liberty has 0 internal_power groups of Q related to B where one belongs}
 test liberty-capacitance {a capacitance that is not a number fails} -body {
     set path [edited c2_typ.lib "rise_capacitance : 0.0031555;" "rise_capacitance : high;"]
-    char_check::liberty_figures $path C2 Q {A B} $delay_point $energy_point
+    char_check::liberty_figures $path C2 Q {A B} $energy_point
 } -returnCodes error -result {rise_capacitance of B is "high", not a number}
 
 puts "char_check.test: hand figures"
@@ -219,6 +219,13 @@ test netlist-vdd {a capacitance to VDD is left out unless asked for} {
 test netlist-schematic {a device not marked pre_layout=0 fails} -body {
     char_check::read_netlist [edited inverter.spice "w=0.5u l=0.13u pre_layout=0" "w=0.5u l=0.13u"] INV
 } -returnCodes error -result {line 3 of */edited_inverter.spice: X0 is not marked pre_layout=0} -match glob
+foreach key {w l as ad ps pd} {
+    test netlist-no-$key "a device without $key fails" -body {
+        set line "X0 Y A VSS VSS sg13_lv_nmos ad=0.1p pd=1.4u as=0.1p ps=1.4u w=0.5u l=0.13u pre_layout=0"
+        set words [lsearch -all -inline -not -glob $line $key=*]
+        char_check::read_netlist [edited inverter.spice $line [join $words]] INV
+    } -returnCodes error -match glob -result "line 3 of */edited_inverter.spice: X0 has no $key"
+}
 test netlist-garbled {a line the checks cannot read fails} -body {
     char_check::read_netlist [edited inverter.spice "Cw2 Y VDD 2e-15" "R0 Y VDD 10"] INV
 } -returnCodes error -match glob -result {line 8 of */edited_inverter.spice: cannot read "R0 Y VDD 10"}
@@ -280,21 +287,29 @@ foreach {name factor} {double 2.0 half 0.5} {
 }
 foreach {name value} {q_low 0.121 q_high 1.079} {
     test levels-$name "$name 1 mV past 10% of the supply fails" -body {
-        char_check::check_levels delay [dict replace {q_low 0.0 q_high 1.2} $name $value] 1.2
-    } -returnCodes error -match glob -result {Q moved before the edges of the delay run*}
+        char_check::check_levels energy [dict replace {q_low 0.0 q_high 1.2} $name $value] 1.2
+    } -returnCodes error -match glob -result {Q moved before the edges of the energy run*}
 }
 test levels-held {Q held at both rails passes} {
-    char_check::check_levels delay {q_low 0.119 q_high 1.081} 1.2
+    char_check::check_levels energy {q_low 0.119 q_high 1.081} 1.2
 } {}
 
 puts "char_check.test: decks"
 set benches [file join $root benches char_check]
-test deck-points {the decks run at the supply and the points the checks read} {
-    lmap deck {c2_delay.sp c2_energy.sp} {
-        set point [char_check::deck_point [file join $benches $deck]]
-        lmap key {vdd slew load} {format %.4g [dict get $point $key]}
-    }
-} {{1.2 0.08 0.005} {1.2 0.02 0.001}}
+test deck-points {the energy deck runs at the supply and the point the checks read} {
+    set point [char_check::deck_point [file join $benches c2_energy.sp]]
+    lmap key {vdd slew load} {format %.4g [dict get $point $key]}
+} {1.2 0.02 0.001}
+foreach key {vdd slew load} {
+    test deck-no-$key "a deck that sets no $key fails" -body {
+        set path [file join $scratch no_$key.sp]
+        set text [ngspice::slurp [file join $benches c2_energy.sp] deck]
+        set channel [open $path w]
+        puts -nonewline $channel [regsub -line "^(\\.param .*)\\m$key=\\S+\\s*" $text {\1}]
+        close $channel
+        char_check::deck_point $path
+    } -returnCodes error -match glob -result "*no_$key.sp sets no $key"
+}
 test deck-probes {the energy deck probes the bridges and output inverter of the netlist} {
     char_check::check_probes [file join $benches c2_energy.sp] $c2
 } {}

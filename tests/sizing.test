@@ -503,6 +503,21 @@ test none-chosen {no point is chosen when every one failed} {
     sizing::rank [list [row p1 100.0 10.0 failed] [row p2 140.0 25.0 failed 1]]
 } {}
 
+puts "sizing.test: spread of the kit-gate reference over all runs"
+proc reference_row {typical slow} {
+    return [dict create figures [dict create typ [dict create ref_worst [list $typical ps]] \
+        slow [dict create ref_worst [list $slow ps]]]]
+}
+test spread-rising {values that rise from run to run give the first as least and the last as greatest} {
+    sizing::spread [list [reference_row 160.0 240.0] [reference_row 170.0 250.0]] ref_worst
+} {typ {ref_worst {160.0 170.0}} slow {ref_worst {240.0 250.0}}}
+test spread-falling {values that fall from run to run give the last as least and the first as greatest} {
+    sizing::spread [list [reference_row 170.0 250.0] [reference_row 160.0 240.0]] ref_worst
+} {typ {ref_worst {160.0 170.0}} slow {ref_worst {240.0 250.0}}}
+test spread-failed {a run without figures adds nothing to the spread} {
+    sizing::spread [list [dict create status failed] [reference_row 160.0 240.0]] ref_worst
+} {typ {ref_worst {160.0 160.0}} slow {ref_worst {240.0 240.0}}}
+
 # Read a wrdata file into one list per column
 proc waveforms {path} {
     set lines [split [string trim [ngspice::slurp $path]] \n]

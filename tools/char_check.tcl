@@ -12,7 +12,6 @@ namespace eval char_check {
 
     # Tolerances as shares of the check figure
     variable tolerances {
-        delay       0.02
         energy      0.03
         capacitance 0.20
         cv2         0.20
@@ -20,11 +19,6 @@ namespace eval char_check {
 
     # Decks, each with the pin it drives and its measures
     variable runs {
-        delay {
-            deck c2_delay.sp
-            related A
-            measures {q_low q_high delay_rise delay_fall}
-        }
         energy {
             deck c2_energy.sp
             related B
@@ -448,19 +442,12 @@ proc char_check::simulated_energy {measured vdd load} {
     return $figures
 }
 
-# Give the Liberty figures: delays in ps, capacitances in fF, energies in fJ
-proc char_check::liberty_figures {path cell output pins delay_point energy_point} {
+# Give the Liberty figures: capacitances in fF, energies in fJ
+proc char_check::liberty_figures {path cell output pins energy_point} {
     set library [libparse::read_file $path]
     set cell_group [libparse::one $library cell $cell]
     set output_group [libparse::one $cell_group pin $output]
     set figures [dict create]
-
-    set timing [libparse::related $output_group timing [dict get $delay_point related]]
-    foreach edge {rise fall} {
-        set value [libparse::value [libparse::one $timing cell_$edge] "cell_$edge of $output" \
-            [dict get $delay_point slew] [dict get $delay_point load]]
-        dict set figures delay $edge [expr {$value * 1e3}]
-    }
 
     foreach pin $pins {
         set pin_group [libparse::one $cell_group pin $pin]
@@ -533,7 +520,7 @@ proc char_check::main {build liberty} {
         dict set points $run [dict merge $point [dict create related [dict get $setup related]]]
     }
     check_probes [file join $root benches char_check [dict get $runs energy deck]] $netlist
-    set published [liberty_figures $liberty $cell Q $inputs [dict get $points delay] [dict get $points energy]]
+    set published [liberty_figures $liberty $cell Q $inputs [dict get $points energy]]
 
     # Runs
     set measured [dict create]
@@ -557,12 +544,6 @@ proc char_check::main {build liberty} {
 
     # Comparisons
     set rows {}
-    set related [dict get $points delay related]
-    foreach edge {rise fall} {
-        lappend rows [compare "$related to Q $edge delay, second simulation" \
-            [dict get $published delay $edge] [expr {[dict get $measured delay delay_$edge] * 1e12}] \
-            [dict get $tolerances delay] ps]
-    }
     foreach pin $inputs {
         foreach edge {rise fall} {
             lappend rows [compare "$pin $edge capacitance, gates and wiring" \
@@ -576,7 +557,6 @@ proc char_check::main {build liberty} {
             [dict get $published energy $edge] [dict get $energy $edge] [dict get $tolerances energy] fJ]
     }
     set cycle_published 0.0
-    set cycle_expected 0.0
     set cycle_devices 0.0
     foreach edge {rise fall} {
         set devices [expr {[dict get $energy keeper_$edge] + [dict get $energy inverter_$edge]}]
@@ -584,15 +564,12 @@ proc char_check::main {build liberty} {
         lappend rows [compare "$related to Q $edge energy, CV^2 and device charge" \
             [dict get $published energy $edge] $expected [dict get $tolerances cv2] fJ]
         set cycle_published [expr {$cycle_published + [dict get $published energy $edge]}]
-        set cycle_expected [expr {$cycle_expected + $expected}]
         set cycle_devices [expr {$cycle_devices + $devices}]
     }
-    lappend rows [compare "$related cycle energy, CV^2 and device charge" $cycle_published $cycle_expected \
-        [dict get $tolerances cv2] fJ]
 
     # Report
     puts "char_check: $cell at $corner against $liberty"
-    foreach run {delay energy} {
+    foreach run [dict keys $runs] {
         puts [format "  %s run: %s driving Q at %g ns and %g pF" $run [dict get $points $run related] \
             [dict get $points $run slew] [dict get $points $run load]]
     }

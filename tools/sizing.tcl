@@ -699,6 +699,28 @@ proc sizing::cell_text {row corner name digits} {
     return [format %.*f $digits [lindex [dict get $row figures $corner $name] 0]]
 }
 
+# Give the least and greatest value of each named figure over all runs, by corner
+proc sizing::spread {rows names} {
+    set spread [dict create]
+    foreach row $rows {
+        if {![dict exists $row figures]} {
+            continue
+        }
+        dict for {corner figures} [dict get $row figures] {
+            foreach name $names {
+                set value [lindex [dict get $figures $name] 0]
+                if {[dict exists $spread $corner $name]} {
+                    lassign [dict get $spread $corner $name] low high
+                    dict set spread $corner $name [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
+                } else {
+                    dict set spread $corner $name [list $value $value]
+                }
+            }
+        }
+    }
+    return $spread
+}
+
 # Print the sweep table and give the best points
 proc sizing::print_sweep {cell rows corners} {
     set sweep [entry $cell sweep]
@@ -779,26 +801,13 @@ proc sizing::print_sweep {cell rows corners} {
     if {[dict exists $reference $worst] && [dict exists $reference $energy]} {
         set names [list [dict get $reference $worst] [dict get $reference $energy]]
         set first {}
-        set spread [dict create]
         foreach row $rows {
-            if {![dict exists $row figures]} {
-                continue
-            }
-            if {$first eq "" && [dict size [dict get $row figures]] == [llength $corners] / 4} {
+            if {[dict exists $row figures] && [dict size [dict get $row figures]] == [llength $corners] / 4} {
                 set first $row
-            }
-            dict for {corner figures} [dict get $row figures] {
-                foreach name $names {
-                    set value [lindex [dict get $figures $name] 0]
-                    if {[dict exists $spread $corner $name]} {
-                        lassign [dict get $spread $corner $name] low high
-                        dict set spread $corner $name [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
-                    } else {
-                        dict set spread $corner $name [list $value $value]
-                    }
-                }
+                break
             }
         }
+        set spread [spread $rows $names]
         if {$first ne ""} {
             set line [list ref]
             foreach {group devices widths} $groups {

@@ -41,8 +41,9 @@ MUTEX2 has R1 on track 3 (x = 1.44 um) and R2 on track 6 (x = 2.88 um) at the bo
 track 4 (x = 1.92 um) and G1 on track 5 (x = 2.40 um) at the top edge. Its latch nodes are labelled
 FB1 and FB2 on metal, so the extracted netlist keeps their names. A grant's filter PMOS is sourced
 from the other latch node, so a grant stays low while FB1 and FB2 hang together and rises only once
-the latch has resolved. Which request wins a tie is judged by the bench `benches/mutex2.tcl`, not by
-the logic check, whose own vectors raise the requests one at a time.
+the latch has resolved. The logic check runs own vectors that change one request at a time, and it
+judges every step, including each request raised while the other grant is held, which must wait. Which
+request wins a tie is judged by the bench `benches/mutex2.tcl`.
 
 The two VSS rails of a slice are joined by the level above. In ARRAY_C2 a Metal2 strap in the power
 column of the left slices joins the VDD rails, and one in the right slices joins the VSS rails. In
@@ -68,7 +69,7 @@ SIGNOFF PASS is signed off. Every package is served as it is, so nothing stands 
 | `make cell CELL=C2` | one cell's schematic, layout and LEF |
 | `make klvs` | runs the kit's KLayout LVS on every cell built (`tools/klvs.tcl`), one folder a cell in `build/klvs`, and fails unless each cell reads PASS |
 | `make char` | `signoff extract`, then the characterisation, the Liberty files and the Verilog delays |
-| `make check-char` | compares the typical library with a second simulation and hand figures (`tools/char_check.tcl`, and `tools/handover_check.tcl` for the MUTEX2 hand-over arcs) |
+| `make check-char` | compares the energy of each Q edge and the input capacitances of C2 in the typical library with a second simulation and hand figures (`tools/char_check.tcl`) |
 | `make check-tau` | after sign-off, compares the fitted tau of the MUTEX2 bench with a small-signal figure (`tools/tau_hand.tcl`) |
 | `make datasheets` | draws the layout pictures and writes `doc/datasheets/<CELL>.rst` from the committed Liberty files |
 | `make check-datasheets` | writes each datasheet again and fails when it differs from the committed page |
@@ -88,12 +89,13 @@ cell's folder before the run and passes a cell only when its summary reads PASS 
 exactly one result, which agrees.
 
 Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the project before it
-rebuilds the cell and runs the named check. `c2a_inputs_swapped.patch` (listed in the locked limits)
+rebuilds the cell and runs the named check. The faults are listed in the locked
+`signoff/ihp_async.limits.toml`, so `signoff/ihp_async.toml` lists none. `c2a_inputs_swapped.patch`
 swaps A and P of C2A in its schematic and on its pin tracks, and `logic:C2A` must fail on it.
-`c2_keeper_removed.patch` (listed in `signoff/ihp_async.toml`) removes the keeper bridges nK and pK of
-C2 from its schematic and layout, and the retention row `spec:c2_retention` must fail on it.
-`mutex2_filter_feedback_cut.patch` (also in `signoff/ihp_async.toml`) sources the G1 filter PMOS of
-MUTEX2 from VDD in place of FB2, in schematic and layout, and the row `spec:mutex2_filter` must fail.
+`c2_keeper_removed.patch` removes the keeper bridges nK and pK of C2 from its schematic and layout, and
+the retention row `spec:c2_retention` must fail on it. `mutex2_filter_feedback_cut.patch` sources the
+G1 filter PMOS of MUTEX2 from VDD in place of FB2, in schematic and layout, and the row
+`spec:mutex2_filter` must fail.
 
 The benches `benches/c2_retention.sp` and `benches/c2a_retention.sp` hold each state in which the
 keeper alone keeps QN (the inputs disagreeing, both stored values) for 100 us at 125 C, and print the
