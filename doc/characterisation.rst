@@ -160,8 +160,8 @@ device names that the energy deck probes are checked against the extracted netli
 direction in which the deck signs their current.
 
 The difference is (Liberty - check) / check. Every check figure below comes from
-``make check-char`` (``tclsh tools/char_check.tcl build``) at commit 7ed6dd8, where the tool took
-3 s. The figures named "Liberty" come from ``build/lib/ihp_async_typ_1p20V_25C.lib``, written at the
+``make check-char`` (``tclsh tools/char_check.tcl build``) at commit 7ed6dd8. The same figures came
+out in ``.ci/run`` at commit b9ef220, where the tool took 2 s. The figures named "Liberty" come from ``build/lib/ihp_async_typ_1p20V_25C.lib``, written at the
 same commit by ``make views``,
 ``signoff extract signoff/ihp_async.toml``, ``tclsh char/char.tcl build C2 C2A`` and
 ``tclsh char/liberty.tcl build C2 C2A -corner typ_1p20V_25C -corner slow_1p08V_125C``.
@@ -546,6 +546,59 @@ within 5 % or 2 ps, at both corners, so the project keeps no second simulation o
    * - R2 falling to G2 falling, when R1
      - 110.6 ps
      - 159.0 ps
+
+Sign-off picks its own grid point for each arc. The hand-over delays it compared in ``.ci/run`` at
+commit b9ef220 are below, each with a straight input ramp. Every slew item of the same arcs passed as
+well.
+
+.. list-table:: Hand-over delays in sign-off's arcs check, ``.ci/run`` at commit b9ef220
+   :header-rows: 1
+
+   * - arc
+     - corner
+     - slew, load
+     - table
+     - ngspice
+   * - R1-G1@R2 fall
+     - typ
+     - 600 ps, 5 fF
+     - 233.3 ps
+     - 232.7 ps
+   * - R2-G1@R1 rise
+     - typ
+     - 20 ps, 40 fF
+     - 529.9 ps
+     - 531.3 ps
+   * - R1-G2@R2 rise
+     - typ
+     - 600 ps, 1 fF
+     - 307.3 ps
+     - 305.7 ps
+   * - R2-G2@R1 fall
+     - typ
+     - 80 ps, 15 fF
+     - 153.9 ps
+     - 153.5 ps
+   * - R1-G1@R2 fall
+     - slow
+     - 20 ps, 5 fF
+     - 133.0 ps
+     - 132.9 ps
+   * - R2-G1@R1 rise
+     - slow
+     - 250 ps, 5 fF
+     - 411.7 ps
+     - 415.3 ps
+   * - R1-G2@R2 rise
+     - slow
+     - 250 ps, 1 fF
+     - 345.8 ps
+     - 344.0 ps
+   * - R2-G2@R1 fall
+     - slow
+     - 600 ps, 100 fF
+     - 962.4 ps
+     - 958.4 to 1036 ps over the side states
 
 The quiet energy of R1 while G2 holds the grant is not compared. Sign-off's arcs notes list the
 energy of R1 and R2 as not simulated, and the figure depends on what the floating stack node s1 last

@@ -129,10 +129,10 @@ checks the pages after sign-off.
 
 `.ci/run` checks the tools, installs Tcl and tcllib where they are missing, runs `make test` with an
 empty HOME, prints the time of each stage and `signoff/pending`, and ends with the count of the
-project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone of commit 8535b51
-took 292 s: 25 s for the own tests, 2 s for the views, 26 s for the kit's KLayout LVS, 74 s for the
-characterisation (137 CPU-seconds for C2, C2A and MUTEX2 at both corners), 3 s for its cross-checks,
-160 s for sign-off with its three faults, and 1 s for the tau check.
+project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone of commit b9ef220
+took 329 s: 23 s for the own tests, 2 s for the views, 25 s for the kit's KLayout LVS, 89 s for the
+characterisation (173 CPU-seconds for C2, C2A and MUTEX2 at both corners), 2 s for its cross-checks,
+186 s for sign-off with its three faults, and 1 s for the tau check.
 
 ## Sizing study
 
