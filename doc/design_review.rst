@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding of the design review of the plan, R1 to R43 and R45, with its severity, the
+This table lists every finding of the design review of the plan, R1 to R48, with its severity, the
 failing case, the fix that the plan took and the test or run that covers it. A finding whose part is not
 built yet is marked open, with the release or part that will cover it.
 
@@ -342,6 +342,17 @@ Findings
      - The ``arcs`` items of ``signoff run signoff/ihp_async.toml``, and ``make check-char`` for the
        energy and capacitance rows, with ``tests/char_check.test`` (``energy-swapped``,
        ``energy-half``, ``capacitance-half``, ``liberty-no-delay``).
+   * - R44
+     - high
+     - MUTEX2's quiet request energy (a request edge while the other grant is held) is in the Liberty
+       as -1.46 fJ rise and +1.96 fJ fall at typ (``views/lib`` as written at 8535b51), from a held
+       state that only a withdrawn request reaches. Sign-off does not simulate it, and the whole pulse
+       depends on the stack node s1 (0.80 fJ for the first pulse after a hand-over and 0.02 fJ for
+       the next, in the probe of row M4).
+     - Quiet edges are characterised from the state that legal operation leaves (s1 and s2
+       discharged) and compared edge by edge with a second simulation, with a relative bound and an
+       absolute part of at most 0.1 fJ. The quiet input energies of C2 and C2A get the same comparison.
+     - Open. Row M4 shows the case with ``benches/char_check/mutex2_quiet.sp``, which CI does not run.
    * - R45
      - medium
      - A seeded draw of single-token mutations over the own checks left five that no unit test caught:
@@ -356,6 +367,32 @@ Findings
        (``value-one-misfit``, ``value-one-rows``, ``liberty-area-size``) and ``tests/sizing.test``
        (``spread-rising``, ``spread-falling``). Each was run on a copy with its mutation planted and
        failed there.
+   * - R46
+     - high
+     - The hand-over (R1 falling with R2 high) switches both grants, and its whole supply energy is
+       written in G1's fall group (19.19 fJ at 20 ps and 1 fF, typ, in ``views/lib`` as written at
+       8535b51) and again in G2's rise group (17.75 fJ). A power tool adds both. No check compares either.
+     - The event's energy is written once, split between the groups or in one group that names the
+       other output with ``equal_or_opposite_output``, and the sum is compared with a second
+       simulation of a hand-over.
+     - Open. The Liberty still writes the energy twice.
+   * - R47
+     - medium
+     - The bench figures ``droop_share``, ``exclusive_share``, ``filter_share`` and ``balance_fs`` have
+       no second reading, so a factor of 2 in ``droop_share`` would still pass, and the keeper fault
+       would still be caught. Only tau has a hand check (``make check-tau``).
+     - Each bench figure is compared once with a second reading: its own measure in a second
+       simulation, or a hand figure such as leakage over node capacitance for droop.
+     - Open.
+   * - R48
+     - high
+     - The kit's cell netlists leave PSP's ``pre_layout`` flag at 1, while ``signoff extract`` writes 0.
+       In the plan's probe of the kit ring the flag alone moved the cycle by 26 % (1055 against
+       1422 ps at typ), so a comparison of an
+       extracted cell with kit cells from their netlists measures mostly the flag.
+     - Both sides of every comparison are extracted, and no kit cell is simulated from its netlist.
+     - Open. The benches that simulate kit cells today have not been listed yet, and the kit_equiv
+       benches are not built.
 
 Cases from the second review
 ----------------------------

@@ -302,8 +302,7 @@ test liberty-area {the area comes from the committed LEF} -body {
     liberty::area [file join $root views lef C2.lef]
 } -result 32.6592
 test liberty-area-size {a LEF without SIZE fails} -body {
-    set path [file join $root build tests char no_size.lef]
-    file mkdir [file dirname $path]
+    set path [file join $scratch no_size.lef]
     set channel [open $path w]
     puts $channel "MACRO C2\n  CLASS BLOCK ;\n  ORIGIN 0 0 ;\nEND C2"
     close $channel

@@ -300,16 +300,6 @@ test deck-points {the energy deck runs at the supply and the point the checks re
     set point [char_check::deck_point [file join $benches c2_energy.sp]]
     lmap key {vdd slew load} {format %.4g [dict get $point $key]}
 } {1.2 0.02 0.001}
-foreach key {vdd slew load} {
-    test deck-no-$key "a deck that sets no $key fails" -body {
-        set path [file join $scratch no_$key.sp]
-        set text [ngspice::slurp [file join $benches c2_energy.sp] deck]
-        set channel [open $path w]
-        puts -nonewline $channel [regsub -line "^(\\.param .*)\\m$key=\\S+\\s*" $text {\1}]
-        close $channel
-        char_check::deck_point $path
-    } -returnCodes error -match glob -result "*no_$key.sp sets no $key"
-}
 test deck-probes {the energy deck probes the bridges and output inverter of the netlist} {
     char_check::check_probes [file join $benches c2_energy.sp] $c2
 } {}
@@ -340,6 +330,11 @@ proc edited_deck {name edits} {
     puts -nonewline $channel [string map $edits $text]
     close $channel
     return $path
+}
+foreach {key setting} {vdd "vdd=1.2 " slew "slew=20p " load " load=1f"} {
+    test deck-no-$key "a deck that sets no $key fails" -body {
+        char_check::deck_point [edited_deck no_$key.sp [list $setting ""]]
+    } -returnCodes error -match glob -result "*no_$key.sp sets no $key"
 }
 test deck-probes-model {a deck that probes pK under the NMOS model name fails} -body {
     set path [edited_deck model.sp {"@n.x1.x2.nsg13_lv_pmos" "@n.x1.x2.nsg13_lv_nmos"}]
