@@ -2,12 +2,15 @@ TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 
 # Slices first, then the arrays built from them
-SLICES = C2 C2A MUTEX2
-ARRAYS = ARRAY_C2 ARRAY_C2A ARRAY_MUTEX2
+SLICES = C2 C2A MUTEX2 STG
+ARRAYS = ARRAY_C2 ARRAY_C2A ARRAY_MUTEX2 ARRAY_STG
 CELLS  = $(SLICES) $(ARRAYS)
 
 # Characterised cells and the corners of signoff/ihp_async.limits.toml
 CHAR_CELLS = C2 C2A MUTEX2
+
+# Cells whose Verilog view is still their functional model alone
+MODEL_CELLS = STG
 CORNERS    = typ_1p20V_25C slow_1p08V_125C
 TYPICAL    = build/lib/ihp_async_typ_1p20V_25C.lib
 LIBS       = $(foreach corner,$(CORNERS),views/lib/ihp_async_$(corner).lib)
@@ -24,6 +27,11 @@ all: views char signoff
 
 views:
 	@for cell in $(CELLS); do $(MAKE) --no-print-directory cell CELL=$$cell || exit 1; done
+	@mkdir -p build/verilog
+	@for cell in $(MODEL_CELLS); do \
+		sed '1s|$$|, copied from cells/'$$cell'/model.v by make views|' cells/$$cell/model.v > build/verilog/$$cell.v || exit 1; \
+	done
+	@cat cells/STG/model.v cells/ARRAY_STG/model.v > build/verilog/ARRAY_STG.v
 
 cell:
 	@test -n "$(CELL)" || { echo "make cell: give CELL=NAME" >&2; exit 1; }
@@ -82,7 +90,7 @@ check-datasheets:
 publish:
 	cp $(foreach cell,$(SLICES),build/lef/$(cell).lef) views/lef/
 	cp $(foreach corner,$(CORNERS),build/lib/ihp_async_$(corner).lib) views/lib/
-	cp $(foreach cell,$(CHAR_CELLS),build/verilog/$(cell).v) views/verilog/
+	cp $(foreach cell,$(CHAR_CELLS) $(MODEL_CELLS),build/verilog/$(cell).v) views/verilog/
 
 lock:
 	$(SIGNOFF) lock

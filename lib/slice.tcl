@@ -12,6 +12,7 @@ namespace eval slice {
     variable abstract 1
     variable ports {}
     variable devices {}
+    variable composed 0
 }
 
 # Open a new slice
@@ -35,6 +36,7 @@ proc slice::open_cell {name width height abstract} {
     set slice::abstract $abstract
     set slice::ports {}
     set slice::devices {}
+    set slice::composed 0
     file mkdir [file join $root build mag]
     cd [file join $root build mag]
     file delete $name.mag
@@ -60,14 +62,18 @@ proc slice::drop_startup_cell {} {
     }
 }
 
-# Place a slice by its lower-left corner
-proc slice::place {name x y} {
+# Place a slice by its lower-left corner, or upside down (v) by its upper-left corner
+proc slice::place {name x y {orientation 0}} {
     variable root
     if {![file exists [file join $root build mag $name.mag]]} {
         error "slice $name is not built; run make cell CELL=$name first"
     }
+    if {$orientation ni {0 v}} {
+        error "slice $name: orientation $orientation is neither 0 nor v"
+    }
+    set slice::composed 1
     box values 0 0 0 0
-    getcell $name child 0 0 parent $x $y
+    getcell $name $orientation child 0 0 parent $x $y
 }
 
 # Vertical Metal2 power strap with a Via1 on each rail it joins
@@ -186,35 +192,38 @@ proc slice::gate_pad {x y} {
     rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
 }
 
-# Rails, ties and wells of both rows; Magic derives pSD from the tie and PMOS diffusion
-proc slice::frame {} {
+# Rails, ties and wells of both rows from x1 to x2, by default the whole slice; Magic derives pSD
+# from the tie and PMOS diffusion
+proc slice::frame {{x1 0} {x2 ""}} {
     variable width
-    set w $width
+    if {$x2 eq ""} {
+        set x2 $width
+    }
     set h $template::height
     set vt $template::vss_top
     set dy [expr {$template::vdd_width / 2.0}]
 
     # Supply rails
-    rect metal1 0 0 $w $vt
-    rect metal1 0 [expr {$h - $vt}] $w $h
-    rect metal1 0 [expr {$template::vdd_y - $dy}] $w [expr {$template::vdd_y + $dy}]
+    rect metal1 $x1 0 $x2 $vt
+    rect metal1 $x1 [expr {$h - $vt}] $x2 $h
+    rect metal1 $x1 [expr {$template::vdd_y - $dy}] $x2 [expr {$template::vdd_y + $dy}]
 
     # Substrate ties under both VSS rails
     foreach {bottom top} [list $template::ptap_bottom $template::ptap_top \
             [template::upper $template::ptap_top] [template::upper $template::ptap_bottom]] {
-        set x1 $template::ptap_inset
-        set x2 [expr {$w - $template::ptap_inset}]
-        rect psd $x1 $bottom $x2 $top
-        rect psc [expr {$x1 + 0.07}] [expr {$bottom + 0.07}] [expr {$x2 - 0.07}] [expr {$top - 0.07}]
+        set t1 [expr {$x1 + $template::ptap_inset}]
+        set t2 [expr {$x2 - $template::ptap_inset}]
+        rect psd $t1 $bottom $t2 $top
+        rect psc [expr {$t1 + 0.07}] [expr {$bottom + 0.07}] [expr {$t2 - 0.07}] [expr {$top - 0.07}]
     }
 
     # NWell band and its tie under VDD
-    rect nwell 0 $template::nwell_bottom $w $template::nwell_top
-    set x1 $template::ntap_inset
-    set x2 [expr {$w - $template::ntap_inset}]
-    rect nsd $x1 $template::ntap_bottom $x2 $template::ntap_top
-    rect nsc [expr {$x1 + 0.07}] [expr {$template::ntap_bottom + 0.07}] \
-        [expr {$x2 - 0.07}] [expr {$template::ntap_top - 0.07}]
+    rect nwell $x1 $template::nwell_bottom $x2 $template::nwell_top
+    set t1 [expr {$x1 + $template::ntap_inset}]
+    set t2 [expr {$x2 - $template::ntap_inset}]
+    rect nsd $t1 $template::ntap_bottom $t2 $template::ntap_top
+    rect nsc [expr {$t1 + 0.07}] [expr {$template::ntap_bottom + 0.07}] \
+        [expr {$t2 - 0.07}] [expr {$template::ntap_top - 0.07}]
 }
 
 # Label a port on metal in the top cell
@@ -292,10 +301,16 @@ proc slice::finish {} {
     select top cell
     property FIXED_BBOX "0 0 $width $height"
 
-    # Save only the top cell of an array: writing its slices and device cells again drops their
-    # magscale line, and the next array then reads every device at half size
-    if {$abstract} {
+    # Save only the cells drawn here: writing the placed slices and their device cells again drops
+    # their magscale line, and the next array then reads every device at half size
+    if {$abstract && !$slice::composed} {
         writeall force
+    } elseif {$abstract} {
+        set own {}
+        dict for {model widths} $slice::devices {
+            lappend own {*}[dict values $widths]
+        }
+        writeall force $cell {*}$own
     } else {
         save $cell
     }

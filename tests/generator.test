@@ -96,6 +96,30 @@ test array-keeps-slices {an array run leaves its slices and their device cells a
     set after [lmap name $names {mag_text $project $name}]
     list [expr {$before eq $after}] [llength [lsearch -all -not -glob $after "*magscale 1 2*"]]
 } {1 0}
+test composed-keeps-slices {STG saves itself and its own device cells, and leaves its cores as they were saved} {
+    set project [scratch_project composed_keeps {C2 C2A STG}]
+    foreach cell {C2 C2A} {
+        lassign [draw $project $cell] status output
+        if {$status} {
+            error "$cell did not draw: $output"
+        }
+    }
+    set names [lmap path [glob -directory [file join $project build mag] *.mag] {file rootname [file tail $path]}]
+    set before [lmap name $names {mag_text $project $name}]
+    lassign [draw $project STG] status output
+    if {$status} {
+        error "STG did not draw: $output"
+    }
+    set after [lmap name $names {mag_text $project $name}]
+    set own [lmap path [glob -directory [file join $project build mag] STG*.mag] {file rootname [file tail $path]}]
+    list [expr {$before eq $after}] [llength [lsearch -all -not -glob $after "*magscale 1 2*"]] \
+        [expr {"STG" in $own}] [expr {[llength $own] > 1}]
+} {1 0 1 1}
+test composed-unbuilt-core {STG drawn before its cores stops the run and names the missing slice} {
+    set project [scratch_project composed_unbuilt {C2 C2A STG}]
+    lassign [draw $project STG] status output
+    list $status [string match "*slice C2 is not built*" $output]
+} {1 1}
 
 puts "generator.test: MUTEX2 widths"
 
