@@ -21,7 +21,7 @@ BENCH_RUN  ?= make signoff at commit $(shell git rev-parse --short HEAD)
 # Runs of the MUTEX2 bench in the last sign-off run, read by its datasheet and tau check
 MUTEX2_BENCH = build/signoff/ihp_async/spec/mutex2
 
-.PHONY: all views cell klvs char check-char check-tau signoff test unit lock publish datasheets check-datasheets clean
+.PHONY: all views cell klvs char check-char check-tau signoff test unit lock publish datasheets check-datasheets stg-study clean
 
 all: views char signoff
 
@@ -63,6 +63,10 @@ check-tau:
 
 signoff:
 	$(SIGNOFF) run signoff/ihp_async.toml
+
+# Compare the semi-decoupled and fully decoupled STG on their schematics in the two-stage bench
+stg-study:
+	$(TCLSH) benches/stg_study.tcl
 
 # Draw the layout pictures and write the datasheets from the committed Liberty files
 datasheets:

@@ -355,37 +355,9 @@ proc mutex2::print_rows {rows} {
 
 # Read the run setup that signoff gives the command
 proc mutex2::setup {} {
-    global env
     variable cell
     variable ports
-    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set, so there is no corner to run"
-        }
-    }
-    set vdd $env(SIGNOFF_VDD)
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "SIGNOFF_VDD \"$vdd\" is not a supply"
-    }
-    set header [file normalize $env(SIGNOFF_HEADER)]
-    if {![file isfile $header]} {
-        error "no header at $header"
-    }
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
-    set order [ngspice::ports $netlist $cell]
-    foreach port $ports {
-        if {$port ni $order} {
-            error "$cell in $netlist has no port $port"
-        }
-    }
-    if {[auto_execok ngspice] eq ""} {
-        error "no ngspice on the PATH"
-    }
-    ngspice::spiceinit
-    set directory [file normalize $env(SIGNOFF_DIR)]
-    file mkdir $directory
-    return [dict create corner $env(SIGNOFF_CORNER) vdd $vdd header $header netlist $netlist \
-        order $order directory $directory]
+    return [ngspice::command_setup $cell $ports {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}]
 }
 
 proc mutex2::main {} {

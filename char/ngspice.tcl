@@ -264,3 +264,40 @@ proc ngspice::parse {text expected {optional {}}} {
     }
     return $found
 }
+
+# Read the corner, files and folder that signoff gives a command bench, refusing any that is missing
+proc ngspice::command_setup {cell ports names} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set, so there is no corner to run"
+        }
+    }
+    set vdd $env(SIGNOFF_VDD)
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "SIGNOFF_VDD \"$vdd\" is not a supply"
+    }
+    set header [file normalize $env(SIGNOFF_HEADER)]
+    if {![file isfile $header]} {
+        error "no header at $header"
+    }
+    set netlist [file normalize $env(SIGNOFF_NETLIST)]
+    set order [ports $netlist $cell]
+    foreach port $ports {
+        if {$port ni $order} {
+            error "$cell in $netlist has no port $port"
+        }
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "no ngspice on the PATH"
+    }
+    spiceinit
+    set directory [file normalize $env(SIGNOFF_DIR)]
+    file mkdir $directory
+    set setup [dict create corner $env(SIGNOFF_CORNER) vdd $vdd header $header netlist $netlist \
+        order $order directory $directory]
+    if {"SIGNOFF_TEMP" in $names} {
+        dict set setup temp $env(SIGNOFF_TEMP)
+    }
+    return $setup
+}

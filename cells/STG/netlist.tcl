@@ -28,6 +28,13 @@ netlist::subckt STG {RIN AOUT ENR RESET_B AIN ROUT EN VDD VSS} {
     #   emptied, AOUT high 110 with A high     latch.QN high, ack.QN high
     #
     # The three cores are the C2 and C2A slices as drawn, so their keepers follow the same rule.
+    #
+    # Semi-decoupled rather than fully decoupled: make stg-study (benches/stg_study.tcl) runs both on
+    # their schematics in the two-stage bench, and both take exactly two words, but the fully decoupled
+    # controller needs two NOR gates on the bubble path, so its cycle is 1096.8 ps against 940.1 ps at
+    # typ and 1752.9 ps against 1505.9 ps at slow (RIN to AIN 435.3 against 310.5 ps at typ), as the
+    # plan's ring probe found (10 to 14 %). In return a full stage reopens its latches only after RIN
+    # has fallen, so a sender that holds RIN high keeps them closed that long.
 
     # Input core A = C(RIN, not ENR), latch core EN = C(A, not AOUT), acknowledge core AIN = A and ENR
     inst in C2 RIN ENRB RESET_B A VDD VSS

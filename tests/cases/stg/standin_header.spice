@@ -1,0 +1,2 @@
+* Stand-in header for tests/stg_bench.test, the supply alone
+.param vdd=1.2

@@ -12,9 +12,11 @@ the schematic by `lib/netlist.tcl` and the layout in Magic around the kit's own 
 | C2 | 2-input C-element with active-low reset: Q follows A and B when they agree and holds otherwise; RESET_B low forces Q low | 4.32 x 7.56 um | schematic, layout, LEF, Liberty, Verilog with delays |
 | C2A | asymmetric C-element: Q rises when A and P are both high and falls when A falls, whatever P is | 3.36 x 7.56 um | schematic, layout, LEF, Liberty, Verilog with delays |
 | MUTEX2 | mutual exclusion: G1 follows R1 and G2 follows R2, but while both requests are high only the first grant is high, and a grant stays low while the latch is metastable | 3.84 x 7.56 um | schematic, layout, LEF, Liberty, Verilog with delays |
+| STG | four-phase latch controller for one bundled-data stage: takes a word on RIN and AIN, closes the stage's latches with EN, offers the word on ROUT and AOUT, and reopens the latches once the next stage has taken it; RESET_B low leaves it empty | 15.84 x 7.56 um | schematic, layout, LEF, Verilog model |
 | ARRAY_C2 | four C2 slices, two side by side and two stacked, for abutment checks | 8.64 x 15.12 um | schematic, layout, Verilog |
 | ARRAY_C2A | C2A between two C2 slices, stacked on a C2 and under another, in a frame of C2 slices | 12.00 x 22.68 um | schematic, layout, Verilog |
 | ARRAY_MUTEX2 | MUTEX2 between two C2 slices in two rows, so it abuts C2 on both sides and is stacked on itself | 12.48 x 15.12 um | schematic, layout, Verilog |
+| ARRAY_STG | two STG slices stacked, so ROUT of the lower meets RIN of the upper and AIN of the upper drives AOUT of the lower | 15.84 x 15.12 um | schematic, layout, Verilog |
 
 Both cells hold their state on a storage node QN behind an output inverter, with a keeper that the
 inputs switch off, so no input edge has to overpower it. C2 is a symmetric C-element: each side has
