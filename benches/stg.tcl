@@ -29,7 +29,7 @@ namespace eval stg {
     variable enable 16e-9
     variable drain_stop 40e-9
     variable drain_wait 10e-9
-    variable cycle_stop 28e-9
+    variable cycle_stop 40e-9
 
     # Largest time steps in seconds. The cycle run takes the finer step, because at 20 ps its cycle
     # came out 1.3 % longer than at 2 ps with reltol 1e-4, and at 5 ps 0.2 % longer, while the holds

@@ -68,3 +68,15 @@ below them (y = 0.20, 1.41 and 2.00 um) and in its upper pad row (y = 6.87 um).
 
 A strap in the power column is 0.20 um wide and centred on x = 0.24 um, so a slice keeps its own Metal2
 right of x = 0.55 um. ARRAY_C2 and ARRAY_C2A check this, because they carry such straps.
+
+Composed slices
+---------------
+
+STG places the C2 and C2A slices as its cores and draws only a strip of its own beside them. It frames
+that strip alone, because tap contacts painted again over a placed slice make Magic cut them out of
+step with the slice's own (ContBar errors in the kit's deck). The latch core is placed upside down,
+which the template allows, because both VSS rails, the NWell band and the taps are symmetric about
+y = 3.78 um. Wiring between the cores runs on Metal3 between the cores' own Metal3, on Metal4 where
+it must cross a core's Metal3 and clear of the C2 Metal4 strap over the VDD rail, and on Metal5 for
+AIN, which crosses the whole cell. A composed slice saves only its own cell and its own device cells,
+so the placed slices keep the files that their own runs wrote.

@@ -178,6 +178,13 @@ proc slice::via3 {x y} {
     rect via3 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
+# Drop a Via4 with its Metal4 and Metal5 landing, both grown to their least area
+proc slice::via4 {x y} {
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect metal5 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect via4 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
 # Drop a Via1 and a Via2 on top of it, from Metal1 to Metal3, with Metal2 grown to its least area
 proc slice::via_stack {x y} {
     via1 $x $y

@@ -4,6 +4,9 @@ source [file join [file dirname [file dirname [file dirname [file normalize [inf
 source [file join $slice::root cells STG pins.tcl]
 set stg_width $width
 set stg_pins $pins
+set stg_strip $strip
+source [file join $slice::root cells C2 pins.tcl]
+set c2_width $width
 
 set h $template::height
 slice::array_begin ARRAY_STG $stg_width [expr {2 * $h}]
@@ -13,10 +16,11 @@ foreach row {0 1} {
     slice::place STG 0 [expr {$row * $h}]
 }
 
-# VDD strap in the power column, VSS strap in that of the input core
+# VDD strap in the power column, VSS strap in that of the latch core, because the strip's ENRB runs
+# beside the input core's
 set x [expr {$template::power_column / 2.0}]
 slice::strap $x [list $template::vdd_y [expr {$h + $template::vdd_y}]]
-set x [expr {$strip + $template::power_column / 2.0}]
+set x [expr {$stg_strip + $c2_width + $template::power_column / 2.0}]
 set vss_y [expr {$template::vss_top / 2.0}]
 slice::strap $x [list $vss_y $h [expr {2 * $h - $vss_y}]]
 

@@ -35,9 +35,11 @@ set latch_x [expr {$in_x + $c2_width}]
 set ack_x [expr {$latch_x + $c2_width}]
 set right_x [expr {$ack_x + $c2a_width}]
 
-# Frame the two strips only, because tap contacts drawn again over a core misalign its cuts
+# Frame the strip only, because tap contacts drawn again over a core misalign its cuts
 slice::frame 0 $strip
-slice::frame $right_x $width
+if {abs($right_x - $width) > 1e-6} {
+    error "the strip and the three cores are [format %.2f $right_x] um wide, not $width um"
+}
 slice::place C2 $in_x 0
 slice::place C2 $latch_x $h v
 slice::place C2A $ack_x 0
@@ -55,12 +57,6 @@ set latch_q [core_x $latch_x $c2_width $c2_pins Q]
 set ack_a [core_x $ack_x $c2a_width $c2a_pins A]
 set ack_p [core_x $ack_x $c2a_width $c2a_pins P]
 set ack_q [core_x $ack_x $c2a_width $c2a_pins Q]
-foreach name {RIN AIN RESET_B} {
-    set track_[string tolower $name] [template::track_x [slice::pin_track $pins $name] $width]
-}
-if {abs($track_rin - $in_a) > 1e-6 || abs($track_reset_b - [core_x $in_x $c2_width $c2_pins RESET_B]) > 1e-6} {
-    error "RIN and RESET_B must lie on the input core's A and RESET_B tracks"
-}
 
 # Draw an inverter: gate at x, source contact on the given side, drain on the other; return the drain x
 proc inverter {pmos nmos x row source_side} {
@@ -90,44 +86,98 @@ proc inverter {pmos nmos x row source_side} {
     return [list $drain [expr {min($p_drain, $n_drain)}] [expr {max($p_drain, $n_drain)}]]
 }
 
-# Strip inverters: ENR to ENRB in the lower row, ENRB to ROUT in the upper row
-set gate 1.20
-lassign [inverter pENRB nENRB $gate lower left] enrb_x enrb_low enrb_high
-lassign [inverter pROUT nROUT $gate upper right] rout_x rout_low rout_high
+# Drop a Via2 whose Metal3 landing runs along y, to keep a Metal3 space from a landing beside it
+proc via2_upright {x y} {
+    slice::rect metal2 [expr {$x - 0.10}] [expr {$y - 0.15}] [expr {$x + 0.10}] [expr {$y + 0.15}]
+    slice::rect metal3 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+    slice::rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
 
-# ENR from its link track down to the lower gate pad
-set enr_x 0.66
-set enr_pad 2.02
-slice::gate_pad $gate $enr_pad
-slice::via1 $enr_x $enr_pad
-slice::rect metal1 $enr_x [expr {$enr_pad - 0.08}] $gate [expr {$enr_pad + 0.08}]
+# Drop a stack from Metal2 to Metal4, or to Metal5
+proc stack {x y {top 4}} {
+    slice::via2 $x $y
+    slice::via3 $x $y
+    if {$top == 5} {
+        slice::via4 $x $y
+    }
+}
+
+# Strip inverters: AOUT to AOUTB in the upper row of the first column, ENR to ENRB in the lower row
+# and ENRB to ROUT in the upper row of the second
+set aout_gate 2.62
+set enr_gate 3.64
+lassign [inverter pAOUTB nAOUTB $aout_gate upper right] aoutb_x aoutb_low aoutb_high
+lassign [inverter pENRB nENRB $enr_gate lower left] enrb_x enrb_low enrb_high
+lassign [inverter pROUT nROUT $enr_gate upper right] rout_x rout_low rout_high
+foreach name {RIN AIN RESET_B} {
+    set track_[string tolower $name] [template::track_x [slice::pin_track $pins $name] $width]
+}
+set gap_pad 5.60
+set low_pad 2.02
+
+# RESET_B through the strip, and over the top to the input core's reset strip
+set reset_top 6.865
+slice::rect metal2 [expr {$track_reset_b - 0.10}] 0 [expr {$track_reset_b + 0.10}] $h
+slice::via2 $track_reset_b $reset_top
+slice::rect metal3 [expr {$track_reset_b - 0.15}] [expr {$reset_top - 0.105}] [expr {$in_x + 1.92}] [expr {$reset_top + 0.105}]
+
+# RIN up its track, along the lower row and down to the input core's B
+set rin_y 2.05
+set core_y 0.70
+slice::rect metal2 [expr {$track_rin - 0.10}] 0 [expr {$track_rin + 0.10}] [expr {$rin_y + 0.15}]
+slice::via2 $track_rin $rin_y
+slice::rect metal3 [expr {$track_rin - 0.15}] [expr {$rin_y - 0.105}] [expr {$in_b + 0.15}] [expr {$rin_y + 0.105}]
+slice::via3 $in_b $rin_y
+slice::rect metal4 [expr {$in_b - 0.10}] $core_y [expr {$in_b + 0.10}] $rin_y
+stack $in_b $core_y
+
+# ENR from its link track to the lower gate pad
+set enr_x $aout_gate
+slice::gate_pad $enr_gate $low_pad
+slice::via1 $enr_x $low_pad
+slice::rect metal1 $enr_x [expr {$low_pad - 0.08}] $enr_gate [expr {$low_pad + 0.08}]
 slice::via2 $enr_x $template::link_enr
-slice::rect metal2 [expr {$enr_x - 0.10}] [expr {$enr_pad - 0.15}] [expr {$enr_x + 0.10}] [expr {$template::link_enr + 0.15}]
+slice::rect metal2 [expr {$enr_x - 0.10}] [expr {$low_pad - 0.15}] [expr {$enr_x + 0.10}] [expr {$template::link_enr + 0.15}]
 
-# ENRB up to the upper gate pad, and along the bottom to the input core's B
-set rout_pad 5.60
-set bottom_y 0.62
-slice::gate_pad $gate $rout_pad
-slice::via1 $enrb_x $rout_pad
-slice::rect metal1 $gate [expr {$rout_pad - 0.08}] $enrb_x [expr {$rout_pad + 0.08}]
-slice::rect metal2 [expr {$enrb_x - 0.10}] [expr {$bottom_y - 0.15}] [expr {$enrb_x + 0.10}] [expr {$rout_pad + 0.15}]
-slice::via2 $enrb_x $bottom_y
-slice::via2 $in_b $bottom_y
-slice::rect metal3 [expr {$enrb_x - 0.15}] [expr {$bottom_y - 0.105}] [expr {$in_b + 0.15}] [expr {$bottom_y + 0.105}]
+# ENRB up to the upper gate pad, and over the VSS rail to the input core's A
+set enrb_y 0.20
+slice::gate_pad $enr_gate $gap_pad
+slice::via1 $enrb_x $gap_pad
+slice::rect metal1 $enr_gate [expr {$gap_pad - 0.08}] $enrb_x [expr {$gap_pad + 0.08}]
+slice::rect metal2 [expr {$enrb_x - 0.10}] [expr {$enrb_y - 0.15}] [expr {$enrb_x + 0.10}] [expr {$gap_pad + 0.15}]
+slice::via2 $enrb_x $enrb_y
+slice::via2 $in_a $enrb_y
+slice::rect metal3 [expr {$enrb_x - 0.15}] [expr {$enrb_y - 0.105}] [expr {$in_a + 0.15}] [expr {$enrb_y + 0.105}]
 
-# ROUT over the top edge to its pin above the input core's A
+# ROUT up to the top edge on the RIN track
 set top_y 7.30
 slice::rect metal2 [expr {$rout_x - 0.10}] [expr {$rout_low - 0.15}] [expr {$rout_x + 0.10}] [expr {$top_y + 0.15}]
 slice::via2 $rout_x $top_y
 slice::via2 $track_rin $top_y
-slice::rect metal3 [expr {$rout_x - 0.15}] [expr {$top_y - 0.105}] [expr {$track_rin + 0.15}] [expr {$top_y + 0.105}]
+slice::rect metal3 [expr {$track_rin - 0.15}] [expr {$top_y - 0.105}] [expr {$rout_x + 0.15}] [expr {$top_y + 0.105}]
 slice::rect metal2 [expr {$track_rin - 0.13}] [expr {$top_y - 0.35}] [expr {$track_rin + 0.13}] $h
+
+# AOUT down its track to the first column's gate pad
+slice::rect metal2 [expr {$track_ain - 0.10}] [expr {$gap_pad - 0.15}] [expr {$track_ain + 0.10}] $h
+slice::gate_pad $aout_gate $gap_pad
+slice::via1 $track_ain $gap_pad
+slice::rect metal1 $track_ain [expr {$gap_pad - 0.08}] $aout_gate [expr {$gap_pad + 0.08}]
+
+# AOUTB along the upper row and up to the latch core's B
+set aoutb_y 5.55
+set latch_in_y 6.87
+slice::rect metal2 [expr {$aoutb_x - 0.10}] [expr {$aoutb_low - 0.15}] [expr {$aoutb_x + 0.10}] [expr {$aoutb_high + 0.15}]
+slice::via2 $aoutb_x $aoutb_y
+slice::rect metal3 [expr {$aoutb_x - 0.15}] [expr {$aoutb_y - 0.105}] [expr {$latch_b + 0.15}] [expr {$aoutb_y + 0.105}]
+slice::via3 $latch_b $aoutb_y
+slice::rect metal4 [expr {$latch_b - 0.10}] $aoutb_y [expr {$latch_b + 0.10}] $latch_in_y
+stack $latch_b $latch_in_y
 
 # A from the input core's Q: across the top to the latch core, and along the upper row to the acknowledge core
 slice::via2 $in_q $top_y
-slice::via2 $latch_a $top_y
-slice::rect metal3 [expr {$in_q - 0.15}] [expr {$top_y - 0.105}] [expr {$latch_a + 0.15}] [expr {$top_y + 0.105}]
-set a_y 5.00
+via2_upright $latch_a $top_y
+slice::rect metal3 [expr {$in_q - 0.15}] [expr {$top_y - 0.105}] [expr {$latch_a + 0.105}] [expr {$top_y + 0.105}]
+set a_y 4.90
 slice::via2 $in_q $a_y
 slice::via2 $ack_a $a_y
 slice::rect metal3 [expr {$in_q - 0.15}] [expr {$a_y - 0.105}] [expr {$ack_a + 0.15}] [expr {$a_y + 0.105}]
@@ -147,25 +197,13 @@ slice::rect metal3 [expr {$latch_q - 0.15}] [expr {$template::link_en - 0.105}] 
 slice::via2 $ack_p $template::link_enr
 slice::rect metal3 [expr {$enr_x - 0.15}] [expr {$template::link_enr - 0.105}] $width [expr {$template::link_enr + 0.105}]
 
-# AIN from the acknowledge core's Q straight down, then along the bottom to its track
-set ain_jog 0.30
-slice::rect metal2 [expr {$ack_q - 0.10}] $ain_jog [expr {$ack_q + 0.10}] 5.565
-slice::rect metal2 [expr {$ack_q - 0.10}] $ain_jog [expr {$track_ain + 0.10}] [expr {$ain_jog + 0.20}]
-slice::rect metal2 [expr {$track_ain - 0.10}] 0 [expr {$track_ain + 0.10}] [expr {$ain_jog + 0.20}]
-
-# AOUT from the top edge to the inverter at the right, AOUTB back to the latch core's B
-set aout_gate 15.12
-set aout_pad 5.60
-lassign [inverter pAOUTB nAOUTB $aout_gate upper right] aoutb_x aoutb_low aoutb_high
-slice::gate_pad $aout_gate $aout_pad
-slice::via1 $track_ain $aout_pad
-slice::rect metal1 $track_ain [expr {$aout_pad - 0.08}] $aout_gate [expr {$aout_pad + 0.08}]
-slice::rect metal2 [expr {$track_ain - 0.10}] [expr {$aout_pad - 0.15}] [expr {$track_ain + 0.10}] $h
-set aoutb_y 6.85
-slice::rect metal2 [expr {$aoutb_x - 0.10}] [expr {$aoutb_low - 0.15}] [expr {$aoutb_x + 0.10}] [expr {$aoutb_y + 0.15}]
-slice::via2 $aoutb_x $aoutb_y
-slice::via2 $latch_b $aoutb_y
-slice::rect metal3 [expr {$latch_b - 0.15}] [expr {$aoutb_y - 0.105}] [expr {$aoutb_x + 0.15}] [expr {$aoutb_y + 0.105}]
+# AIN from the acknowledge core's Q down, over the cores on Metal5 and down its track
+set ain_y 1.00
+slice::rect metal2 [expr {$ack_q - 0.10}] [expr {$ain_y - 0.15}] [expr {$ack_q + 0.10}] 5.565
+stack $ack_q $ain_y 5
+stack $track_ain $ain_y 5
+slice::rect metal5 [expr {$track_ain - 0.15}] [expr {$ain_y - 0.10}] [expr {$ack_q + 0.15}] [expr {$ain_y + 0.10}]
+slice::rect metal2 [expr {$track_ain - 0.10}] 0 [expr {$track_ain + 0.10}] [expr {$ain_y + 0.15}]
 
 # Ports, with Metal2 under the pins that sit on a core's own metal
 foreach {name track edge direction} $pins {

@@ -37,7 +37,7 @@ netlist::subckt STG {RIN AOUT ENR RESET_B AIN ROUT EN VDD VSS} {
     # has fallen, so a sender that holds RIN high keeps them closed that long.
 
     # Input core A = C(RIN, not ENR), latch core EN = C(A, not AOUT), acknowledge core AIN = A and ENR
-    inst in C2 RIN ENRB RESET_B A VDD VSS
+    inst in C2 ENRB RIN RESET_B A VDD VSS
     inst latch C2 A AOUTB RESET_B EN VDD VSS
     inst ack C2A A ENR AIN VDD VSS
 

@@ -2,17 +2,16 @@
 
 set width 15.84
 
-# Inverter strip left of the three cores
-set strip 1.92
+# Pin and inverter strip left of the three cores
+set strip 3.84
 
-set pins {
-    RIN     6  bottom input
-    AIN     30 bottom output
-    RESET_B 8  bottom input
-    RESET_B 8  top    input
-    ROUT    6  top    output
-    AOUT    30 top    input
-}
+set pins [list \
+    RIN     $template::track_req   bottom input \
+    AIN     $template::track_ack   bottom output \
+    RESET_B $template::track_reset bottom input \
+    RESET_B $template::track_reset top    input \
+    ROUT    $template::track_req   top    output \
+    AOUT    $template::track_ack   top    input]
 
 # Metal3 link tracks at the right edge: name, y of the centre line, direction
 set links [list EN $template::link_en output ENR $template::link_enr input]

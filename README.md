@@ -47,10 +47,49 @@ the latch has resolved. The logic check runs own vectors that change one request
 judges every step, including each request raised while the other grant is held, which must wait. Which
 request wins a tie is judged by the bench `benches/mutex2.tcl`.
 
+STG controls one bundled-data stage. It is the semi-decoupled four-phase latch controller of Furber
+and Day, built from three cores drawn as the C2 and C2A slices: the input core A = C(RIN, not ENR),
+the latch core EN = C(A, not AOUT), turned upside down so that its inputs meet A and AOUT near the top
+edge, and the acknowledge core, a C2A with A as its common input and ENR as its plus-only input. EN
+high closes the stage's latches. EN leaves on Metal3 at the right edge, crosses the DATALAT row that
+abuts there and comes back as ENR, so AIN rises only after the enable has reached the last latch, and
+the sender may change D once AIN is high. ROUT is ENR buffered. A full stage frees its input channel
+at once (AIN falls with RIN), so every stage holds a word. An inverter strip at the left edge inverts
+ENR and AOUT and drives ROUT. A standalone STG needs ENR tied to EN through the load of its latch row.
+
+| step | event | then |
+|---|---|---|
+| 1 | RIN rises | A rises, because ENR is low |
+| 2 | A rises | EN rises while AOUT is low, and the latches close |
+| 3 | ENR rises | AIN and ROUT rise |
+| 4 | RIN falls | A and AIN fall; the stage stays full |
+| 5 | AOUT rises | EN falls once A is low, and the latches open |
+| 6 | ENR falls | ROUT falls, and a waiting RIN raises A again |
+| 7 | AOUT falls | EN rises again for a waiting word |
+
+| pin | track | edge | direction |
+|---|---|---|---|
+| RIN | 6 (x = 2.88 um) | bottom | input |
+| AIN | 30 (x = 14.40 um) | bottom | output |
+| ROUT | 6 (x = 2.88 um) | top | output |
+| AOUT | 30 (x = 14.40 um) | top | input |
+| RESET_B | 8 (x = 3.84 um) | bottom and top | input |
+| EN | Metal3, y = 2.52 um | right | output |
+| ENR | Metal3, y = 3.00 um | right | input |
+
+RESET_B low clears the input and latch cores, so the stage is empty. The logic check runs own vectors
+in which ENR follows EN (fill, a second word that waits, hand-over, drain and reset of a full stage),
+and ARRAY_STG runs its own as two words go in, a third waits and both drain. The semi-decoupled
+controller was chosen over the fully decoupled one by `make stg-study`, which runs both schematics in
+the two-stage bench (`benches/stg_study.tcl`); the figures and the reason are in
+`cells/STG/netlist.tcl`. STG has no Liberty yet, so its Verilog view is its functional model, copied
+by `make views`.
+
 The two VSS rails of a slice are joined by the level above. In ARRAY_C2 a Metal2 strap in the power
 column of the left slices joins the VDD rails, and one in the right slices joins the VSS rails. In
 ARRAY_C2A the slices of column 0 and column 1 run through all three rows, so the VSS strap lies in the
-power column of column 0 and the VDD strap in that of column 1. The slice template and the reason for
+power column of column 0 and the VDD strap in that of column 1. ARRAY_STG has its VDD strap in the
+power column of STG and its VSS strap in that of the latch core (x = 8.40 um). The slice template and the reason for
 each of its values are in `doc/template.rst`.
 
 `signoff/pending` lists every part of the library that is not built or not met.
@@ -91,17 +130,38 @@ cell's folder before the run and passes a cell only when its summary reads PASS 
 exactly one result, which agrees.
 
 Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the project before it
-rebuilds the cell and runs the named check. The faults are listed in the locked
-`signoff/ihp_async.limits.toml`, so `signoff/ihp_async.toml` lists none. `c2a_inputs_swapped.patch`
+rebuilds the cell and runs the named check. The faults of C2, C2A and MUTEX2 are listed in the locked
+`signoff/ihp_async.limits.toml`, and those of STG, which the lock does not list yet, in
+`signoff/ihp_async.toml`. `c2a_inputs_swapped.patch`
 swaps A and P of C2A in its schematic and on its pin tracks, and `logic:C2A` must fail on it.
 `c2_keeper_removed.patch` removes the keeper bridges nK and pK of C2 from its schematic and layout, and
 the retention row `spec:c2_retention` must fail on it. `mutex2_filter_feedback_cut.patch` sources the
 G1 filter PMOS of MUTEX2 from VDD in place of FB2, in schematic and layout, and the row
-`spec:mutex2_filter` must fail.
+`spec:mutex2_filter` must fail. `stg_keeper_removed.patch` removes the keepers of the C2 and C2A slices
+that STG is built from, and `spec:stg_retention` must fail. `stg_ain_from_en.patch` puts the
+acknowledge core's P input on EN in place of ENR, in schematic and layout, and `spec:stg_hold` must
+fail. `lef_ack_pin_off_shape.patch` moves the AIN pin of the committed `views/lef/STG.lef` off its
+metal, and `lef` must fail.
 
 The benches `benches/c2_retention.sp` and `benches/c2a_retention.sp` hold each state in which the
 keeper alone keeps QN (the inputs disagreeing, both stored values) for 100 us at 125 C, and print the
 largest distance of QN from its rail as a share of the supply (`droop_share`).
+
+`benches/stg_retention.sp` walks five STG instances through the signal order to each state in which a
+core's storage node is kept rather than driven (idle empty, idle full, full with the next word waiting
+on RIN, AIN high with RIN still high, and emptied towards a waiting word with AOUT still high), holds
+them for 100 us at 125 C and prints the worst distance of a kept node from its rail (`droop_share`).
+
+`benches/stg.tcl` is a command bench on two extracted STG stages in series. Each stage carries one
+bit in a latch stand-in on its EN, EN drives a stand-in for the DATALAT row (four latch gates and
+the Metal3 wire there and back, 6.5 fF in two halves), and ENR is the far end of that row delayed by
+1 ns, several times any path inside STG. The sender changes D the moment AIN crosses half the
+supply. In a prompt environment (50 ps answers) and a slow one (2 ns), a fill run with AOUT held low
+counts the words taken before RIN gets no AIN (`capacity_words`), and a drain run sends two words and
+then lets the receiver answer, counting the words that arrive (`drained_words`) and those wrong or out
+of order (`wrong_words`). `hold_ps` is the least time from ENR to AIN at half the supply over every
+AIN rise. A third run with ENR straight from the row and both sides prompt gives the steady cycle of
+stage 1 (`cycle_ps`) and the RIN to AIN delay of its first word (`rin_to_ain_ps`).
 
 `benches/mutex2.tcl` is a command bench. At each corner it finds the request separation at which the
 winner of MUTEX2 changes, by a bisection of 32 steps between -50 ps and +50 ps whose ends must give
