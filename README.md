@@ -54,8 +54,9 @@ edge, and the acknowledge core, a C2A with A as its common input and ENR as its 
 high closes the stage's latches. EN leaves on Metal3 at the right edge, crosses the DATALAT row that
 abuts there and comes back as ENR, so AIN rises only after the enable has reached the last latch, and
 the sender may change D once AIN is high. ROUT is ENR buffered. A full stage frees its input channel
-at once (AIN falls with RIN), so every stage holds a word. An inverter strip at the left edge inverts
-ENR and AOUT and drives ROUT. A standalone STG needs ENR tied to EN through the load of its latch row.
+at once (AIN falls with RIN), so every stage holds a word. A strip at the left edge carries the channel
+pins on the template's request, acknowledge and reset tracks, inverts ENR and AOUT and drives ROUT.
+A standalone STG needs ENR tied to EN through the load of its latch row.
 
 | step | event | then |
 |---|---|---|
@@ -69,11 +70,11 @@ ENR and AOUT and drives ROUT. A standalone STG needs ENR tied to EN through the 
 
 | pin | track | edge | direction |
 |---|---|---|---|
-| RIN | 6 (x = 2.88 um) | bottom | input |
-| AIN | 30 (x = 14.40 um) | bottom | output |
-| ROUT | 6 (x = 2.88 um) | top | output |
-| AOUT | 30 (x = 14.40 um) | top | input |
-| RESET_B | 8 (x = 3.84 um) | bottom and top | input |
+| RIN | 2 (x = 0.96 um) | bottom | input |
+| AIN | 3 (x = 1.44 um) | bottom | output |
+| ROUT | 2 (x = 0.96 um) | top | output |
+| AOUT | 3 (x = 1.44 um) | top | input |
+| RESET_B | 4 (x = 1.92 um) | bottom and top | input |
 | EN | Metal3, y = 2.52 um | right | output |
 | ENR | Metal3, y = 3.00 um | right | input |
 
@@ -89,8 +90,8 @@ The two VSS rails of a slice are joined by the level above. In ARRAY_C2 a Metal2
 column of the left slices joins the VDD rails, and one in the right slices joins the VSS rails. In
 ARRAY_C2A the slices of column 0 and column 1 run through all three rows, so the VSS strap lies in the
 power column of column 0 and the VDD strap in that of column 1. ARRAY_STG has its VDD strap in the
-power column of STG and its VSS strap in that of the latch core (x = 8.40 um). The slice template and the reason for
-each of its values are in `doc/template.rst`.
+power column of STG and its VSS strap in that of the latch core (x = 8.40 um). The slice template and
+the reason for each of its values are in `doc/template.rst`.
 
 `signoff/pending` lists every part of the library that is not built or not met.
 
