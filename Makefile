@@ -8,12 +8,12 @@ CELLS  = $(SLICES) $(ARRAYS)
 
 # Characterised cells and the corners of signoff/ihp_async.limits.toml
 CHAR_CELLS = C2 C2A MUTEX2
-
-# Cells whose Verilog view is still their functional model alone
-MODEL_CELLS = STG
 CORNERS    = typ_1p20V_25C slow_1p08V_125C
 TYPICAL    = build/lib/ihp_async_typ_1p20V_25C.lib
 LIBS       = $(foreach corner,$(CORNERS),views/lib/ihp_async_$(corner).lib)
+
+# Cells whose Verilog view is still their functional model alone
+MODEL_CELLS = STG
 PYTHON_EXE ?= python3
 RUN        ?= make char at commit $(shell git rev-parse --short HEAD)
 BENCH_RUN  ?= make signoff at commit $(shell git rev-parse --short HEAD)

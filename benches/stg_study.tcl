@@ -9,8 +9,15 @@ namespace eval study {
     variable corners {typ_1p20V_25C tt 1.2 25 slow_1p08V_125C ss 1.08 125}
 }
 
-# Write the fully decoupled controller as STG, on the same cores and inverters
+# Write the fully decoupled controller as STG, on the same cores and with the inverters of the STG
+# now defined
 proc study::fully_decoupled {} {
+    set ::study::inverters {}
+    foreach device [netlist::devices STG] {
+        dict with device {
+            lappend ::study::inverters [list $name $model $drain $gate $source $bulk w=$w]
+        }
+    }
     netlist::subckt STG {RIN AOUT ENR RESET_B AIN ROUT EN VDD VSS} {
         # A request is taken once the latch is open and the last word's AIN has fallen, and the latch
         # core closes on a word that AIN has not yet acknowledged, so EN falls on AOUT alone
@@ -32,13 +39,10 @@ proc study::fully_decoupled {} {
         device nNEW1 sg13_lv_nmos NEW AB VSS VSS w=0.50
         device nNEW2 sg13_lv_nmos NEW AIN VSS VSS w=0.50
 
-        # ROUT and AOUTB as in STG
-        device pENRB sg13_lv_pmos ENRB ENR VDD VDD w=0.90
-        device nENRB sg13_lv_nmos ENRB ENR VSS VSS w=0.70
-        device pROUT sg13_lv_pmos ROUT ENRB VDD VDD w=0.90
-        device nROUT sg13_lv_nmos ROUT ENRB VSS VSS w=0.70
-        device pAOUTB sg13_lv_pmos AOUTB AOUT VDD VDD w=0.90
-        device nAOUTB sg13_lv_nmos AOUTB AOUT VSS VSS w=0.70
+        # ENRB, ROUT and AOUTB as in STG
+        foreach inverter $::study::inverters {
+            device {*}$inverter
+        }
     }
 }
 

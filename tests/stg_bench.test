@@ -272,8 +272,9 @@ test study-full-ports {the fully decoupled controller keeps the ports of STG and
     source [file join $root cells STG netlist.tcl]
     list [regexp -line {^\.subckt STG RIN AOUT ENR RESET_B AIN ROUT EN VDD VSS$} $text] \
         [regexp -line {^Xin RIN FREE RESET_B A VDD VSS C2$} $text] \
-        [regexp -line {^Xlatch NEW AOUTB RESET_B EN VDD VSS C2$} $text]
-} {1 1 1}
+        [regexp -line {^Xlatch NEW AOUTB RESET_B EN VDD VSS C2$} $text] \
+        [regexp -line {^XpAOUTB AOUTB AOUT VDD VDD sg13_lv_pmos w=0.90u l=0.13u$} $text]
+} {1 1 1 1}
 test study-header-slow {the slow corner header loads the ss models at 1.08 V and 125 C} {
     set path [study::header [file join $scratch slow.spice] ss 1.08 125]
     set text [ngspice::slurp $path]
