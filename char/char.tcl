@@ -48,8 +48,11 @@ proc char::queue {build corner_name corner cell} {
         set searches [dict create]
         foreach i [indices $jobs::constraint_slews] {
             foreach j [indices $jobs::constraint_slews] {
-                dict set searches ${i}_$j recovery [search::new {*}$jobs::bracket $jobs::widen $jobs::steps]
-                dict set searches ${i}_$j removal [search::new {*}$jobs::bracket $jobs::widen $jobs::steps]
+                foreach l [indices $jobs::constraint_loads] {
+                    foreach kind {recovery removal} {
+                        dict set searches ${i}_${j}_$l $kind [search::new {*}$jobs::bracket $jobs::widen $jobs::steps]
+                    }
+                }
             }
         }
         race_next $key $corner $netlist $cell $race [file join $folder race$r] $r 0 $searches {}
@@ -57,7 +60,9 @@ proc char::queue {build corner_name corner cell} {
     foreach pulse [dict get $cell pulses] p [lsearch -all [dict get $cell pulses] *] {
         set searches [dict create]
         foreach i [indices $jobs::constraint_slews] {
-            dict set searches $i [search::new {*}$jobs::pulse_bracket 0 $jobs::steps]
+            foreach l [indices $jobs::constraint_loads] {
+                dict set searches ${i}_$l [search::new {*}$jobs::pulse_bracket 0 $jobs::steps]
+            }
         }
         pulse_next $key $corner $netlist $cell $pulse [file join $folder pulse$p] $p 0 $searches
     }
@@ -109,10 +114,12 @@ proc char::race_next {key corner netlist cell race folder r step searches refere
     }
     if {[dict size $probes] == 0} {
         set tables [dict create]
-        dict for {point kinds} $searches {
-            dict for {kind state} $kinds {
-                dict set tables $kind $point [search::result $state]
+        foreach kind {recovery removal} {
+            set figures [dict create]
+            dict for {point kinds} $searches {
+                dict set figures $point [search::result [dict get $kinds $kind]]
             }
+            dict set tables $kind [jobs::larger_over_loads $figures]
         }
         set results([list {*}$key race $r]) $tables
         return
@@ -157,9 +164,14 @@ proc char::pulse_next {key corner netlist cell pulse folder p step searches} {
         }
     }
     if {[dict size $probes] == 0} {
+        set figures [dict create]
+        dict for {point state} $searches {
+            dict set figures $point [search::result $state]
+        }
+        set larger [jobs::larger_over_loads $figures]
         set widths {}
-        dict for {i state} $searches {
-            lappend widths [search::result $state]
+        foreach i [indices $jobs::constraint_slews] {
+            lappend widths [dict get $larger $i]
         }
         set results([list {*}$key pulse $p]) $widths
         return
@@ -173,11 +185,12 @@ proc char::pulse_next {key corner netlist cell pulse folder p step searches} {
 proc char::pulse_taken {key corner netlist cell pulse folder p step searches probes names text} {
     set vdd [dict get $corner vdd]
     set outcomes [jobs::pulse_outcomes $cell $pulse [ngspice::parse $text $names] $probes $vdd]
-    dict for {i list} $outcomes {
-        if {[catch {search::update [dict get $searches $i] $list} state]} {
-            error "pulse [dict get $pulse pin] at slew index $i: $state"
+    dict for {point list} $outcomes {
+        if {[catch {search::update [dict get $searches $point] $list} state]} {
+            lassign [split $point _] i l
+            error "pulse [dict get $pulse pin] at slew index $i and load index $l: $state"
         }
-        dict set searches $i $state
+        dict set searches $point $state
     }
     pulse_next $key $corner $netlist $cell $pulse $folder $p [incr step] $searches
 }

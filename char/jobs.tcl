@@ -5,8 +5,10 @@ namespace eval jobs {
     variable slews {0.02 0.08 0.25 0.6 1.5}
     variable loads {0.001 0.005 0.015 0.04 0.1}
 
-    # Constraint grid: slew in ns of the constrained and related pins
+    # Constraint grid: slew in ns of the constrained and related pins. Each constraint is searched
+    # at both ends of the load range, because the Liberty gives it no load index.
     variable constraint_slews {0.02 0.6}
+    variable constraint_loads {0.001 0.1}
 
     # Outputs are held by a pull until this time, and edges start after it
     variable release 0.2e-9
@@ -312,6 +314,7 @@ proc jobs::pair {offset ramp_first ramp_second} {
 # One step of a release race at every point of the constraint grid
 proc jobs::race_step {corner netlist cell race probes} {
     variable constraint_slews
+    variable constraint_loads
     set vdd [dict get $corner vdd]
     set state [dict get $race start]
     set constrained [dict get $race constrained]
@@ -326,7 +329,8 @@ proc jobs::race_step {corner netlist cell race probes} {
     set optional {}
 
     dict for {point wanted} $probes {
-        lassign [split $point _] i j
+        lassign [split $point _] i j l
+        set load [lindex $constraint_loads $l]
         set slew_c [expr {[lindex $constraint_slews $i] * 1e-9}]
         set slew_r [expr {[lindex $constraint_slews $j] * 1e-9}]
         set ramp_c [measure::ramp $slew_c]
@@ -356,9 +360,10 @@ proc jobs::race_step {corner netlist cell race probes} {
                 }
                 set edges_c [list [expr {$mid_c - $ramp_c / 2}] $slew_c]
                 set last [expr {max($mid_c + $ramp_c, [expr {$edges_r eq "" ? 0 : $mid_r + $ramp_r}])}]
-                set stop [format %.6g [expr {$last + 0.5e-9}]]
+                set stop [format %.6g [expr {$last + [settle $load]}]]
                 set tag ${kind}_${point}_$n
                 lappend control {*}[hold $cell $state $vdd] \
+                    "alter cload_$out = [format %.6g [expr {$load * 1e-12}]]" \
                     "alter @v$node_c\[pwl\] = \[ [measure::pwl $level_c $vdd $edges_c] \]" \
                     "alter @v$node_r\[pwl\] = \[ [measure::pwl $level_r $vdd $edges_r] \]" \
                     "tran $step $stop 0 $largest" \
@@ -409,6 +414,7 @@ proc jobs::race_outcomes {results probes references vdd} {
 # One step of a least pulse search, at each constrained slew and from every state
 proc jobs::pulse_step {corner netlist cell pulse probes} {
     variable constraint_slews
+    variable constraint_loads
     variable start
     set vdd [dict get $corner vdd]
     set pin [dict get $pulse pin]
@@ -416,7 +422,9 @@ proc jobs::pulse_step {corner netlist cell pulse probes} {
     set out [string tolower [dict get $pulse output]]
     set control {}
     set names {}
-    dict for {i widths} $probes {
+    dict for {point widths} $probes {
+        lassign [split $point _] i l
+        set load [lindex $constraint_loads $l]
         set slew [expr {[lindex $constraint_slews $i] * 1e-9}]
         set ramp [measure::ramp $slew]
         lassign [steps [expr {min($ramp, [slew_guess 0.001])}]] step largest
@@ -425,9 +433,10 @@ proc jobs::pulse_step {corner netlist cell pulse probes} {
                 set level [dict get $state $pin]
                 set first [expr {$start + $ramp / 2}]
                 set second [expr {$first + $width * 1e-9}]
-                set stop [format %.6g [expr {$second + $ramp + 0.5e-9}]]
-                set tag ${i}_${n}_$k
+                set stop [format %.6g [expr {$second + $ramp + [settle $load]}]]
+                set tag ${point}_${n}_$k
                 lappend control {*}[hold $cell $state $vdd] \
+                    "alter cload_$out = [format %.6g [expr {$load * 1e-12}]]" \
                     "alter @v$node\[pwl\] = \[ [pulse_pwl $level $vdd $first $second $ramp] \]" \
                     "tran $step $stop 0 $largest" \
                     [measure::level e_$tag $out [format %.6g [expr {$stop - 10e-12}]]] \
@@ -463,18 +472,34 @@ proc jobs::pulse_pwl {level vdd first second ramp} {
 proc jobs::pulse_outcomes {cell pulse results probes vdd} {
     set outcomes [dict create]
     set out [string tolower [dict get $pulse output]]
-    dict for {i widths} $probes {
+    dict for {point widths} $probes {
         set list {}
         foreach width $widths n [lsearch -all $widths *] {
             set works 1
             foreach state [dict get $pulse states] k [lsearch -all [dict get $pulse states] *] {
-                if {[dict get $results e_${i}_${n}_$k] > 0.1 * $vdd} {
+                if {[dict get $results e_${point}_${n}_$k] > 0.1 * $vdd} {
                     set works 0
                 }
             }
             lappend list $works
         }
-        dict set outcomes $i $list
+        dict set outcomes $point $list
     }
     return $outcomes
+}
+
+# Keep the larger figure of each constraint point over the loads, dropping the load index that ends
+# each point's name
+proc jobs::larger_over_loads {figures} {
+    set larger [dict create]
+    dict for {point value} $figures {
+        set key [join [lrange [split $point _] 0 end-1] _]
+        if {$key eq "" || ![string is double -strict $value]} {
+            error "constraint point \"$point\" with figure \"$value\" has no load index or no number"
+        }
+        if {![dict exists $larger $key] || $value > [dict get $larger $key]} {
+            dict set larger $key $value
+        }
+    }
+    return $larger
 }

@@ -137,6 +137,30 @@ stored one from A B = 10 and from A B = 01. A width works when Q ends below 10% 
 states. A pulse shorter than its ramps becomes a triangle of reduced depth. The search halves the
 bracket from 1 ps to 1 ns ten times.
 
+The Liberty gives the constraints no load index, so every search runs twice, with 1 fF and with
+100 fF on Q, the ends of the delay tables' load range, and the library gives the larger figure. Each
+run ends ``0.5 ns + 6 x (0.04 ns + 5.5 ns/pF x C_load)`` after its last ramp, so that Q has settled
+under either load, and Q is judged at the end. C2 commits a reset as soon as QN has risen, because
+the bridges take their gate from QK, which the load on Q does not slow, so a heavy load does not
+lengthen the least pulse width. A heavy load does lengthen the recovery time where the related input
+falls fast. A related input that falls while QN is still falling leaves the rest of the fall to the
+keeper path, and under 100 fF Q is still rising then, so the 1% bound on its rise takes a later
+offset. At typ_1p20V_25C with 20 ps slews, recovery against A is 150.4 ps, where the 1 fF runs alone
+gave 99.1 ps.
+
+The sign-off bench ``benches/c2_reset.tcl`` applies the Liberty's own least pulse width and recovery
+times with 1 fF and with 100 fF on Q, at both corners and at every point of the constraint tables,
+in runs built from the characteriser's own procedures. Its rows ``c2_reset_pulse``,
+``c2_recovery_level`` and ``c2_recovery_push`` require Q to end below 10% of the supply after each
+pulse, and above 90% after each release, no more than 1% later than after a release alone. It also
+checks its own sense: pulses and offsets of 0.9 times the Liberty's figures must fail at one of the
+two loads, and the row ``c2_reset_reference`` holds its release alone at 20 ps and 1 fF within 5% of
+the Liberty's RESET_B to Q rise.
+
+Sign-off's arcs check works each constraint at one light load and requires the cell to be disturbed
+30% short of the figure. The recovery times at 20 ps slews are more than 30% past the boundary at
+that load, because they must hold at 100 fF, so those arcs items stand in ``signoff/pending``.
+
 Cross-checks
 ------------
 
@@ -160,11 +184,9 @@ device names that the energy deck probes are checked against the extracted netli
 direction in which the deck signs their current.
 
 The difference is (Liberty - check) / check. Every check figure below comes from
-``make check-char`` (``tclsh tools/char_check.tcl build``) at commit 7ed6dd8. The same figures came
-out in ``.ci/run`` at commit b9ef220, where the tool took 2 s. The figures named "Liberty" come from ``build/lib/ihp_async_typ_1p20V_25C.lib``, written at the
-same commit by ``make views``,
-``signoff extract signoff/ihp_async.toml``, ``tclsh char/char.tcl build C2 C2A`` and
-``tclsh char/liberty.tcl build C2 C2A -corner typ_1p20V_25C -corner slow_1p08V_125C``.
+``make check-char`` (``tclsh tools/char_check.tcl build``) on the working tree of the commit that
+gave the bridges their gate from QK, after ``make views`` and ``make char``, which wrote the figures
+named "Liberty" in ``build/lib/ihp_async_typ_1p20V_25C.lib``.
 
 .. list-table:: Tolerances
    :header-rows: 1
@@ -224,7 +246,7 @@ the drawn 0.13 um. Cox over the drawn area of the four devices on A gives 2.93 f
 1.88 fF of the model.
 
 Each input drives one device in each of the four paths, and RESET_B drives the shared foot nR and the
-pull-up pR. The bridges are driven by Q.
+pull-up pR. The bridges are driven by QK, the output of a small inverter on QN.
 
 .. list-table:: Input capacitance (fF)
    :header-rows: 1
@@ -239,25 +261,25 @@ pull-up pR. The bridges are driven by Q.
      - nA1 and nA2 0.490 each, pA1 and pA2 0.448 each
      - 1.30
      - 3.18
-     - 3.09 / 3.07
-     - -2.8% / -3.6%
+     - 3.10 / 3.07
+     - -2.7% / -3.6%
    * - B
      - nB1 and nB2 0.490 each, pB1 and pB2 0.448 each
      - 1.37
      - 3.24
      - 3.16 / 3.12
-     - -2.7% / -3.7%
+     - -2.6% / -3.8%
    * - RESET_B
      - nR 1.454, pR 0.351
      - 1.85
      - 3.66
-     - 3.55 / 3.46
-     - -2.8% / -5.4%
+     - 3.56 / 3.46
+     - -2.7% / -5.4%
 
 The library figures are lower because the channel term is mostly absent below threshold and the
 overlap region depletes. The charge of A depends on whether Q switches, because QN on nA2 and pA2
 then moves against A. The library gives the mean of the 35 edges of each direction (25 points of the
-A to Q table and 10 quiet edges) and their range, which is 2.59 fF to 3.30 fF for a rising A, so you
+A to Q table and 10 quiet edges) and their range, which is 2.60 fF to 3.29 fF for a rising A, so you
 should take the range into account when an input sees mostly one kind of edge.
 
 Switching energy
@@ -266,8 +288,8 @@ Switching energy
 ``c2_energy.sp`` drives one full Q cycle from B with a 20 ps slew into 1 fF. A is moved 2.3 ns ahead
 of each B edge, so that the floating path nodes have settled. The deck measures the supply energy of
 each edge as the characteriser defines it, and the charge through the bridge and through the output
-inverter device that turns off. These currents are read from the extracted devices X2 (pK) and X11
-(nQ) on the rise and X10 (nK) and X9 (pQ) on the fall.
+inverter device that turns off. These currents are read from the extracted devices X3 (pK) and X11
+(nQ) on the rise and X12 (nK) and X13 (pQ) on the fall.
 
 PSP gives the channel current without its direction, so the deck multiplies it by the sign of the
 voltage across the channel and integrates it over the edge, positive from the VDD side to the VSS
@@ -291,9 +313,13 @@ QN and Q move apart by twice the supply on each edge, so the capacitance between
 twice, and the signed charge of the inverter takes off the part that does not pass VDD.
 
 In a copy of ``c2_energy.sp`` with added measures of the internal nodes, run on the same netlist, QN
-reached 1.27 V as B rose and -0.07 V as B fell. That is the step of 0.07 V that B couples into QN
-through the 0.36 fF between them, out of 6.05 fF on QN, when nothing holds QN. m2 was at 0.77 V before the rise, where nA2 left it after A rose, and n2 was at 0.42 V
-before the fall, where pA2 left it after A fell.
+reached 1.26 V as B rose and -0.06 V as B fell. That is the step of 0.06 V that B couples into QN
+through the 0.36 fF between them, out of 7.33 fF on QN, when nothing holds QN. m2 was at 0.77 V
+before the rise, where nA2 left it after A rose, and n2 was at 0.42 V before the fall, where pA2
+left it after A fell.
+
+QK follows Q, so the capacitance between them is left out, and the capacitance between QK and QN is
+counted twice like that of Q.
 
 .. list-table:: Capacitance charged from VDD (fF)
    :header-rows: 1
@@ -306,34 +332,37 @@ before the fall, where pA2 left it after A fell.
      - -0.64
    * - rise
      - QN falls, recharging its capacitance to VDD
-     - 1.39
+     - 1.75
    * - rise
      - m2 falls, recharging its capacitance to VDD
      - 0.08
    * - rise
-     - Q rises, against every node but VDD and without the load
-     - 2.46
+     - Q and QK rise, against every node but VDD and without the load
+     - 3.06
    * - rise
      - Q against QN once more
-     - 0.95
+     - 0.80
    * - rise
-     - sum, 6.11 fJ at 1.2 V
-     - 4.24
+     - QK against QN once more
+     - 0.54
+   * - rise
+     - sum, 8.06 fJ at 1.2 V
+     - 5.60
    * - fall
      - B falls against VDD, QN, n1 and n2
-     - 1.30
+     - 1.31
    * - fall
      - QN and n2 rise, against every node but VDD
-     - 5.06
+     - 5.92
    * - fall
      - less their capacitance to n1, which pA1 holds
      - -0.33
    * - fall
-     - Q falls against VDD, QN, n1 and n2, all held high
-     - 1.87
+     - Q and QK fall against VDD, QN, n1 and n2, all held high
+     - 2.35
    * - fall
-     - sum, 11.38 fJ at 1.2 V
-     - 7.90
+     - sum, 13.32 fJ at 1.2 V
+     - 9.25
 
 .. list-table:: B to Q at 20 ps and 1 fF (fJ)
    :header-rows: 1
@@ -343,33 +372,34 @@ before the fall, where pA2 left it after A fell.
      - check
      - difference
    * - rise, second simulation
-     - 5.76
-     - 5.68
-     - +1.32%
+     - 7.35
+     - 7.27
+     - +1.02%
    * - fall, second simulation
-     - 9.72
-     - 9.61
-     - +1.17%
-   * - rise, CV^2 6.11 with bridge -0.14 and inverter -0.68
-     - 5.76
-     - 5.29
-     - +8.8%
-   * - fall, CV^2 11.38 with bridge -0.19 and inverter -0.50
-     - 9.72
-     - 10.69
-     - -9.1%
+     - 11.36
+     - 11.25
+     - +0.98%
+   * - rise, CV^2 8.06 with bridge -0.16 and inverter -0.59
+     - 7.35
+     - 7.31
+     - +0.53%
+   * - fall, CV^2 13.32 with bridge -0.16 and inverter -0.40
+     - 11.36
+     - 12.76
+     - -10.97%
 
-Over the cycle the bridges and the output inverter come to -1.51 fJ against 17.49 fJ of C V^2 in the
-hand figures, so nearly all of the cycle energy goes into charging the switched nodes. No input edge meets a keeper that holds the old value, so
-the Q energy of the library changes little with the load once the load's C V^2 is taken out. For Q
-rising after B at 20 ps it is 5.76 fJ at 1 fF and 6.46 fJ at 100 fF.
+Over the cycle the bridges and the output inverter come to -1.32 fJ against 21.38 fJ of C V^2 in the
+hand figures, so nearly all of the cycle energy goes into charging the switched nodes. No input edge
+meets a keeper that holds the old value, so the Q energy of the library changes little with the load
+once the load's C V^2 is taken out. For Q rising after B at 20 ps it is 7.35 fJ at 1 fF and 7.93 fJ
+at 100 fF.
 
-The hand figure of the fall is 9.1% high. n2 starts from 0.42 V rather than from ground, which
-accounts for 0.35 fJ (0.69 fF x 0.42 V x 1.2 V), and the gate channel terms are counted at full
-value. The hand figure of the rise is 8.7% low. It leaves out the droop of n1 and n2 while B rises
-(0.16 V and 0.12 V in the same copy of the deck), whose capacitance to VDD alone accounts for
-0.14 fJ. The rest of the 0.39 fJ by which it falls short of the second simulation was not split
-further.
+The hand figure of the fall is 11% high. It counts a full swing of n2, which starts from 0.42 V
+rather than from ground, and it counts the gate channel terms, among them those of the bridges on
+QK, at full value. The short-circuit current of the bridge gate inverter is
+not counted on either edge. The hand figure of the rise comes within 1% of both simulated figures,
+although it leaves out the droop of n1 and n2 while B rises (0.14 V and 0.17 V in the same copy of
+the deck). What offsets that droop was not split further.
 
 What is not cross-checked
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -384,8 +414,8 @@ per-edge energies of C2A and MUTEX2 are not compared with a second method.
 Retention
 ---------
 
-C2 keeps QN through the bridges nK and pK. Q turns a bridge on only while the two paths that it joins
-hold the stored value, so no input edge fights it. C2A keeps QN through two keeper halves, of which P
+C2 keeps QN through the bridges nK and pK. QK, a copy of Q that the output load does not slow, turns
+a bridge on only while the two paths that it joins hold the stored value, so no input edge fights it. C2A keeps QN through two keeper halves, of which P
 cuts the pull-up and A cuts the pull-down. With equal inputs QN is driven through the paths of one
 side, so in both cells the keeper alone holds QN only while the inputs disagree. The benches
 ``benches/c2_retention.sp`` and ``benches/c2a_retention.sp`` hold each such state with the inputs at
@@ -450,7 +480,8 @@ applied, which removes nK and pK from the schematic and the layout. For C2A it i
 pKQ, nKA and nKQ deleted from ``cells/C2A/netlist.tcl``, run on the schematic only. The table gives
 ``droop_share`` from ``signoff sim CONFIG c2_retention --at hold=10n,100n,1u,3u,10u,30u,100u``
 (with ``--schematic`` for the C2A rows) on a copy of ``signoff/ihp_async.toml``, run on the working
-tree over commit 8be128d, whose C2 and C2A are drawn as in this page.
+tree over commit 8be128d. C2 was then drawn with its bridges gated by Q, before the bridge gate
+inverter was added.
 
 .. list-table:: droop_share against the hold, typ / slow
    :header-rows: 1
@@ -506,12 +537,14 @@ The keeper-removed fault
 The fault ``c2_keeper_removed`` of the locked ``signoff/ihp_async.limits.toml`` plants
 ``tests/faults/c2_keeper_removed.patch`` in a copy of the project, rebuilds C2 with
 ``make cell CELL=C2`` and must fail ``spec:c2_retention``. The patch removes nK and pK from
-``cells/C2/netlist.tcl``, and their devices, their gate poly and the Q gate contact from
+``cells/C2/netlist.tcl``, and their devices, their gate poly and the QK gate contact from
 ``cells/C2/layout.tcl``. The leads from m1, m2, n1 and n2 towards the bridges stay, open at their
-ends, and the patched cells pass sign-off's drc, lvs and pex and the kit's KLayout LVS. The figures
-of the fault come from the sign-off run of commit 7ed6dd8 (``signoff run signoff/ihp_async.toml``),
-which found it caught by ``spec:c2_retention`` at 0.976 (slow) and 0.969 (typ), where the clean cell
-gave 0.00062.
+ends, and the bridge gate inverter stays with QK open. The patched cells pass sign-off's drc, lvs
+and pex and the kit's KLayout LVS. The figures
+of the fault come from the sign-off run (``signoff run signoff/ihp_async.toml``) on the working tree
+of the commit that gave the bridges their gate from QK, which found it caught by
+``spec:c2_retention`` at 0.976 (slow) and 0.969 (typ), where the clean cell gave 0.00047 at both
+corners.
 
 MUTEX2
 ------

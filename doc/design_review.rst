@@ -502,6 +502,11 @@ These findings came up while the characteriser in ``char/`` was built and run ag
      - None. Each table is bounded by its worst state, which is the pessimistic reading for timing.
      - The ``arcs`` items ``delay/RESET_B-Q`` and ``slew/RESET_B-Q`` at both corners, which compare
        against the slowest state.
+   * - C8
+     - high
+     - RESET_B least pulse and recovery, searched at 1 fF, failed with 100 fF on Q.
+     - Bridges gated by QK. Constraints searched at 1 and 100 fF.
+     - ``spec:c2_reset_pulse``, ``c2_recovery_level``, ``c2_recovery_push``, fault ``c2_bridges_on_q``.
 
 Findings of the C2A work
 ------------------------
@@ -772,7 +777,7 @@ planted and failed there. None of the mutations is committed.
      - medium
      - ``char_check::check_probes`` with ``&&`` in place of the first ``||`` passes a probe whose model
        name differs from the device's in the deck or in the netlist.
-     - An energy deck that probes pK as ``nsg13_lv_nmos``, and a netlist in which X2 is an NMOS on
+     - An energy deck that probes pK as ``nsg13_lv_nmos``, and a netlist in which X3 is an NMOS on
        the pK nodes.
      - ``tests/char_check.test`` (``deck-probes-model``, ``deck-probes-netlist-model``)
    * - T7

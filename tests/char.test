@@ -188,6 +188,17 @@ test pulse-cleared {a pulse that leaves both states just under 10% works, one ju
     set results {e_0_0_0 0.119 e_0_0_1 0.0 e_0_1_0 0.0 e_0_1_1 0.121}
     jobs::pulse_outcomes {} $pulse $results {0 {0.05 0.06}} 1.2
 } -result {0 {1 0}}
+test larger-over-loads {each point keeps its larger figure over the loads, in either order} -body {
+    list [jobs::larger_over_loads {0_1_0 0.10 0_1_1 0.15 1_1_0 0.30 1_1_1 0.20}] \
+        [jobs::larger_over_loads {0_1_1 0.15 0_1_0 0.10 1_1_1 0.20 1_1_0 0.30}] \
+        [jobs::larger_over_loads {0_0 0.13 0_1 0.12 1_0 0.50 1_1 0.54}]
+} -result {{0_1 0.15 1_1 0.30} {0_1 0.15 1_1 0.30} {0 0.13 1 0.54}}
+test larger-over-loads-index {a point without a load index fails} -body {
+    jobs::larger_over_loads {0 0.13}
+} -returnCodes error -result {constraint point "0" with figure "0.13" has no load index or no number}
+test larger-over-loads-garbled {a figure that is not a number fails} -body {
+    jobs::larger_over_loads {0_0 0.13 0_1 late}
+} -returnCodes error -result {constraint point "0_1" with figure "late" has no load index or no number}
 test pulse-short {a pulse shorter than its ramps is cut at the meeting point} -body {
     jobs::pulse_pwl 1 1.2 1e-9 1.02e-9 0.1e-9
 } -result {0 1.2 9.5e-10 1.2 1.01e-09 0.48 1.07e-09 1.2 1 1.2}

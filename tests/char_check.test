@@ -181,13 +181,13 @@ test liberty-capacitance {a capacitance that is not a number fails} -body {
 puts "char_check.test: hand figures"
 set c2 [char_check::read_netlist [located C2.spice] C2]
 
-# lp_cox, lp_cgov and lp_cfr that ngspice prints for X9 (nQ, w=0.70), X11 (pQ, w=0.90), X10 (nK, w=0.15)
-# and X2 (pK, w=0.15) of the extracted C2 at an operating point at mos_tt
+# lp_cox, lp_cgov and lp_cfr that ngspice prints for X11 (nQ, w=0.70), X13 (pQ, w=0.90), X12 (nK, w=0.15)
+# and X3 (pK, w=0.15) of the extracted C2 at an operating point at mos_tt
 foreach {name channel overlap fringe} {
-    X9 4.096385e-16 2.234939e-16 1.380000e-16
-    X11 3.858873e-16 2.544204e-16 9.150000e-17
-    X10 9.231290e-17 5.036482e-17 2.800000e-17
-    X2 5.886417e-17 3.880989e-17 1.650000e-17
+    X11 4.096385e-16 2.234939e-16 1.380000e-16
+    X13 3.858873e-16 2.544204e-16 9.150000e-17
+    X12 9.231290e-17 5.036482e-17 2.800000e-17
+    X3 5.886417e-17 3.880989e-17 1.650000e-17
 } {
     test gate-$name "the gate capacitance of $name matches the kit's local parameters" {
         set gate [char_check::gate [dict get $c2 devices $name]]
@@ -199,7 +199,7 @@ set switched [char_check::switched $c2_branches 1.2]
 test hand-c2 {the C2 netlist gives the hand capacitances and switched capacitance} {
     list [lmap pin {A B RESET_B} {format %.2f [char_check::input_capacitance $c2_branches $pin]}] \
         [format %.2f [dict get $switched capacitance rise]] [format %.2f [dict get $switched capacitance fall]]
-} {{3.18 3.24 3.66} 4.24 7.91}
+} {{3.18 3.24 3.66} 5.60 9.25}
 test netlist-inverter {an input's capacitance adds its gates and wiring, VDD included} {
     set inverter [char_check::read_netlist [file join $cases inverter.spice] INV]
     set gates 0.0
@@ -246,7 +246,7 @@ test energy-log {the energy log gives each edge and its signed bridge and invert
     lmap key {rise fall keeper_rise keeper_fall inverter_rise inverter_fall} {
         format %.2f [dict get $energy $key]
     }
-} {5.68 9.61 -0.14 -0.19 -0.68 -0.50}
+} {7.27 11.25 -0.16 -0.16 -0.59 -0.40}
 test energy-window {a charge without its window fails} -body {
     char_check::simulated_energy [dict remove $measured charge_fall.to] 1.2 1e-15
 } -returnCodes error -result {measure charge_fall has no window}
@@ -266,16 +266,16 @@ proc energy_rows {rise fall} {
     return $rows
 }
 test energy-liberty {the Liberty energies pass both checks} {
-    energy_rows 5.7556 9.7192
+    energy_rows 7.3481 11.357
 } {1 1 1 1}
 test energy-swapped {rise and fall energies swapped fail both checks} {
-    energy_rows 9.7192 5.7556
+    energy_rows 11.357 7.3481
 } {0 0 0 0}
 test energy-double {energies twice as large fail both checks} {
-    energy_rows 11.5112 19.4384
+    energy_rows 14.6962 22.714
 } {0 0 0 0}
 test energy-half {energies half as large fail both checks} {
-    energy_rows 2.8778 4.8596
+    energy_rows 3.67405 5.6785
 } {0 0 0 0}
 foreach {name factor} {double 2.0 half 0.5} {
     test capacitance-$name "Liberty capacitances $factor times the hand figures fail" {
@@ -304,17 +304,17 @@ test deck-probes {the energy deck probes the bridges and output inverter of the 
     char_check::check_probes [file join $benches c2_energy.sp] $c2
 } {}
 test deck-probes-moved {a netlist that numbers the devices otherwise fails} -body {
-    set path [edited C2.spice "X2 n2 Q n1 VDD sg13_lv_pmos" "X14 n2 Q n1 VDD sg13_lv_pmos"]
+    set path [edited C2.spice "X3 n2 qk n1 VDD sg13_lv_pmos" "X16 n2 qk n1 VDD sg13_lv_pmos"]
     char_check::check_probes [file join $benches c2_energy.sp] [char_check::read_netlist $path C2]
-} -returnCodes error -match glob -result {*probes x2 for keeper_rise, which the extracted netlist does not have}
+} -returnCodes error -match glob -result {*probes x3 for keeper_rise, which the extracted netlist does not have}
 test deck-probes-swapped {a netlist with pK and pQ named the other way round fails} -body {
-    set text [string map {"X2 n2 Q n1" "X11 n2 Q n1" "X11 VDD qn Q" "X2 VDD qn Q"} [case C2.spice]]
+    set text [string map {"X3 n2 qk n1" "X13 n2 qk n1" "X13 VDD qn Q" "X3 VDD qn Q"} [case C2.spice]]
     set path [file join $scratch swapped.spice]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
     char_check::check_probes [file join $benches c2_energy.sp] [char_check::read_netlist $path C2]
-} -returnCodes error -match glob -result {*probes x2 for keeper_rise, but the sg13_lv_pmos with gate Q*}
+} -returnCodes error -match glob -result {*probes x3 for keeper_rise, but the sg13_lv_pmos with gate qk*}
 
 # Write a scratch copy of the energy deck with pieces of text replaced
 proc edited_deck {name edits} {
@@ -337,13 +337,13 @@ foreach {key setting} {vdd "vdd=1.2 " slew "slew=20p " load " load=1f"} {
     } -returnCodes error -match glob -result "*no_$key.sp sets no $key"
 }
 test deck-probes-model {a deck that probes pK under the NMOS model name fails} -body {
-    set path [edited_deck model.sp {"@n.x1.x2.nsg13_lv_pmos" "@n.x1.x2.nsg13_lv_nmos"}]
+    set path [edited_deck model.sp {"@n.x1.x3.nsg13_lv_pmos" "@n.x1.x3.nsg13_lv_nmos"}]
     char_check::check_probes $path $c2
-} -returnCodes error -match glob -result {*probes x2 for keeper_rise, but the sg13_lv_pmos with gate Q*}
-test deck-probes-netlist-model {a netlist whose X2 is an NMOS on the pK nodes fails} -body {
-    set path [edited C2.spice "X2 n2 Q n1 VDD sg13_lv_pmos" "X2 n2 Q n1 VDD sg13_lv_nmos"]
+} -returnCodes error -match glob -result {*probes x3 for keeper_rise, but the sg13_lv_pmos with gate qk*}
+test deck-probes-netlist-model {a netlist whose X3 is an NMOS on the pK nodes fails} -body {
+    set path [edited C2.spice "X3 n2 qk n1 VDD sg13_lv_pmos" "X3 n2 qk n1 VDD sg13_lv_nmos"]
     char_check::check_probes [file join $benches c2_energy.sp] [char_check::read_netlist $path C2]
-} -returnCodes error -match glob -result {*probes x2 for keeper_rise, but the sg13_lv_pmos with gate Q*}
+} -returnCodes error -match glob -result {*probes x3 for keeper_rise, but the sg13_lv_pmos with gate qk*}
 test deck-probes-sign {a deck that signs the pK charge from n1 to n2 fails} -body {
     set path [edited_deck sign.sp {
         "((v(x1.n2) gt v(x1.n1)) - (v(x1.n2) lt v(x1.n1)))" "((v(x1.n1) gt v(x1.n2)) - (v(x1.n1) lt v(x1.n2)))"

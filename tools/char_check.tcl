@@ -32,9 +32,9 @@ namespace eval char_check {
     # towards VDD is taken off. The bridges carry the only path of the QN stage on these edges (pK
     # from n2 to n1 while A is high, nK from m1 to m2 while A is low).
     variable probes {
-        keeper_rise  {sg13_lv_pmos Q {n2 n1}}
+        keeper_rise  {sg13_lv_pmos qk {n2 n1}}
         crowbar_rise {sg13_lv_nmos qn {Q VSS}}
-        keeper_fall  {sg13_lv_nmos Q {m1 m2}}
+        keeper_fall  {sg13_lv_nmos qk {m1 m2}}
         crowbar_fall {sg13_lv_pmos qn {VDD Q}}
     }
 
@@ -43,21 +43,23 @@ namespace eval char_check {
     # VDD, and B gives back or draws the charge of its capacitance to VDD and to the nodes that VDD holds.
     # B switches off the only hold of QN, so QN floats while B moves and is charged or discharged in full
     # afterwards. pA1 holds n1 at VDD on the fall, so the charge that QN takes from n1 is left out.
-    # QN and Q move apart by twice the supply on each edge, so their capacitance is counted twice, and
-    # the signed inverter probe takes off the part that does not pass VDD.
+    # QN moves apart from Q and from QK by twice the supply on each edge, so their capacitance to QN is
+    # counted twice, and the signed inverter probe takes off the part that does not pass VDD. Q and QK
+    # move together, so the capacitance between them is left out.
     variable edges {
         rise {
             {-1 B VDD}
             {1 qn VDD}
             {1 m2 VDD}
-            {1 Q {}}
+            {1 {Q qk} {}}
             {1 Q qn}
+            {1 qk qn}
         }
         fall {
             {1 B {VDD qn n1 n2}}
             {1 {qn n2} {}}
             {-1 {qn n2} n1}
-            {1 Q {VDD qn n1 n2}}
+            {1 {Q qk} {VDD qn n1 n2}}
         }
     }
 

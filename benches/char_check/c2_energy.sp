@@ -21,9 +21,9 @@ X1 a b reset_b q vdd vss C2
 Cload q 0 {load}
 
 * Keep the currents of the bridges and the output inverter. The device names are those of the extracted
-* netlist (X2 pK, X10 nK, X9 nQ, X11 pQ), and tools/char_check.tcl checks them before each run.
-.save all @n.x1.x2.nsg13_lv_pmos[ids] @n.x1.x10.nsg13_lv_nmos[ids] @n.x1.x9.nsg13_lv_nmos[ids]
-+ @n.x1.x11.nsg13_lv_pmos[ids]
+* netlist (X3 pK, X12 nK, X11 nQ, X13 pQ), and tools/char_check.tcl checks them before each run.
+.save all @n.x1.x3.nsg13_lv_pmos[ids] @n.x1.x12.nsg13_lv_nmos[ids] @n.x1.x11.nsg13_lv_nmos[ids]
++ @n.x1.x13.nsg13_lv_pmos[ids]
 
 .tran 1p 7n 0 1p
 
@@ -44,10 +44,10 @@ run
 * Sign each channel current from the VDD side to the VSS side. PSP gives ids without the direction, so
 * charge that QN couples into Q and the inverter hands back, or that the bridges move between the
 * two paths, would otherwise count as short circuit.
-let keeper_rise_current = abs(@n.x1.x2.nsg13_lv_pmos[ids]) * ((v(x1.n2) gt v(x1.n1)) - (v(x1.n2) lt v(x1.n1)))
-let crowbar_rise_current = abs(@n.x1.x9.nsg13_lv_nmos[ids]) * ((v(q) gt v(vss)) - (v(q) lt v(vss)))
-let keeper_fall_current = abs(@n.x1.x10.nsg13_lv_nmos[ids]) * ((v(x1.m1) gt v(x1.m2)) - (v(x1.m1) lt v(x1.m2)))
-let crowbar_fall_current = abs(@n.x1.x11.nsg13_lv_pmos[ids]) * ((v(vdd) gt v(q)) - (v(vdd) lt v(q)))
+let keeper_rise_current = abs(@n.x1.x3.nsg13_lv_pmos[ids]) * ((v(x1.n2) gt v(x1.n1)) - (v(x1.n2) lt v(x1.n1)))
+let crowbar_rise_current = abs(@n.x1.x11.nsg13_lv_nmos[ids]) * ((v(q) gt v(vss)) - (v(q) lt v(vss)))
+let keeper_fall_current = abs(@n.x1.x12.nsg13_lv_nmos[ids]) * ((v(x1.m1) gt v(x1.m2)) - (v(x1.m1) lt v(x1.m2)))
+let crowbar_fall_current = abs(@n.x1.x13.nsg13_lv_pmos[ids]) * ((v(vdd) gt v(q)) - (v(vdd) lt v(q)))
 
 * Charge through the bridge and the output inverter device that turns off
 meas tran keeper_rise integ keeper_rise_current from=2.5n to=3.5n

@@ -12,6 +12,9 @@ statetable {A B RESET_B} IQ {
 }
 output Q IQ
 
+# Set QN with the output, because the bridges take their gate from QN through QK and not from Q
+inner {QN !Q}
+
 # Delay arcs, each edge from every side state in which it can happen
 arc A Q -rise {{A 0 B 1 RESET_B 1 Q 0}} -fall {{A 1 B 0 RESET_B 1 Q 1}}
 arc B Q -rise {{A 1 B 0 RESET_B 1 Q 0}} -fall {{A 0 B 1 RESET_B 1 Q 1}}

@@ -138,7 +138,7 @@ foreach x [list $track_qn $reset_left] {
 }
 slice::rect metal4 [expr {$track_qn - 0.15}] [expr {$link_y - 0.105}] [expr {$reset_left + 0.15}] [expr {$link_y + 0.105}]
 
-# Upper row: keeper bridges on one Q column, pK over the PMOS ends and nK under the NMOS ends
+# Upper row: keeper bridges on one QK column, pK over the PMOS ends and nK under the NMOS ends
 set bridge $track_qn
 set y_pk [expr {$ub + 0.15}]
 set y_nk [expr {$ut - 0.15}]
@@ -147,7 +147,7 @@ set wnk [slice::centred C2 nK $bridge $y_nk]
 slice::rect poly [expr {$bridge - 0.065}] [expr {$y_pk + $wpk / 2.0 + 0.02}] [expr {$bridge + 0.065}] [expr {$y_nk - $wnk / 2.0 - 0.02}]
 set bridge_left [expr {$bridge - [slice::shared_distance C2 pK nK]}]
 set bridge_right [expr {$bridge + [slice::shared_distance C2 pK nK]}]
-foreach {track y side} [list $track_n1 $y_pk left $track_n2 $y_pk right $track_m1 $y_nk left $track_m2 $y_nk right] {
+foreach {track y side} [list $track_n1 $y_pk left $track_n2 $y_pk right $track_m2 $y_nk right] {
     set contact [expr {$side eq "left" ? $bridge_left : $bridge_right}]
     slice::via1 $track $y
     slice::rect metal1 [expr {min($track, $contact) - 0.13}] [expr {$y - 0.08}] [expr {max($track, $contact) + 0.13}] [expr {$y + 0.08}]
@@ -155,6 +155,26 @@ foreach {track y side} [list $track_n1 $y_pk left $track_n2 $y_pk right $track_m
 foreach {track low high} [list $track_n1 $p_mid $y_pk $track_n2 $p_mid $y_pk $track_m1 $step_y $y_nk $track_m2 $step_y $y_nk] {
     slice::rect metal2 [expr {$track - 0.10}] [expr {$low - 0.15}] [expr {$track + 0.10}] [expr {$high + 0.15}]
 }
+
+# Join m1 to nK on Metal2, clearing Metal1 at the left for the bridge gate inverter
+slice::via1 $bridge_left $y_nk
+slice::rect metal1 [expr {$bridge_left - 0.13}] [expr {$y_nk - 0.175}] [expr {$bridge_left + 0.13}] [expr {$y_nk + 0.175}]
+slice::rect metal2 [expr {$track_m1 - 0.10}] [expr {$y_nk - 0.15}] [expr {$bridge_left + 0.10}] [expr {$y_nk + 0.15}]
+
+# Upper row: bridge gate inverter at the left, PMOS under the upper gap and NMOS by the VSS rail. The
+# NMOS gate sits left of the PMOS gate to keep 0.21 um from nK, and the PMOS to keep its NWell inside
+set gate_pqk 0.715
+set gate_nqk 0.60
+set pt_upper [template::upper $template::pmos_bottom]
+set wpqk [slice::transistor C2 pQK $gate_pqk $pt_upper top]
+set wnqk [slice::transistor C2 nQK $gate_nqk $ut top]
+set pqk_drain [expr {$gate_pqk + [slice::contact_distance $wpqk]}]
+set pqk_source [expr {$gate_pqk - [slice::contact_distance $wpqk]}]
+set nqk_drain [expr {$gate_nqk + [slice::contact_distance $wnqk]}]
+set nqk_source [expr {$gate_nqk - [slice::contact_distance $wnqk]}]
+slice::rect metal1 [expr {$pqk_source - 0.08}] [expr {$vdd_top - 0.05}] [expr {$pqk_source + 0.08}] [expr {$pt_upper - 0.07}]
+slice::rect metal1 [expr {$nqk_source - 0.08}] [expr {$ut - $wnqk + 0.07}] [expr {$nqk_source + 0.08}] [expr {$vss_bottom + 0.05}]
+slice::rect metal1 [expr {$nqk_drain - 0.08}] [expr {$pt_upper - $wpqk + 0.07}] [expr {$nqk_drain + 0.08}] [expr {$ut - 0.07}]
 
 # Upper row: output inverter at the right, its drain on the Q track
 set inverter [expr {$track_q + 0.235}]
@@ -168,17 +188,24 @@ slice::via1 $track_q [expr {$ub + $wpq / 2.0}]
 slice::via1 $track_q [expr {$ut - $wnq / 2.0}]
 slice::rect metal2 [expr {$track_q - 0.10}] [expr {$ub + $wpq / 2.0 - 0.15}] [expr {$track_q + 0.10}] $template::height
 
-# Q to the bridge gate, under the QN lane
-set q_y [expr {$y_pk + 0.50}]
-slice::gate_pad $bridge $q_y
-slice::rect metal1 $bridge [expr {$q_y - 0.08}] [expr {$track_q + 0.13}] [expr {$q_y + 0.08}]
+# QK from the PMOS drain to the bridge gate, 0.18 um under the QN riser's landing
+set qk_y [expr {$pt_upper - $wpqk / 2.0 - 0.03}]
+slice::gate_pad $bridge $qk_y
+slice::rect metal1 [expr {$nqk_drain - 0.08}] [expr {$qk_y - 0.08}] $bridge [expr {$qk_y + 0.08}]
 
-# QN lane across the upper gap: riser to the inverter gate
+# QN lane across the upper gap: riser to both inverter gates, the bridge gate inverter's by poly
+# under its drain strap
 set qn_y [expr {$ub + $wpq + 0.42}]
+set qn_pad 1.28
 slice::via1 $track_qn $qn_y
 slice::rect metal2 [expr {$track_qn - 0.10}] [expr {$via_low - 0.15}] [expr {$track_qn + 0.10}] [expr {$qn_y + 0.15}]
 slice::gate_pad $inverter $qn_y
-slice::rect metal1 [expr {$track_qn - 0.105}] [expr {$qn_y - 0.08}] $inverter [expr {$qn_y + 0.08}]
+slice::gate_pad $qn_pad $qn_y
+slice::rect metal1 $qn_pad [expr {$qn_y - 0.155}] $track_qn [expr {$qn_y + 0.155}]
+slice::rect metal1 $track_qn [expr {$qn_y - 0.08}] $inverter [expr {$qn_y + 0.08}]
+slice::rect poly [expr {$gate_nqk - 0.065}] [expr {$qn_y - 0.07}] $qn_pad [expr {$qn_y + 0.07}]
+slice::rect poly [expr {$gate_pqk - 0.065}] [expr {$pt_upper + 0.02}] [expr {$gate_pqk + 0.065}] [expr {$qn_y + 0.07}]
+slice::rect poly [expr {$gate_nqk - 0.065}] [expr {$qn_y - 0.07}] [expr {$gate_nqk + 0.065}] [expr {$ut - $wnqk - 0.02}]
 
 # RESET_B up to the upper pad row, back over the cell on Metal3, and up to the top edge
 slice::rect metal2 [expr {$track_reset_up - 0.10}] [expr {$reset_low - 0.15}] [expr {$track_reset_up + 0.10}] [expr {$upad_y + 0.15}]

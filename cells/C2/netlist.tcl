@@ -1,9 +1,10 @@
 # C2 schematic
 
 netlist::subckt C2 {A B RESET_B Q VDD VSS} {
-    # Symmetric static C-element: each side has two A-B paths in opposite order, and a bridge that
-    # Q turns on joins their inner nodes only while they hold the stored value, so no input edge
-    # fights a keeper and every input gate drives the edge. The conventional form needs four more
+    # Symmetric static C-element: each side has two A-B paths in opposite order, and a bridge joins
+    # their inner nodes only while they hold the stored value, so no input edge fights a keeper and
+    # every input gate drives the edge. The bridges take their gate from QK, a copy of Q that the
+    # output load does not slow, so the cell commits a reset or a release as soon as QN has moved. The conventional form needs four more
     # input gates for its keeper; drawn with every input device in the lower row it characterised
     # at 3.78 fF on A, past the 3.23 fF that A may reach.
     #
@@ -27,9 +28,11 @@ netlist::subckt C2 {A B RESET_B Q VDD VSS} {
     device pA2 sg13_lv_pmos QN A n2 VDD w=0.38
     device pR sg13_lv_pmos QN RESET_B VDD VDD w=0.30
 
-    # Keeper bridges
-    device nK sg13_lv_nmos m1 Q m2 VSS w=0.15
-    device pK sg13_lv_pmos n1 Q n2 VDD w=0.15
+    # Keeper bridges and their gate
+    device nK sg13_lv_nmos m1 QK m2 VSS w=0.15
+    device pK sg13_lv_pmos n1 QK n2 VDD w=0.15
+    device pQK sg13_lv_pmos QK QN VDD VDD w=0.30
+    device nQK sg13_lv_nmos QK QN VSS VSS w=0.30
 
     # Output inverter
     device pQ sg13_lv_pmos Q QN VDD VDD w=0.90

@@ -102,13 +102,15 @@ proc stack {x y {top 4}} {
     }
 }
 
-# Strip inverters: AOUT to AOUTB in the upper row of the first column, ENR to ENRB in the lower row
-# and ENRB to ROUT in the upper row of the second
+# Strip inverters: AOUT to AOUTB and ENRB to ROUT in the upper row on a shared source, ENR to ENRB in
+# the lower row. ROUT ends 0.25 um inside the strip, because the input core's bridge gate inverter
+# is at its left edge.
 set aout_gate 2.62
+set rout_gate [expr {$aout_gate + 0.51}]
 set enr_gate 3.64
 lassign [inverter pAOUTB nAOUTB $aout_gate upper right] aoutb_x aoutb_low aoutb_high
 lassign [inverter pENRB nENRB $enr_gate lower left] enrb_x enrb_low enrb_high
-lassign [inverter pROUT nROUT $enr_gate upper right] rout_x rout_low rout_high
+lassign [inverter pROUT nROUT $rout_gate upper left] rout_x rout_low rout_high
 foreach name {RIN AIN RESET_B} {
     set track_[string tolower $name] [template::track_x [slice::pin_track $pins $name] $width]
 }
@@ -141,9 +143,9 @@ slice::rect metal2 [expr {$enr_x - 0.10}] [expr {$low_pad - 0.15}] [expr {$enr_x
 
 # ENRB up to the upper gate pad, and over the VSS rail to the input core's A
 set enrb_y 0.20
-slice::gate_pad $enr_gate $gap_pad
+slice::gate_pad $rout_gate $gap_pad
 slice::via1 $enrb_x $gap_pad
-slice::rect metal1 $enr_gate [expr {$gap_pad - 0.08}] $enrb_x [expr {$gap_pad + 0.08}]
+slice::rect metal1 $rout_gate [expr {$gap_pad - 0.08}] $enrb_x [expr {$gap_pad + 0.08}]
 slice::rect metal2 [expr {$enrb_x - 0.10}] [expr {$enrb_y - 0.15}] [expr {$enrb_x + 0.10}] [expr {$gap_pad + 0.15}]
 slice::via2 $enrb_x $enrb_y
 slice::via2 $in_a $enrb_y

@@ -53,98 +53,98 @@ library (ihp_async_slow_1p08V_125C) {
   }
   cell (C2) {
     area : 32.6592;
-    cell_leakage_power : 476.61;
+    cell_leakage_power : 563.17;
     leakage_power () {
-      value : 405.47;
+      value : 512.74;
       when : "!A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 421.76;
+      value : 529.03;
       when : "A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 421.76;
+      value : 529.03;
       when : "!A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 527.42;
+      value : 634.69;
       when : "A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 415.36;
+      value : 522.63;
       when : "!A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 485.76;
+      value : 593.04;
       when : "A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 485.76;
+      value : 593.04;
       when : "!A&B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 605.04;
+      value : 643.29;
       when : "A&!B&RESET_B&Q";
     }
     leakage_power () {
-      value : 605.04;
+      value : 643.29;
       when : "!A&B&RESET_B&Q";
     }
     leakage_power () {
-      value : 392.7;
+      value : 430.94;
       when : "A&B&RESET_B&Q";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0029943;
-      rise_capacitance : 0.0030074;
-      rise_capacitance_range (0.0025398, 0.0031914);
-      fall_capacitance : 0.0029812;
-      fall_capacitance_range (0.0025823, 0.0031447);
+      capacitance : 0.0029961;
+      rise_capacitance : 0.0030116;
+      rise_capacitance_range (0.0025401, 0.0031967);
+      fall_capacitance : 0.0029807;
+      fall_capacitance_range (0.0025826, 0.0031435);
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-0.00058653, -0.00059889, -0.00060358, -0.00060478, -0.00060449");
+          values ("-0.00058994, -0.00060174, -0.00060641, -0.0006073, -0.00060656");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("0.0010448, 0.0010469, 0.0010512, 0.0010524, 0.0010545");
+          values ("0.0010481, 0.0010494, 0.0010534, 0.0010542, 0.0010558");
         }
       }
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0030544;
-      rise_capacitance : 0.0030719;
-      rise_capacitance_range (0.0025935, 0.0032576);
-      fall_capacitance : 0.0030369;
-      fall_capacitance_range (0.0026418, 0.0031981);
+      capacitance : 0.003056;
+      rise_capacitance : 0.0030756;
+      rise_capacitance_range (0.0025928, 0.0032623);
+      fall_capacitance : 0.0030364;
+      fall_capacitance_range (0.0026419, 0.0031966);
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-0.00056656, -0.00057754, -0.00058172, -0.0005825, -0.00058195");
+          values ("-0.0005551, -0.00056667, -0.00057113, -0.00057169, -0.00057071");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("0.00098291, 0.00098235, 0.00098448, 0.00098502, 0.00098669");
+          values ("0.00098656, 0.00098628, 0.00098853, 0.00098871, 0.00099013");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.0034091;
-      rise_capacitance : 0.0034592;
-      rise_capacitance_range (0.0030967, 0.0036086);
-      fall_capacitance : 0.0033589;
-      fall_capacitance_range (0.0031058, 0.0034848);
+      capacitance : 0.0034155;
+      rise_capacitance : 0.0034669;
+      rise_capacitance_range (0.0031005, 0.0036175);
+      fall_capacitance : 0.003364;
+      fall_capacitance_range (0.0031096, 0.0034935);
       timing () {
         related_pin : "A";
         timing_type : recovery_falling;
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("0.14014, 0.57959", \
-            "0.28516, 0.7041");
+          values ("0.24561, 0.59277", \
+            "0.40674, 0.72461");
         }
       }
       timing () {
@@ -153,8 +153,8 @@ library (ihp_async_slow_1p08V_125C) {
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("-0.098633, -0.25977", \
-            "-0.23779, -0.3916");
+          values ("-0.10889, -0.2832", \
+            "-0.25391, -0.41797");
         }
       }
       timing () {
@@ -163,8 +163,8 @@ library (ihp_async_slow_1p08V_125C) {
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("0.13867, 0.57959", \
-            "0.28516, 0.70264");
+          values ("0.25439, 0.59131", \
+            "0.41553, 0.72607");
         }
       }
       timing () {
@@ -173,8 +173,8 @@ library (ihp_async_slow_1p08V_125C) {
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("-0.097168, -0.26416", \
-            "-0.23779, -0.39453");
+          values ("-0.10889, -0.28613", \
+            "-0.25244, -0.4209");
         }
       }
       timing () {
@@ -182,17 +182,17 @@ library (ihp_async_slow_1p08V_125C) {
         timing_type : min_pulse_width;
         fall_constraint (pulse_2) {
           index_1 ("0.02, 0.6");
-          values ("0.20587, 0.68196");
+          values ("0.22831, 0.71806");
         }
       }
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-0.00084013, -0.00081874, -0.00081097, -0.0008054, -0.00080056");
+          values ("-0.00084394, -0.0008224, -0.0008144, -0.00080873, -0.00080379");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("0.00083861, 0.00082083, 0.00081101, 0.0008055, 0.00080084");
+          values ("0.00084298, 0.00082476, 0.0008146, 0.00080892, 0.00080421");
         }
       }
     }
@@ -206,38 +206,38 @@ library (ihp_async_slow_1p08V_125C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.15772, 0.18611, 0.24504, 0.38095, 0.70207", \
-            "0.18339, 0.21169, 0.27026, 0.40598, 0.72712", \
-            "0.25257, 0.28082, 0.33963, 0.47522, 0.79646", \
-            "0.35812, 0.38893, 0.44974, 0.58691, 0.9081", \
-            "0.50774, 0.54813, 0.61673, 0.75549, 1.0769");
+          values ("0.1657, 0.19959, 0.26622, 0.40447, 0.72548", \
+            "0.19144, 0.22525, 0.29147, 0.42962, 0.75057", \
+            "0.26127, 0.29505, 0.3616, 0.50008, 0.82097", \
+            "0.37322, 0.41097, 0.4806, 0.62026, 0.94115", \
+            "0.53615, 0.58801, 0.67036, 0.8136, 1.1353");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.051928, 0.080292, 0.15239, 0.33987, 0.79727", \
-            "0.052012, 0.080617, 0.1527, 0.33996, 0.79732", \
-            "0.052775, 0.081122, 0.15292, 0.34011, 0.79742", \
-            "0.064083, 0.08995, 0.15861, 0.34244, 0.79753", \
-            "0.096028, 0.11995, 0.17839, 0.35109, 0.80125");
+          values ("0.049738, 0.082182, 0.15421, 0.33403, 0.7882", \
+            "0.049893, 0.082458, 0.15476, 0.33431, 0.78825", \
+            "0.050278, 0.082762, 0.15485, 0.33502, 0.78833", \
+            "0.061618, 0.092401, 0.16084, 0.33679, 0.78837", \
+            "0.09323, 0.12661, 0.18463, 0.34625, 0.79164");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.16235, 0.18714, 0.23463, 0.33656, 0.57167", \
-            "0.18827, 0.21296, 0.26012, 0.36187, 0.59692", \
-            "0.25533, 0.28004, 0.32773, 0.42987, 0.66486", \
-            "0.35725, 0.38483, 0.43528, 0.53958, 0.77463", \
-            "0.49732, 0.53346, 0.59297, 0.70227, 0.93837");
+          values ("0.17396, 0.20656, 0.26369, 0.36935, 0.60468", \
+            "0.20005, 0.23253, 0.28917, 0.3948, 0.63005", \
+            "0.26784, 0.30028, 0.35739, 0.46355, 0.69861", \
+            "0.37704, 0.41386, 0.47468, 0.58239, 0.81766", \
+            "0.53318, 0.58364, 0.65774, 0.77224, 1.0095");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.047578, 0.067788, 0.11647, 0.24187, 0.5532", \
-            "0.047707, 0.068051, 0.11711, 0.24205, 0.55326", \
-            "0.048312, 0.068503, 0.11727, 0.24257, 0.55338", \
-            "0.060606, 0.079157, 0.12501, 0.2467, 0.554", \
-            "0.092398, 0.11016, 0.15011, 0.26119, 0.56055");
+          values ("0.04938, 0.075384, 0.12294, 0.23948, 0.54611", \
+            "0.049453, 0.075628, 0.12368, 0.23995, 0.54614", \
+            "0.049733, 0.075847, 0.12377, 0.24083, 0.54619", \
+            "0.062153, 0.087073, 0.13129, 0.24369, 0.54664", \
+            "0.095454, 0.12309, 0.15897, 0.25884, 0.55301");
         }
       }
       timing () {
@@ -247,38 +247,38 @@ library (ihp_async_slow_1p08V_125C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.15808, 0.18664, 0.24602, 0.38247, 0.70397", \
-            "0.18358, 0.21208, 0.27112, 0.40738, 0.7289", \
-            "0.25279, 0.28117, 0.34029, 0.47636, 0.79798", \
-            "0.35816, 0.38895, 0.44979, 0.58717, 0.90867", \
-            "0.50728, 0.54771, 0.61614, 0.75465, 1.0759");
+          values ("0.16564, 0.19966, 0.26669, 0.40545, 0.72686", \
+            "0.19123, 0.2252, 0.29183, 0.43049, 0.75184", \
+            "0.2612, 0.2951, 0.36189, 0.50078, 0.82207", \
+            "0.37301, 0.41072, 0.48019, 0.61996, 0.94118", \
+            "0.53526, 0.58704, 0.66862, 0.81121, 1.1329");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.051878, 0.08021, 0.15229, 0.33984, 0.79727", \
-            "0.051961, 0.080515, 0.15261, 0.33994, 0.7973", \
-            "0.052574, 0.080939, 0.15282, 0.34004, 0.79744", \
-            "0.064434, 0.090113, 0.15866, 0.34243, 0.79752", \
-            "0.098331, 0.12184, 0.17959, 0.3517, 0.80151");
+          values ("0.049718, 0.082107, 0.15401, 0.3339, 0.78819", \
+            "0.049861, 0.082369, 0.15456, 0.33416, 0.78825", \
+            "0.050096, 0.082586, 0.15462, 0.33487, 0.78831", \
+            "0.06186, 0.092417, 0.16058, 0.33663, 0.78836", \
+            "0.094813, 0.12776, 0.18444, 0.34617, 0.79176");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.1627, 0.18754, 0.23513, 0.33715, 0.57232", \
-            "0.1886, 0.21334, 0.2606, 0.36244, 0.59755", \
-            "0.2557, 0.28043, 0.3282, 0.43044, 0.66549", \
-            "0.35789, 0.38546, 0.43592, 0.54024, 0.77533", \
-            "0.49856, 0.5347, 0.59417, 0.70342, 0.93948");
+          values ("0.17328, 0.20588, 0.26303, 0.3687, 0.60404", \
+            "0.19934, 0.23183, 0.28847, 0.39411, 0.62937", \
+            "0.2669, 0.29934, 0.35645, 0.46262, 0.69768", \
+            "0.37555, 0.41233, 0.47308, 0.58079, 0.81605", \
+            "0.53064, 0.58092, 0.65465, 0.76892, 1.0062");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.047573, 0.067751, 0.11643, 0.24185, 0.5532", \
-            "0.047693, 0.068042, 0.11707, 0.24203, 0.55325", \
-            "0.048251, 0.06847, 0.11724, 0.24253, 0.55336", \
-            "0.060763, 0.079271, 0.12499, 0.2467, 0.55398", \
-            "0.093245, 0.11089, 0.15059, 0.26144, 0.56069");
+          values ("0.049402, 0.075377, 0.12292, 0.23947, 0.5461", \
+            "0.049453, 0.075606, 0.12367, 0.23994, 0.54615", \
+            "0.049774, 0.075819, 0.12374, 0.24081, 0.54621", \
+            "0.06223, 0.087128, 0.13118, 0.24369, 0.54664", \
+            "0.095514, 0.12284, 0.15867, 0.2586, 0.55308");
         }
       }
       timing () {
@@ -288,20 +288,20 @@ library (ihp_async_slow_1p08V_125C) {
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.24678, 0.27548, 0.32761, 0.43685, 0.67542", \
-            "0.27202, 0.30057, 0.35238, 0.46167, 0.70012", \
-            "0.35132, 0.37986, 0.43252, 0.5418, 0.78012", \
-            "0.51881, 0.54729, 0.59985, 0.7095, 0.94783", \
-            "0.85008, 0.88634, 0.94625, 1.062, 1.3011");
+          values ("0.26176, 0.30129, 0.36706, 0.4792, 0.71854", \
+            "0.28717, 0.32653, 0.39176, 0.50392, 0.74314", \
+            "0.36639, 0.40576, 0.47135, 0.5834, 0.82245", \
+            "0.53483, 0.57398, 0.63946, 0.75213, 0.99139", \
+            "0.88024, 0.93217, 1.0109, 1.1299, 1.3695");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.068026, 0.090374, 0.13698, 0.25578, 0.56434", \
-            "0.068044, 0.09052, 0.13752, 0.25601, 0.56435", \
-            "0.067763, 0.090423, 0.13742, 0.25673, 0.56437", \
-            "0.071348, 0.09264, 0.13822, 0.25647, 0.5642", \
-            "0.10701, 0.12806, 0.16704, 0.27299, 0.56686");
+          values ("0.071186, 0.099448, 0.1413, 0.25375, 0.55698", \
+            "0.071216, 0.09949, 0.1419, 0.25408, 0.55701", \
+            "0.070965, 0.099443, 0.14202, 0.25544, 0.55704", \
+            "0.072886, 0.10035, 0.14225, 0.25528, 0.55697", \
+            "0.1105, 0.1372, 0.17002, 0.26798, 0.55955");
         }
       }
       timing () {
@@ -313,20 +313,20 @@ library (ihp_async_slow_1p08V_125C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.1747, 0.20322, 0.26248, 0.39859, 0.71963", \
-            "0.19976, 0.22838, 0.28767, 0.4237, 0.74475", \
-            "0.2524, 0.28089, 0.34027, 0.47709, 0.79831", \
-            "0.32718, 0.35746, 0.41832, 0.55598, 0.87745", \
-            "0.43102, 0.46704, 0.53324, 0.6727, 0.99435");
+          values ("0.18252, 0.21649, 0.28329, 0.42145, 0.74213", \
+            "0.20766, 0.24172, 0.30846, 0.44663, 0.76729", \
+            "0.26071, 0.29466, 0.36162, 0.50111, 0.82184", \
+            "0.33799, 0.37438, 0.44351, 0.58365, 0.90475", \
+            "0.44954, 0.49388, 0.57163, 0.71574, 1.0373");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.051803, 0.080155, 0.15224, 0.33978, 0.7972", \
-            "0.051946, 0.080429, 0.15264, 0.33988, 0.79726", \
-            "0.052512, 0.080865, 0.15274, 0.33996, 0.79739", \
-            "0.058255, 0.086079, 0.15628, 0.34168, 0.79757", \
-            "0.077117, 0.10421, 0.16991, 0.34788, 0.79968");
+          values ("0.049712, 0.082139, 0.15407, 0.33398, 0.7882", \
+            "0.049784, 0.082426, 0.15452, 0.33414, 0.78826", \
+            "0.050294, 0.082724, 0.15475, 0.33495, 0.78831", \
+            "0.055841, 0.088325, 0.15892, 0.33643, 0.78854", \
+            "0.073893, 0.10806, 0.1754, 0.34424, 0.79044");
         }
       }
       internal_power () {
@@ -334,20 +334,20 @@ library (ihp_async_slow_1p08V_125C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.0046475, 0.0047532, 0.0048853, 0.004972, 0.0050017", \
-            "0.0046034, 0.0047013, 0.0048194, 0.0049131, 0.004952", \
-            "0.0044959, 0.0045688, 0.0046771, 0.004786, 0.0048665", \
-            "0.004434, 0.0044809, 0.0045593, 0.0046684, 0.0047701", \
-            "0.0045901, 0.0045809, 0.0046155, 0.0047024, 0.0047953");
+          values ("0.0059293, 0.006005, 0.0061057, 0.0061777, 0.0062056", \
+            "0.0058912, 0.0059631, 0.0060519, 0.0061245, 0.0061569", \
+            "0.0058059, 0.0058624, 0.0059609, 0.0061173, 0.0061741", \
+            "0.0057541, 0.005781, 0.0058315, 0.0059083, 0.0059793", \
+            "0.0059491, 0.0059072, 0.005913, 0.005975, 0.0060336");
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.0078369, 0.0079568, 0.0080813, 0.0081514, 0.0081795", \
-            "0.0077935, 0.0079054, 0.0080144, 0.0080863, 0.0081162", \
-            "0.007681, 0.0077683, 0.0078859, 0.0079504, 0.0080037", \
-            "0.0076321, 0.0076833, 0.0077806, 0.0079054, 0.0079931", \
-            "0.0078307, 0.0078087, 0.0078459, 0.0079382, 0.0080356");
+          values ("0.0091229, 0.0092107, 0.0093174, 0.009385, 0.0094147", \
+            "0.0090866, 0.0091694, 0.0092595, 0.0093276, 0.0093581", \
+            "0.0089897, 0.0090553, 0.0091518, 0.0092338, 0.0092801", \
+            "0.0089549, 0.0089784, 0.0090497, 0.0091626, 0.0092302", \
+            "0.0092184, 0.0091501, 0.0091482, 0.009199, 0.0092648");
         }
       }
       internal_power () {
@@ -355,20 +355,20 @@ library (ihp_async_slow_1p08V_125C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.0046952, 0.0048235, 0.0050116, 0.0051636, 0.0052361", \
-            "0.004654, 0.0047759, 0.004948, 0.0051058, 0.0051874", \
-            "0.0045687, 0.0046591, 0.0048049, 0.0049694, 0.0050933", \
-            "0.004533, 0.0045888, 0.0046879, 0.0048364, 0.0049818", \
-            "0.004715, 0.0047094, 0.0047531, 0.0048611, 0.0049886");
+          values ("0.0059769, 0.0060665, 0.0062156, 0.0063545, 0.0064291", \
+            "0.0059399, 0.006027, 0.0061641, 0.0063032, 0.0063816", \
+            "0.0058675, 0.0059382, 0.0060706, 0.0062819, 0.0063857", \
+            "0.0058357, 0.00587, 0.0059381, 0.0060518, 0.0061683", \
+            "0.0060513, 0.0060113, 0.0060245, 0.0061036, 0.0061956");
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.0077558, 0.0078835, 0.0080246, 0.0081105, 0.0081474", \
-            "0.0077117, 0.0078314, 0.0079565, 0.0080436, 0.0080824", \
-            "0.0076023, 0.0076948, 0.0078241, 0.0079036, 0.007967", \
-            "0.0075582, 0.0076121, 0.0077162, 0.0078531, 0.007952", \
-            "0.007762, 0.0077409, 0.0077814, 0.007881, 0.0079888");
+          values ("0.0090543, 0.0091428, 0.0092514, 0.0093209, 0.0093519", \
+            "0.0090166, 0.0091001, 0.0091924, 0.0092628, 0.0092946", \
+            "0.0089152, 0.0089811, 0.009079, 0.009164, 0.0092119", \
+            "0.0088762, 0.0088995, 0.0089712, 0.0090867, 0.0091559", \
+            "0.0091368, 0.0090681, 0.0090665, 0.0091184, 0.009186");
         }
       }
       internal_power () {
@@ -376,11 +376,11 @@ library (ihp_async_slow_1p08V_125C) {
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.009981, 0.010108, 0.010298, 0.010452, 0.010561", \
-            "0.0098477, 0.0099667, 0.010144, 0.0103, 0.010404", \
-            "0.0097651, 0.0098679, 0.010037, 0.010185, 0.010303", \
-            "0.009789, 0.0098489, 0.0099871, 0.010173, 0.010339", \
-            "0.010261, 0.010234, 0.010291, 0.010444, 0.010632");
+          values ("0.011324, 0.011401, 0.011546, 0.011667, 0.011756", \
+            "0.011197, 0.011268, 0.0114, 0.011523, 0.011608", \
+            "0.011115, 0.011176, 0.011303, 0.011418, 0.011512", \
+            "0.011144, 0.011168, 0.011264, 0.011417, 0.01155", \
+            "0.011696, 0.011613, 0.011616, 0.01172, 0.01186");
         }
       }
       internal_power () {
@@ -389,11 +389,11 @@ library (ihp_async_slow_1p08V_125C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.0050136, 0.0051343, 0.0053079, 0.0054193, 0.0054378", \
-            "0.0049809, 0.0050989, 0.0052658, 0.0053961, 0.0054227", \
-            "0.0049003, 0.0049965, 0.0051499, 0.0053091, 0.0053847", \
-            "0.0048432, 0.0049223, 0.0050505, 0.0051987, 0.0053196", \
-            "0.0049551, 0.004993, 0.0050795, 0.005218, 0.0053555");
+          values ("0.0062975, 0.006381, 0.0065042, 0.0065708, 0.0065595", \
+            "0.0062691, 0.0063514, 0.0064695, 0.0065521, 0.0065465", \
+            "0.0062031, 0.00627, 0.0063933, 0.0065793, 0.0066165", \
+            "0.0061427, 0.0061951, 0.0062805, 0.0063853, 0.0064628", \
+            "0.006267, 0.0062769, 0.006331, 0.0064277, 0.006518");
         }
       }
     }

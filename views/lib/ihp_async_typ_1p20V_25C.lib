@@ -53,98 +53,98 @@ library (ihp_async_typ_1p20V_25C) {
   }
   cell (C2) {
     area : 32.6592;
-    cell_leakage_power : 113.95;
+    cell_leakage_power : 132.19;
     leakage_power () {
-      value : 94.628;
+      value : 116.61;
       when : "!A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 88.327;
+      value : 110.31;
       when : "A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 88.327;
+      value : 110.31;
       when : "!A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 93.522;
+      value : 115.51;
       when : "A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 122.39;
+      value : 144.37;
       when : "!A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 129.87;
+      value : 151.85;
       when : "A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 129.87;
+      value : 151.85;
       when : "!A&B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 138.23;
+      value : 147.76;
       when : "A&!B&RESET_B&Q";
     }
     leakage_power () {
-      value : 138.23;
+      value : 147.76;
       when : "!A&B&RESET_B&Q";
     }
     leakage_power () {
-      value : 116.07;
+      value : 125.6;
       when : "A&B&RESET_B&Q";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0030782;
-      rise_capacitance : 0.0030911;
-      rise_capacitance_range (0.0025946, 0.0032957);
-      fall_capacitance : 0.0030654;
-      fall_capacitance_range (0.0026466, 0.0032394);
+      capacitance : 0.0030801;
+      rise_capacitance : 0.003095;
+      rise_capacitance_range (0.0025951, 0.0032938);
+      fall_capacitance : 0.0030652;
+      fall_capacitance_range (0.0026468, 0.0032368);
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-0.00074164, -0.00075618, -0.00076044, -0.00076254, -0.00076345");
+          values ("-0.00074401, -0.00075824, -0.00076274, -0.00076474, -0.00076552");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("0.0013255, 0.0013287, 0.0013342, 0.001336, 0.0013382");
+          values ("0.0013278, 0.0013299, 0.0013352, 0.0013368, 0.0013387");
         }
       }
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0031382;
-      rise_capacitance : 0.0031555;
-      rise_capacitance_range (0.0026483, 0.0033623);
-      fall_capacitance : 0.0031209;
-      fall_capacitance_range (0.0027061, 0.0032925);
+      capacitance : 0.0031397;
+      rise_capacitance : 0.0031589;
+      rise_capacitance_range (0.0026477, 0.0033592);
+      fall_capacitance : 0.0031205;
+      fall_capacitance_range (0.0027061, 0.0032894);
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-0.00072301, -0.00073597, -0.00073946, -0.00074108, -0.00074177");
+          values ("-0.00070578, -0.00071959, -0.00072346, -0.00072508, -0.00072569");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("0.0012489, 0.0012481, 0.0012517, 0.001253, 0.0012546");
+          values ("0.0012522, 0.0012515, 0.0012551, 0.0012562, 0.0012578");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.0035061;
-      rise_capacitance : 0.0035531;
-      rise_capacitance_range (0.0031772, 0.0037086);
-      fall_capacitance : 0.0034591;
-      fall_capacitance_range (0.0031868, 0.0035863);
+      capacitance : 0.0035114;
+      rise_capacitance : 0.0035607;
+      rise_capacitance_range (0.003181, 0.0037133);
+      fall_capacitance : 0.0034622;
+      fall_capacitance_range (0.0031905, 0.0035945);
       timing () {
         related_pin : "A";
         timing_type : recovery_falling;
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("0.091797, 0.53711", \
-            "0.18848, 0.60156");
+          values ("0.15039, 0.54443", \
+            "0.26904, 0.61768");
         }
       }
       timing () {
@@ -153,8 +153,8 @@ library (ihp_async_typ_1p20V_25C) {
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("-0.063477, -0.17334", \
-            "-0.1543, -0.2627");
+          values ("-0.069336, -0.19238", \
+            "-0.16602, -0.28467");
         }
       }
       timing () {
@@ -163,8 +163,8 @@ library (ihp_async_typ_1p20V_25C) {
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("0.090332, 0.53711", \
-            "0.18701, 0.6001");
+          values ("0.15625, 0.54443", \
+            "0.2749, 0.61768");
         }
       }
       timing () {
@@ -173,8 +173,8 @@ library (ihp_async_typ_1p20V_25C) {
         rise_constraint (constraint_2x2) {
           index_1 ("0.02, 0.6");
           index_2 ("0.02, 0.6");
-          values ("-0.063477, -0.1792", \
-            "-0.1543, -0.26416");
+          values ("-0.069336, -0.19678", \
+            "-0.16602, -0.28613");
         }
       }
       timing () {
@@ -182,17 +182,17 @@ library (ihp_async_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (pulse_2) {
           index_1 ("0.02, 0.6");
-          values ("0.1327, 0.51611");
+          values ("0.14539, 0.54147");
         }
       }
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("-0.0010552, -0.0010295, -0.0010213, -0.0010152, -0.0010099");
+          values ("-0.0010602, -0.0010341, -0.0010256, -0.0010194, -0.001014");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
-          values ("0.001051, 0.0010313, 0.0010209, 0.001015, 0.0010098");
+          values ("0.0010564, 0.001036, 0.0010252, 0.0010191, 0.0010139");
         }
       }
     }
@@ -206,38 +206,38 @@ library (ihp_async_typ_1p20V_25C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.096971, 0.11499, 0.15256, 0.23941, 0.44466", \
-            "0.12123, 0.13922, 0.1768, 0.26347, 0.46875", \
-            "0.17681, 0.19557, 0.23386, 0.32072, 0.52602", \
-            "0.24086, 0.26276, 0.30324, 0.39155, 0.59707", \
-            "0.30337, 0.33356, 0.38348, 0.47491, 0.67916");
+          values ("0.1014, 0.12276, 0.16486, 0.25303, 0.45823", \
+            "0.12573, 0.14705, 0.18891, 0.27703, 0.48216", \
+            "0.18392, 0.20634, 0.24905, 0.33753, 0.54236", \
+            "0.25387, 0.28135, 0.32839, 0.41914, 0.62444", \
+            "0.32798, 0.36705, 0.42559, 0.51881, 0.72364");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.032615, 0.050946, 0.097684, 0.21917, 0.51533", \
-            "0.032784, 0.051483, 0.098168, 0.2193, 0.51542", \
-            "0.036634, 0.05445, 0.099911, 0.22016, 0.51552", \
-            "0.048883, 0.064903, 0.10677, 0.22402, 0.51677", \
-            "0.074765, 0.092753, 0.12913, 0.23407, 0.51957");
+          values ("0.030907, 0.051682, 0.098209, 0.21517, 0.50951", \
+            "0.031042, 0.052211, 0.099047, 0.21556, 0.50959", \
+            "0.034691, 0.054872, 0.10029, 0.21697, 0.50979", \
+            "0.046886, 0.067122, 0.10917, 0.22119, 0.51072", \
+            "0.072578, 0.097585, 0.13074, 0.22838, 0.51284");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.10308, 0.11846, 0.14757, 0.20907, 0.34971", \
-            "0.12687, 0.14218, 0.17122, 0.23258, 0.37315", \
-            "0.18166, 0.19783, 0.22788, 0.28997, 0.4304", \
-            "0.24511, 0.26436, 0.29764, 0.36252, 0.50398", \
-            "0.30881, 0.3349, 0.37717, 0.44828, 0.59052");
+          values ("0.11056, 0.13103, 0.16622, 0.23031, 0.37124", \
+            "0.13452, 0.15488, 0.18967, 0.2539, 0.39468", \
+            "0.19199, 0.21341, 0.24914, 0.31391, 0.45441", \
+            "0.26246, 0.28914, 0.33001, 0.3982, 0.54011", \
+            "0.34055, 0.37785, 0.42831, 0.50134, 0.6447");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.029564, 0.041935, 0.071367, 0.14656, 0.33359", \
-            "0.029746, 0.042484, 0.072258, 0.14684, 0.33364", \
-            "0.03372, 0.045645, 0.074467, 0.14875, 0.33421", \
-            "0.045832, 0.057207, 0.083776, 0.15568, 0.33657", \
-            "0.071669, 0.084302, 0.10884, 0.17121, 0.34305");
+          values ("0.030727, 0.046817, 0.075514, 0.14543, 0.32936", \
+            "0.030916, 0.047065, 0.076767, 0.14619, 0.32947", \
+            "0.034371, 0.049834, 0.077759, 0.14795, 0.32984", \
+            "0.047444, 0.063754, 0.088988, 0.15559, 0.33224", \
+            "0.075428, 0.093242, 0.11101, 0.16695, 0.33719");
         }
       }
       timing () {
@@ -247,38 +247,38 @@ library (ihp_async_typ_1p20V_25C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.097157, 0.11529, 0.15316, 0.24036, 0.44587", \
-            "0.12137, 0.13947, 0.1773, 0.26432, 0.46984", \
-            "0.177, 0.19577, 0.23414, 0.32124, 0.52679", \
-            "0.24092, 0.26282, 0.30322, 0.39154, 0.59717", \
-            "0.30332, 0.33352, 0.38335, 0.47442, 0.67844");
+          values ("0.10134, 0.12278, 0.16514, 0.25366, 0.45911", \
+            "0.12562, 0.14704, 0.18914, 0.27757, 0.48297", \
+            "0.18394, 0.20636, 0.24909, 0.33776, 0.54285", \
+            "0.25367, 0.28114, 0.32787, 0.4185, 0.62394", \
+            "0.32745, 0.36648, 0.42421, 0.51668, 0.72141");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.03258, 0.050888, 0.097617, 0.21914, 0.51533", \
-            "0.032753, 0.051403, 0.098028, 0.21928, 0.5154", \
-            "0.036663, 0.054371, 0.09983, 0.22013, 0.5155", \
-            "0.049659, 0.065425, 0.10702, 0.22412, 0.51681", \
-            "0.077186, 0.094768, 0.13047, 0.23472, 0.51993");
+          values ("0.030898, 0.051636, 0.098091, 0.21509, 0.50951", \
+            "0.031023, 0.052144, 0.098901, 0.21549, 0.50959", \
+            "0.034691, 0.054768, 0.1001, 0.21686, 0.50979", \
+            "0.047417, 0.067406, 0.10903, 0.22103, 0.51072", \
+            "0.074237, 0.09879, 0.13052, 0.22809, 0.5129");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.1033, 0.11871, 0.14789, 0.20945, 0.35012", \
-            "0.12709, 0.14243, 0.17152, 0.23293, 0.37355", \
-            "0.18199, 0.19816, 0.22822, 0.29035, 0.43083", \
-            "0.24569, 0.26495, 0.29822, 0.3631, 0.50455", \
-            "0.30989, 0.33598, 0.37825, 0.44931, 0.5915");
+          values ("0.11013, 0.13061, 0.1658, 0.2299, 0.37084", \
+            "0.13402, 0.15438, 0.18918, 0.25342, 0.3942", \
+            "0.19123, 0.21265, 0.24837, 0.31315, 0.45365", \
+            "0.26122, 0.28786, 0.32859, 0.39672, 0.5386", \
+            "0.33863, 0.37574, 0.42583, 0.4987, 0.64198");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.029544, 0.041914, 0.07133, 0.14654, 0.33359", \
-            "0.029728, 0.042445, 0.072269, 0.1468, 0.33366", \
-            "0.033722, 0.045658, 0.074468, 0.1487, 0.3342", \
-            "0.046061, 0.057407, 0.083884, 0.1558, 0.33656", \
-            "0.072511, 0.084995, 0.10942, 0.17149, 0.34324");
+          values ("0.030732, 0.046813, 0.075498, 0.14542, 0.32935", \
+            "0.03095, 0.047114, 0.076753, 0.14617, 0.32947", \
+            "0.034423, 0.04988, 0.077819, 0.14804, 0.32984", \
+            "0.047457, 0.063627, 0.088814, 0.15553, 0.33225", \
+            "0.075359, 0.092798, 0.11034, 0.16677, 0.33722");
         }
       }
       timing () {
@@ -288,20 +288,20 @@ library (ihp_async_typ_1p20V_25C) {
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.15524, 0.17305, 0.2051, 0.27122, 0.41425", \
-            "0.18035, 0.19803, 0.22979, 0.29606, 0.43896", \
-            "0.2576, 0.27523, 0.30739, 0.37418, 0.51683", \
-            "0.39856, 0.41839, 0.45254, 0.51992, 0.6627", \
-            "0.64166, 0.66734, 0.70891, 0.78206, 0.92814");
+          values ("0.16486, 0.18976, 0.2303, 0.29843, 0.44185", \
+            "0.19004, 0.21477, 0.25475, 0.32305, 0.46631", \
+            "0.26721, 0.29189, 0.33221, 0.40108, 0.54411", \
+            "0.4133, 0.44139, 0.48455, 0.55403, 0.69743", \
+            "0.66831, 0.70697, 0.76363, 0.84235, 0.98829");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.04199, 0.05562, 0.083875, 0.1552, 0.34016", \
-            "0.042052, 0.055882, 0.084939, 0.15577, 0.3401", \
-            "0.041886, 0.055885, 0.084606, 0.15733, 0.34024", \
-            "0.05433, 0.067066, 0.092791, 0.16112, 0.34084", \
-            "0.081273, 0.095358, 0.11947, 0.18014, 0.34741");
+          values ("0.044118, 0.060629, 0.086862, 0.15416, 0.33582", \
+            "0.044158, 0.060783, 0.087773, 0.1549, 0.33587", \
+            "0.043875, 0.060799, 0.087792, 0.15699, 0.33623", \
+            "0.056018, 0.070873, 0.094055, 0.159, 0.3367", \
+            "0.086449, 0.10233, 0.12452, 0.17859, 0.3438");
         }
       }
       timing () {
@@ -313,20 +313,20 @@ library (ihp_async_typ_1p20V_25C) {
         cell_rise (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.10742, 0.12553, 0.16334, 0.25034, 0.45555", \
-            "0.12851, 0.14673, 0.18469, 0.27159, 0.47687", \
-            "0.16818, 0.18686, 0.22535, 0.31332, 0.51856", \
-            "0.21432, 0.23486, 0.27497, 0.36354, 0.56907", \
-            "0.25157, 0.27845, 0.32514, 0.41658, 0.62195");
+          values ("0.11177, 0.13317, 0.17539, 0.26353, 0.46852", \
+            "0.13292, 0.15443, 0.19665, 0.28481, 0.48979", \
+            "0.1735, 0.19564, 0.23859, 0.32788, 0.53278", \
+            "0.22242, 0.24722, 0.29295, 0.38376, 0.58895", \
+            "0.26752, 0.30079, 0.35638, 0.45195, 0.65747");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.032497, 0.050843, 0.097569, 0.21909, 0.51528", \
-            "0.032737, 0.05136, 0.098354, 0.21922, 0.51538", \
-            "0.034696, 0.052986, 0.099375, 0.22028, 0.51568", \
-            "0.040951, 0.05893, 0.10376, 0.22213, 0.51599", \
-            "0.060986, 0.079519, 0.11976, 0.23053, 0.51837");
+          values ("0.030895, 0.051645, 0.098119, 0.21514, 0.50951", \
+            "0.031157, 0.052151, 0.099066, 0.21541, 0.50954", \
+            "0.032834, 0.053751, 0.10001, 0.21668, 0.50967", \
+            "0.038964, 0.06039, 0.1055, 0.21914, 0.51032", \
+            "0.057678, 0.082285, 0.12471, 0.22923, 0.51246");
         }
       }
       internal_power () {
@@ -334,20 +334,20 @@ library (ihp_async_typ_1p20V_25C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.0057012, 0.0058353, 0.0060071, 0.0061233, 0.0061688", \
-            "0.0056205, 0.0057379, 0.0059726, 0.0061474, 0.0062264", \
-            "0.0054871, 0.005536, 0.005637, 0.005656, 0.0057752", \
-            "0.0055724, 0.0055823, 0.0056565, 0.0057826, 0.0059167", \
-            "0.0062808, 0.0061673, 0.0061273, 0.0061766, 0.006279");
+          values ("0.0072902, 0.0073821, 0.0075121, 0.0076085, 0.0076508", \
+            "0.0072257, 0.0073089, 0.0074651, 0.0075988, 0.0076592", \
+            "0.0071202, 0.0071395, 0.0071793, 0.0070913, 0.0071827", \
+            "0.0072554, 0.0072258, 0.0072652, 0.0073172, 0.0074251", \
+            "0.0081202, 0.0079235, 0.0078261, 0.007841, 0.0078965");
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.0098235, 0.0099751, 0.010136, 0.010229, 0.010266", \
-            "0.0097361, 0.0098667, 0.010011, 0.010111, 0.010158", \
-            "0.0096062, 0.0096823, 0.0098367, 0.010033, 0.010133", \
-            "0.0097363, 0.0097452, 0.0098345, 0.0099828, 0.010096", \
-            "0.010552, 0.010393, 0.010345, 0.010411, 0.010511");
+          values ("0.011441, 0.011546, 0.011682, 0.01177, 0.011809", \
+            "0.01137, 0.011464, 0.011584, 0.011687, 0.011731", \
+            "0.011256, 0.011297, 0.011374, 0.011416, 0.011482", \
+            "0.011467, 0.011414, 0.01145, 0.011526, 0.01161", \
+            "0.012528, 0.012244, 0.012108, 0.012097, 0.012138");
         }
       }
       internal_power () {
@@ -355,20 +355,20 @@ library (ihp_async_typ_1p20V_25C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.0057586, 0.005921, 0.0061645, 0.0063639, 0.0064628", \
-            "0.0056871, 0.0058333, 0.0061321, 0.0063827, 0.0065168", \
-            "0.0055971, 0.0056599, 0.0057949, 0.0058744, 0.0060488", \
-            "0.0057152, 0.0057316, 0.0058215, 0.0059832, 0.0061687", \
-            "0.0064576, 0.0063432, 0.0063111, 0.0063776, 0.0065154");
+          values ("0.0073481, 0.0074565, 0.0076483, 0.00783, 0.0079316", \
+            "0.0072867, 0.0073899, 0.0076047, 0.0078173, 0.0079376", \
+            "0.007212, 0.0072426, 0.0073127, 0.0072863, 0.0074359", \
+            "0.0073719, 0.0073473, 0.0073996, 0.0074852, 0.0076435", \
+            "0.0082768, 0.0080693, 0.0079756, 0.008, 0.0080861");
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.0097232, 0.0098846, 0.010067, 0.010179, 0.010228", \
-            "0.0096345, 0.0097746, 0.009939, 0.010058, 0.010117", \
-            "0.0095116, 0.0095927, 0.0097587, 0.0099726, 0.010087", \
-            "0.0096484, 0.0096593, 0.0097546, 0.0099156, 0.010044", \
-            "0.010463, 0.010308, 0.010265, 0.010339, 0.010451");
+          values ("0.011357, 0.011462, 0.0116, 0.011691, 0.011732", \
+            "0.011282, 0.011376, 0.0115, 0.011607, 0.011652", \
+            "0.011161, 0.011202, 0.011281, 0.011331, 0.0114", \
+            "0.011367, 0.011314, 0.011351, 0.011429, 0.011515", \
+            "0.012421, 0.01214, 0.012009, 0.011995, 0.01204");
         }
       }
       internal_power () {
@@ -376,11 +376,11 @@ library (ihp_async_typ_1p20V_25C) {
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.012608, 0.012746, 0.012964, 0.013127, 0.013228", \
-            "0.012431, 0.012555, 0.012738, 0.012902, 0.013001", \
-            "0.012387, 0.012472, 0.012643, 0.012784, 0.012918", \
-            "0.012744, 0.012744, 0.012846, 0.013082, 0.013288", \
-            "0.014258, 0.014072, 0.014026, 0.014139, 0.014329");
+          values ("0.014329, 0.014386, 0.014532, 0.014645, 0.014716", \
+            "0.014158, 0.014205, 0.014332, 0.014438, 0.014505", \
+            "0.014114, 0.014135, 0.01425, 0.014427, 0.014529", \
+            "0.014549, 0.014467, 0.014499, 0.014667, 0.014807", \
+            "0.016365, 0.016024, 0.015854, 0.01588, 0.015977");
         }
       }
       internal_power () {
@@ -389,11 +389,11 @@ library (ihp_async_typ_1p20V_25C) {
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.0061608, 0.0063154, 0.0065441, 0.0066962, 0.0067304", \
-            "0.0061068, 0.0062471, 0.0065045, 0.0067041, 0.00677", \
-            "0.0059874, 0.0060828, 0.0062428, 0.0063685, 0.006494", \
-            "0.0060325, 0.0061023, 0.0062448, 0.0064425, 0.0065959", \
-            "0.0067142, 0.0066935, 0.006747, 0.0068834, 0.0070602");
+          values ("0.0077532, 0.0078552, 0.0080159, 0.0081097, 0.0081055", \
+            "0.0077058, 0.0078007, 0.0079622, 0.0080846, 0.0081043", \
+            "0.0076007, 0.0076468, 0.007756, 0.0077965, 0.0078811", \
+            "0.0076571, 0.0076888, 0.0077852, 0.007927, 0.0080334", \
+            "0.0084077, 0.0083293, 0.0083323, 0.0084258, 0.0085408");
         }
       }
     }

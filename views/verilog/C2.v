@@ -16,12 +16,12 @@ module C2 (A, B, RESET_B, Q);
     end
 
     specify
-        (A => Q) = (0.13922, 0.14218);
-        (B => Q) = (0.13947, 0.14243);
-        (RESET_B => Q) = 0.19803;
-        if (A && B) (RESET_B => Q) = 0.14673;
-        $width(negedge RESET_B, 0.1327);
-        $recrem(posedge RESET_B, negedge A, 0.091797, -0.063477);
-        $recrem(posedge RESET_B, negedge B, 0.090332, -0.063477);
+        (A => Q) = (0.14705, 0.15488);
+        (B => Q) = (0.14704, 0.15438);
+        (RESET_B => Q) = 0.21477;
+        if (A && B) (RESET_B => Q) = 0.15443;
+        $width(negedge RESET_B, 0.14539);
+        $recrem(posedge RESET_B, negedge A, 0.15039, -0.069336);
+        $recrem(posedge RESET_B, negedge B, 0.15625, -0.069336);
     endspecify
 endmodule

@@ -1,0 +1,146 @@
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {pass error}
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches c2_reset.tcl]
+set cases [file join $root tests cases c2_reset]
+
+# Read an ngspice output of the cases
+proc case {name} {
+    global cases
+    return [ngspice::slurp [file join $cases $name]]
+}
+
+# Judge a release at 20 ps and 1 fF against a reference of 100 ps, from its delay and the end level of Q
+proc judged {delay end} {
+    set run [dict create tag r0 slew 0.02 slew_r 0.02 load 0.001 window 1e-9]
+    set judged [c2_reset::release $run [dict create rise_r0 $delay end_r0 $end] {{0.02 0.02 0.001} 100e-12} 1.2]
+    return [list [format %.5f [dict get $judged ratio]] [format %.5f [dict get $judged share]] \
+        [dict get $judged bound] [dict get $judged works]]
+}
+
+# Give the first time at which PWL points cross a level
+proc crossing {points level} {
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t1 eq ""} {
+            break
+        }
+        if {($v0 - $level) * ($v1 - $level) < 0} {
+            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    error "no crossing of $level"
+}
+
+puts "c2_reset_bench.test: reading the Liberty"
+test liberty-tables {the pulse widths, both recovery tables and the A&B rise are read, B's with its related slew first} {
+    set limits [c2_reset::liberty [file join $cases c2.lib]]
+    list [dict get $limits pulse] [dict get $limits recovery A] [dict get $limits recovery B] [dict get $limits reference]
+} {{{0.02 0.1327} {0.6 0.51611}} {{0.02 0.02 0.091797} {0.02 0.6 0.53711} {0.6 0.02 0.18848} {0.6 0.6 0.60156}} {{0.02 0.02 0.090332} {0.02 0.6 0.53711} {0.6 0.02 0.18701} {0.6 0.6 0.6001}} 0.10742}
+test liberty-no-group {a Liberty without B's recovery table stops the bench} -body {
+    c2_reset::liberty [file join $cases no_recovery_b.lib]
+} -returnCodes error -result {the Liberty has 0 recovery_falling groups of RESET_B related to B where one belongs}
+test liberty-garbled {a garbled pulse width stops the bench} -body {
+    c2_reset::liberty [file join $cases garbled.lib]
+} -returnCodes error -result {libparse: table fall_constraint holds "0.51#611", which is not a number}
+test liberty-missing {a missing Liberty file stops the bench} -body {
+    c2_reset::liberty [file join $cases nothing.lib]
+} -returnCodes error -match glob -result {libparse: no Liberty file at *nothing.lib}
+
+puts "c2_reset_bench.test: stimulus"
+test stimulus-crossings {the pulse is its width low and the related input falls its offset after RESET_B, 50 % to 50 %} {
+    set pulse [c2_reset::pulse_run p0 {A 1 B 0 RESET_B 1 Q 1} 0.02 0.1327 0.1 1.2]
+    set reset [dict get $pulse pwl RESET_B]
+    set release [c2_reset::release_run r0 {A 1 B 1 RESET_B 0 Q 0} A 0.6 0.02 0.18848 0.001 1.2]
+    set rise [crossing [dict get $release pwl RESET_B] 0.6]
+    list [format %.3f [expr {([crossing [lrange $reset 4 end] 0.6] - [crossing $reset 0.6]) * 1e12}]] \
+        [format %.3f [expr {([crossing [dict get $release pwl A] 0.6] - $rise) * 1e12}]] \
+        [format %.3f [expr {([dict get $release stop] - $rise - [dict get $release window]) * 1e12}]]
+} {132.700 188.480 0.000}
+
+puts "c2_reset_bench.test: judging runs"
+test ratio-past {a rise 1.0101 times the reference is late} {
+    judged 101.01e-12 1.2
+} {1.01010 1.00000 0 0}
+test ratio-under {a rise 1.0099 times the reference is on time} {
+    judged 100.99e-12 1.2
+} {1.00990 1.00000 0 1}
+test share-release {Q just under and just past 90 % of the supply after a release} {
+    list [judged 100e-12 [expr {0.9 * 1.2 * 0.9999}]] [judged 100e-12 [expr {0.9 * 1.2 * 1.0001}]]
+} {{1.00000 0.89991 0 0} {1.00000 0.90009 0 1}}
+test share-pulse {Q just past and just under 10 % of the supply after a pulse} {
+    set list {}
+    foreach end [list [expr {0.1 * 1.2 * 1.001}] [expr {0.1 * 1.2 * 0.999}]] {
+        set judged [c2_reset::pulse $end 1.2]
+        lappend list [format %.5f [dict get $judged share]] [dict get $judged cleared]
+    }
+    set list
+} {0.89990 0 0.90010 1}
+test no-rise {a Q that never reaches half the supply gives the run's end over the reference as a bound} {
+    judged {} 0.0
+} {10.00000 0.00000 1 0}
+test reference-picked {the reference of the run's own slews and load is used in either order} {
+    set run [dict create tag r0 slew 0.6 slew_r 0.02 load 0.001 window 1e-9]
+    set values [dict create rise_r0 200e-12 end_r0 1.2]
+    set forward {{0.02 0.02 0.001} 1e-10 {0.6 0.6 0.001} 5e-10 {0.6 0.02 0.001} 2e-10 {0.02 0.02 0.1} 3e-10 {0.6 0.02 0.1} 4e-10}
+    set backward {{0.6 0.02 0.1} 4e-10 {0.02 0.02 0.1} 3e-10 {0.6 0.02 0.001} 2e-10 {0.6 0.6 0.001} 5e-10 {0.02 0.02 0.001} 1e-10}
+    list [dict get [c2_reset::release $run $values $forward 1.2] ratio] \
+        [dict get [c2_reset::release $run $values $backward 1.2] ratio]
+} {1.0 1.0}
+test reference-missing {a run without a reference at its slew and load stops the bench} -body {
+    c2_reset::reference {{0.02 0.02 0.001} 1e-10 {0.6 0.6 0.001} 2e-10} 0.6 0.02 0.001
+} -returnCodes error -result {no reference run at a RESET_B slew of 0.6 ns, a related slew of 0.02 ns and 0.001 pF}
+
+puts "c2_reset_bench.test: reading ngspice output"
+test measures-release {a release whose Q never reaches half the supply has no delay} {
+    set values [c2_reset::measures [case release.out] {end_f0 rise_f0 end_r0 rise_r0 end_r1 rise_r1} {rise_r0 rise_r1}]
+    list [dict get $values rise_f0] [dict get $values rise_r0] [dict get $values rise_r1] [dict get $values end_r1]
+} {1.074204e-10 1.080474e-10 {} 6.739207e-7}
+test measures-missing {a measure with no line at all stops the bench} -body {
+    c2_reset::measures [case missing_measure.out] {end_f0 rise_f0 end_r0 rise_r0 end_r1 rise_r1} {rise_r0 rise_r1}
+} -returnCodes error -result {ngspice: no result for measure end_r0}
+test measures-reference {a reference run whose Q never rises stops the bench} -body {
+    c2_reset::measures [case release.out] {end_f0 rise_f0 end_r0 rise_r0 end_r1 rise_r1} {}
+} -returnCodes error -result {ngspice: measure rise_r1 failed: trig(TARG) : out of interval}
+test measures-trigger {a delay whose RESET_B edge never came stops the bench} -body {
+    c2_reset::measures [string map {(TARG) (TRIG)} [case release.out]] {end_r1 rise_r1} {rise_r1}
+} -returnCodes error -result {ngspice: measure rise_r1 failed: trig(TRIG) : out of interval}
+
+puts "c2_reset_bench.test: sense checks"
+set held [list [dict create cleared 0]]
+set late [list [dict create bound 0 ratio 1.07]]
+set cleared [dict create cleared 1]
+set on_time [dict create bound 0 ratio 1.005]
+test sense-agree {a short pulse that leaves Q and a late rise pass} {
+    list [c2_reset::sense $held $late] [c2_reset::sense $held [list [dict create bound 1 ratio 0.5]]]
+} {{} {}}
+test sense-one-load {a short pulse and an early release that fail at one load of two pass, in either order} {
+    set held_one [dict create cleared 0]
+    set late_one [dict create bound 0 ratio 1.0101]
+    list [c2_reset::sense [list $cleared $held_one] [list $on_time $late_one]] \
+        [c2_reset::sense [list $held_one $cleared] [list $late_one $on_time]]
+} {{} {}}
+test sense-pulse {a short pulse that clears Q at every load stops the bench} -body {
+    c2_reset::sense [list $cleared $cleared] $late
+} -returnCodes error -result {sense check: a RESET_B pulse shorter than the Liberty's least width cleared Q at every load}
+test sense-no-pulse {no short pulse at all stops the bench} -body {
+    c2_reset::sense {} $late
+} -returnCodes error -result {sense check: a RESET_B pulse shorter than the Liberty's least width cleared Q at every load}
+test sense-release {an early release with an on-time rise at every load stops the bench} -body {
+    c2_reset::sense $held [list $on_time [dict create bound 0 ratio 1.01]]
+} -returnCodes error -result {sense check: a release before the Liberty's recovery time let Q rise on time at every load}
+test reference-ratio {the release alone is divided by the Liberty's rise, not the other way round} {
+    format %.4f [c2_reset::reference_ratio 113.5e-12 107.42e-12]
+} 1.0566
+test reference-ratio-garbled {a Liberty rise that is not a delay stops the bench} -body {
+    c2_reset::reference_ratio 113.5e-12 0.0
+} -returnCodes error -result {the Liberty's RESET_B to Q rise "0.0" is not a delay}
+
+puts "c2_reset_bench.test: the command outside sign-off"
+test command-no-corner {the command without a corner from signoff fails} {
+    set status [catch {exec env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR -u SIGNOFF_VDD \
+        -u SIGNOFF_CORNER [info nameofexecutable] [file join $root benches c2_reset.tcl] 2>@1} output]
+    list $status [string match "*SIGNOFF_CORNER is not set*" $output]
+} {1 1}
+
+cleanupTests

@@ -20,10 +20,11 @@ the schematic by `lib/netlist.tcl` and the layout in Magic around the kit's own 
 
 Both cells hold their state on a storage node QN behind an output inverter, with a keeper that the
 inputs switch off, so no input edge has to overpower it. C2 is a symmetric C-element: each side has
-two A-B paths in opposite order, and a Q-gated bridge joins their inner nodes while Q agrees with the
-stored value. In C2A the keeper's pull-up is cut by P and its pull-down by A. Every device that an
-input drives sits in the lower row, so A, B and P stay short, and the keeper's Q devices and the
-output inverter sit in the upper row next to the Q pin.
+two A-B paths in opposite order, and a bridge joins their inner nodes while the cell holds the
+stored value. The bridges take their gate from QK, a small inverter on QN beside the output inverter,
+so a load on Q does not delay a reset or a release. In C2A the keeper's pull-up is cut by P and its
+pull-down by A. Every device that an input drives sits in the lower row, so A, B and P stay short,
+and the keeper's gate devices and the output inverter sit in the upper row.
 
 Each cell has its input pins on the bottom edge and its output on the top edge, all on Metal2 tracks
 at x = 0.48 k um. RESET_B of C2 is a feed-through with a pin on both edges, so a column of stacked
@@ -132,11 +133,13 @@ exactly one result, which agrees.
 
 Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the project before it
 rebuilds the cell and runs the named check. The faults of C2, C2A and MUTEX2 are listed in the locked
-`signoff/ihp_async.limits.toml`, and those of STG, which the lock does not list yet, in
+`signoff/ihp_async.limits.toml`, and those that the lock does not list yet in
 `signoff/ihp_async.toml`. `c2a_inputs_swapped.patch`
 swaps A and P of C2A in its schematic and on its pin tracks, and `logic:C2A` must fail on it.
 `c2_keeper_removed.patch` removes the keeper bridges nK and pK of C2 from its schematic and layout, and
-the retention row `spec:c2_retention` must fail on it. `mutex2_filter_feedback_cut.patch` sources the
+the retention row `spec:c2_retention` must fail on it. `c2_bridges_on_q.patch` gates the bridges of
+C2 from Q again, and `spec:c2_reset_pulse` must fail, because a RESET_B pulse of the Liberty's least
+width is then lost under 100 fF. `mutex2_filter_feedback_cut.patch` sources the
 G1 filter PMOS of MUTEX2 from VDD in place of FB2, in schematic and layout, and the row
 `spec:mutex2_filter` must fail. `stg_keeper_removed.patch` removes the keepers of the C2 and C2A slices
 that STG is built from, and `spec:stg_retention` must fail. `stg_ain_from_en.patch` puts the
@@ -147,6 +150,13 @@ metal, and `lef` must fail.
 The benches `benches/c2_retention.sp` and `benches/c2a_retention.sp` hold each state in which the
 keeper alone keeps QN (the inputs disagreeing, both stored values) for 100 us at 125 C, and print the
 largest distance of QN from its rail as a share of the supply (`droop_share`).
+
+`benches/c2_reset.tcl` is a command bench that reads the committed Liberty of the corner and applies
+C2's least RESET_B pulse width at each constrained slew, and its recovery time at every point of the
+recovery tables, with 1 fF and with 100 fF on Q. It prints one less Q's share of the supply after each
+pulse (`pulse_cleared_share`), Q's share after each release (`recovery_high_share`), and Q's rise after each
+release over its rise after a release alone (`recovery_rise_ratio`). Its runs take the characteriser's
+stimulus, time step and run length.
 
 `benches/stg_retention.sp` walks five STG instances through the signal order to each state in which a
 core's storage node is kept rather than driven (idle empty, idle full, full with the next word waiting
