@@ -13,7 +13,7 @@ namespace eval datasheet {
         "C2 is a Muller C-element with an active-low reset."
         "Q rises when A and B are both high, falls when both are low, and holds its value while they differ."
         "RESET_B low clears Q whatever A and B are."
-        "It is a symmetric static C-element, whose keeper is two bridges that turn on only while the paths they join hold the stored value, so no input edge fights it. The bridges take their gate from a small inverter on QN rather than from Q, so a load on Q does not delay a reset or a release."
+        "It is a symmetric static C-element, whose keeper is two bridges that turn on only while the paths they join hold the stored value, so no input edge fights it. The bridges take their gate from a small inverter on QN rather than from Q, so a load on Q does not lengthen the least RESET_B pulse."
     }] C2A [join {
         "C2A is an asymmetric C-element with A as its common input and P as its plus-only input."
         "Q rises when A and P are both high and falls when A falls, whatever P is, so P acts on the rising edge only."
@@ -588,7 +588,8 @@ proc datasheet::page {cell corners run picture {bench {}}} {
         lappend lines "" [heading "Recovery, removal and pulse width" -] "" \
             "A pin must change at least the recovery time before the edge of its related pin, or at least\
             the removal time after it. A negative removal time means that the change may come that much\
-            before the edge. Figures are given for equal slews on both pins." "" \
+            before the edge. Figures are given for equal slews on both pins. Each figure is the larger of two\
+            searches, one with the smallest and one with the largest load of the delay tables on the output." "" \
             [table [list pin check "related pin" {*}[lmap head $check_heads {string cat "$head (ps)"}]] $rows]
     }
 

@@ -5,9 +5,10 @@ C2
 
 C2 is a Muller C-element with an active-low reset. Q rises when A and B are both high, falls when
 both are low, and holds its value while they differ. RESET_B low clears Q whatever A and B are. It
-is a symmetric static C-element, whose keeper is two bridges that Q turns on only while the paths
-they join hold the stored value, so no input edge fights it. The cell is a slice 4.32 um wide and
-7.56 um high, with an area of 32.66 um2.
+is a symmetric static C-element, whose keeper is two bridges that turn on only while the paths they
+join hold the stored value, so no input edge fights it. The bridges take their gate from a small
+inverter on QN rather than from Q, so a load on Q does not lengthen the least RESET_B pulse. The
+cell is a slice 4.32 um wide and 7.56 um high, with an area of 32.66 um2.
 
 .. image:: C2.png
    :alt: Layout of C2
@@ -64,15 +65,15 @@ The capacitance of an input is the mean of its rising and falling capacitance.
    * - A
      - input
      - 3.08
-     - 2.99
+     - 3.00
    * - B
      - input
      - 3.14
-     - 3.05
+     - 3.06
    * - RESET_B
      - input
      - 3.51
-     - 3.41
+     - 3.42
    * - Q
      - output
      -
@@ -105,12 +106,12 @@ files by running ``char/char.tcl`` and then ``char/liberty.tcl`` on the netlist 
      - typ_1p20V_25C
      - 1.20 V, 25 C
      - ``views/lib/ihp_async_typ_1p20V_25C.lib``
-     - make char at commit 8535b51
+     - make char at commit 6b2a07c
    * - slow
      - slow_1p08V_125C
      - 1.08 V, 125 C
      - ``views/lib/ihp_async_slow_1p08V_125C.lib``
-     - make char at commit 8535b51
+     - make char at commit 6b2a07c
 
 Delay is measured from 50 % of the input swing to 50 % of the output swing, and slew from 20 % to 80
 %. Figures are taken at an input slew of 80 ps with loads of 5 fF and 40 fF. These are points of the
@@ -128,35 +129,35 @@ Delay
      - slow, 5 fF (ps)
      - slow, 40 fF (ps)
    * - A to Q rising
-     - 139.2
-     - 263.5
-     - 211.7
-     - 406.0
+     - 147.0
+     - 277.0
+     - 225.2
+     - 429.6
    * - A to Q falling
-     - 142.2
-     - 232.6
-     - 213.0
-     - 361.9
+     - 154.9
+     - 253.9
+     - 232.5
+     - 394.8
    * - B to Q rising
-     - 139.5
-     - 264.3
-     - 212.1
-     - 407.4
+     - 147.0
+     - 277.6
+     - 225.2
+     - 430.5
    * - B to Q falling
-     - 142.4
-     - 232.9
-     - 213.3
-     - 362.4
+     - 154.4
+     - 253.4
+     - 231.8
+     - 394.1
    * - RESET_B to Q falling (clear)
-     - 198.0
-     - 296.1
-     - 300.6
-     - 461.7
+     - 214.8
+     - 323.1
+     - 326.5
+     - 503.9
    * - RESET_B to Q rising, when ``A&B``
-     - 146.7
-     - 271.6
-     - 228.4
-     - 423.7
+     - 154.4
+     - 284.8
+     - 241.7
+     - 446.6
 
 Output slew
 -----------
@@ -170,42 +171,43 @@ Output slew
      - slow, 5 fF (ps)
      - slow, 40 fF (ps)
    * - A to Q rising
-     - 51.5
-     - 219.3
-     - 80.6
-     - 340.0
+     - 52.2
+     - 215.6
+     - 82.5
+     - 334.3
    * - A to Q falling
-     - 42.5
-     - 146.8
-     - 68.1
-     - 242.0
+     - 47.1
+     - 146.2
+     - 75.6
+     - 239.9
    * - B to Q rising
-     - 51.4
-     - 219.3
-     - 80.5
-     - 339.9
+     - 52.1
+     - 215.5
+     - 82.4
+     - 334.2
    * - B to Q falling
-     - 42.4
-     - 146.8
-     - 68.0
-     - 242.0
+     - 47.1
+     - 146.2
+     - 75.6
+     - 239.9
    * - RESET_B to Q falling (clear)
-     - 55.9
-     - 155.8
-     - 90.5
-     - 256.0
+     - 60.8
+     - 154.9
+     - 99.5
+     - 254.1
    * - RESET_B to Q rising, when ``A&B``
-     - 51.4
-     - 219.2
-     - 80.4
-     - 339.9
+     - 52.2
+     - 215.4
+     - 82.4
+     - 334.1
 
 Recovery, removal and pulse width
 ---------------------------------
 
 A pin must change at least the recovery time before the edge of its related pin, or at least the
 removal time after it. A negative removal time means that the change may come that much before the
-edge. Figures are given for equal slews on both pins.
+edge. Figures are given for equal slews on both pins. Each figure is the larger of two searches, one
+with the smallest and one with the largest load of the delay tables on the output.
 
 .. list-table::
    :header-rows: 1
@@ -220,38 +222,38 @@ edge. Figures are given for equal slews on both pins.
    * - RESET_B rising
      - recovery
      - A falling
-     - 91.8
-     - 601.6
-     - 140.1
-     - 704.1
+     - 150.4
+     - 617.7
+     - 245.6
+     - 724.6
    * - RESET_B rising
      - removal
      - A falling
-     - -63.5
-     - -262.7
-     - -98.6
-     - -391.6
+     - -69.3
+     - -284.7
+     - -108.9
+     - -418.0
    * - RESET_B rising
      - recovery
      - B falling
-     - 90.3
-     - 600.1
-     - 138.7
-     - 702.6
+     - 156.2
+     - 617.7
+     - 254.4
+     - 726.1
    * - RESET_B rising
      - removal
      - B falling
-     - -63.5
-     - -264.2
-     - -97.2
-     - -394.5
+     - -69.3
+     - -286.1
+     - -108.9
+     - -420.9
    * - RESET_B low
      - least pulse width
      -
-     - 132.7
-     - 516.1
-     - 205.9
-     - 682.0
+     - 145.4
+     - 541.5
+     - 228.3
+     - 718.1
 
 Energy
 ------
@@ -268,35 +270,35 @@ rising output.
      - slow, 5 fF (fJ)
      - slow, 40 fF (fJ)
    * - A to Q rising
-     - 5.74
-     - 6.15
-     - 4.70
-     - 4.91
+     - 7.31
+     - 7.60
+     - 5.96
+     - 6.12
    * - A to Q falling
-     - 9.87
-     - 10.11
-     - 7.91
-     - 8.09
+     - 11.46
+     - 11.69
+     - 9.17
+     - 9.33
    * - B to Q rising
-     - 5.83
-     - 6.38
-     - 4.78
-     - 5.11
+     - 7.39
+     - 7.82
+     - 6.03
+     - 6.30
    * - B to Q falling
-     - 9.77
-     - 10.06
-     - 7.83
-     - 8.04
+     - 11.38
+     - 11.61
+     - 9.10
+     - 9.26
    * - RESET_B to Q falling
-     - 12.55
-     - 12.90
-     - 9.97
-     - 10.30
+     - 14.21
+     - 14.44
+     - 11.27
+     - 11.52
    * - RESET_B to Q rising, when ``A&B``
-     - 6.25
-     - 6.70
-     - 5.10
-     - 5.40
+     - 7.80
+     - 8.08
+     - 6.35
+     - 6.55
 
 Input edges that leave the outputs unchanged draw the energy below at an input slew of 80 ps. A
 negative energy means that the edge returned charge to VDD.
@@ -314,16 +316,16 @@ negative energy means that the edge returned charge to VDD.
      - 1.33
      - 1.05
    * - B rising
-     - -0.74
-     - -0.58
+     - -0.72
+     - -0.57
    * - B falling
      - 1.25
-     - 0.98
+     - 0.99
    * - RESET_B rising
      - -1.03
      - -0.82
    * - RESET_B falling
-     - 1.03
+     - 1.04
      - 0.82
 
 Leakage
@@ -339,10 +341,10 @@ Leakage is taken over the 10 states that the cell can hold.
      - least (pW)
      - greatest (pW)
    * - typ
-     - 113.9
-     - 88.3
-     - 138.2
+     - 132.2
+     - 110.3
+     - 151.8
    * - slow
-     - 476.6
-     - 392.7
-     - 605.0
+     - 563.2
+     - 430.9
+     - 643.3

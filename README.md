@@ -22,7 +22,7 @@ Both cells hold their state on a storage node QN behind an output inverter, with
 inputs switch off, so no input edge has to overpower it. C2 is a symmetric C-element: each side has
 two A-B paths in opposite order, and a bridge joins their inner nodes while the cell holds the
 stored value. The bridges take their gate from QK, a small inverter on QN beside the output inverter,
-so a load on Q does not delay a reset or a release. In C2A the keeper's pull-up is cut by P and its
+so a load on Q does not delay the keeper's change after a reset or a release. In C2A the keeper's pull-up is cut by P and its
 pull-down by A. Every device that an input drives sits in the lower row, so A, B and P stay short,
 and the keeper's gate devices and the output inverter sit in the upper row.
 
