@@ -158,8 +158,8 @@ two loads, and the row ``c2_reset_reference`` holds its release alone at 20 ps a
 the Liberty's RESET_B to Q rise.
 
 Sign-off's arcs check works each constraint at one light load and requires the cell to be disturbed
-30% short of the figure. The recovery times at 20 ps slews are more than 30% past the boundary at
-that load, because they must hold at 100 fF, so those arcs items stand in ``signoff/pending``.
+30% short of the figure. The recovery times at 20 ps slews are 1.5 to 1.7 times the boundary of the
+1 fF runs, because they must hold at 100 fF, so those arcs items stand in ``signoff/pending``.
 
 Cross-checks
 ------------

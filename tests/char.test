@@ -199,6 +199,36 @@ test larger-over-loads-index {a point without a load index fails} -body {
 test larger-over-loads-garbled {a figure that is not a number fails} -body {
     jobs::larger_over_loads {0_0 0.13 0_1 late}
 } -returnCodes error -result {constraint point "0_1" with figure "late" has no load index or no number}
+# Give the Q load and the stop time of each tran in a constraint deck
+proc loads_and_stops {deck} {
+    set found {}
+    foreach line [split $deck \n] {
+        if {[regexp {^alter cload_q = (\S+)$} $line -> load]} {
+            lappend found $load
+        } elseif {[regexp {^tran \S+ (\S+) } $line -> stop]} {
+            lappend found $stop
+        }
+    }
+    return $found
+}
+set constraint_cell {name C2 inputs {A B RESET_B} outputs {Q} inner {}}
+set constraint_corner {section mos_tt temp 25 vdd 1.2}
+set constraint_netlist [file join $root tests fixtures char_check C2.spice]
+# The release is centred at 0.4 ns + 16.7 ps and its 33.3 ps ramp ends at 0.45 ns. A run then settles
+# 0.5 ns + 6 x (0.04 ns + 5.5 ns/pF x load): 0.773 ns at 1 fF and 4.04 ns at 100 fF.
+test race-loads {a race point runs at its own load and settles for that load after its last ramp} -body {
+    set race {constrained RESET_B related A output Q start {A 1 B 1 RESET_B 0 Q 0}}
+    lassign [jobs::race_step $constraint_corner $constraint_netlist $constraint_cell $race \
+        {0_0_0 {reference 0} 0_0_1 {reference 0}}] deck
+    loads_and_stops $deck
+} -result {1e-15 1.223e-09 1e-13 4.49e-09}
+
+# A 100 ps pulse from 0.4167 ns ends its second ramp at 0.55 ns, and settles 4.04 ns at 100 fF
+test pulse-loads {a pulse point runs at its own load and settles for that load after its second ramp} -body {
+    set pulse {pin RESET_B output Q states {{A 1 B 0 RESET_B 1 Q 1}}}
+    lassign [jobs::pulse_step $constraint_corner $constraint_netlist $constraint_cell $pulse {0_1 0.1}] deck
+    loads_and_stops $deck
+} -result {1e-13 4.59e-09}
 test pulse-short {a pulse shorter than its ramps is cut at the meeting point} -body {
     jobs::pulse_pwl 1 1.2 1e-9 1.02e-9 0.1e-9
 } -result {0 1.2 9.5e-10 1.2 1.01e-09 0.48 1.07e-09 1.2 1 1.2}
