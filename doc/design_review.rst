@@ -25,8 +25,8 @@ Findings
        output channel (ROUT, Q, AOUT) on the top edge. RESET_B is a feed-through on both edges.
      - For C2, ``ARRAY_C2`` is DRC and LVS clean in ``signoff run signoff/ihp_async.toml``, with
        RESET_B on both edges. ``ARRAY_STG`` stacks two STG slices, ROUT on RIN and AIN of the upper on
-       AOUT of the lower, with RESET_B fed through. It passes drc and lvs (86 devices and 11 ports
-       match) in the sign-off run in CI of f38c8ea, and ``make klvs`` in the same run.
+       AOUT of the lower, with RESET_B fed through. It passes drc and lvs (94 devices and 11 ports
+       match) in the sign-off run in CI of 5af7706, and ``make klvs`` in the same run.
    * - R2
      - critical
      - Every STG was empty after reset and DATALAT had no reset, so RING8 held no token and the words of
@@ -150,15 +150,15 @@ Findings
        new word. The Liberty of the macro had no hold.
      - D may change once AIN is high. EN returns from the far end of the DATALAT row as ENR, and STG
        raises AIN from ENR only. The macro's Liberty has a D hold arc.
-     - ``stg_hold`` in the sign-off run in CI of f38c8ea: 91.20 and 91.19 ps at typ and 142.83 ps at
-       slow (prompt and slow environment), with ENR 1 ns behind EN. The fault ``stg_ain_from_en`` is
+     - ``stg_hold`` in the sign-off run in CI of 5af7706: 91.14 ps at typ and 142.67 ps at slow, in
+       both the prompt and the slow environment, with ENR 1 ns behind EN. The fault ``stg_ain_from_en`` is
        caught by it. The FIFO8X4 bench with its margin row is open (release 2).
    * - R17
      - critical
      - STG built as ROUT = AIN = C2(RIN, not AOUT) holds a word in every other stage only, so FIFO8X4
        with AOUT low takes four words.
      - STG is a decoupled four-phase latch controller. FIFO8X4 takes eight words and refuses the ninth.
-     - ``stg_capacity`` in the sign-off run in CI of f38c8ea: two words in both environments at both
+     - ``stg_capacity`` in the sign-off run in CI of 5af7706: two words in both environments at both
        corners, where the simple controller would take one. The FIFO8X4 bench is open (release 2).
    * - R18
      - high
@@ -173,7 +173,7 @@ Findings
      - The STG bench delays ENR from EN by 100 ps, so an STG that takes AIN from EN shows a negative
        margin. The real margin is a row of the FIFO8X4 bench.
      - Replaced by R36: the STG bench delays ENR by 1 ns, not 100 ps. ``stg_hold`` and the fault
-       ``stg_ain_from_en`` cover it in the sign-off run in CI of f38c8ea. The FIFO8X4 margin row is
+       ``stg_ain_from_en`` cover it in the sign-off run in CI of 5af7706. The FIFO8X4 margin row is
        open (release 2).
    * - R20
      - high
@@ -181,7 +181,7 @@ Findings
        passed.
      - Each bench stage carries a data bit, D changes at the rise of AIN, and the words are compared on
        drain.
-     - ``stg_words`` in the sign-off run in CI of f38c8ea: no word wrong or out of order in either
+     - ``stg_words`` in the sign-off run in CI of 5af7706: no word wrong or out of order in either
        environment at both corners. The sender changes D 1 ps after AIN crosses half the supply, and
        the words alternate 1, 0.
    * - R21
@@ -190,7 +190,7 @@ Findings
        block, whose producer holds RIN for clock cycles, AIN became a pulse or a word was taken twice.
      - Benches run in a prompt and in a slow environment, with the sender and receiver 2 ns late, and
        count and order the words.
-     - ``stg_words`` and ``stg_drained`` in the slow environment of the sign-off run in CI of f38c8ea,
+     - ``stg_words`` and ``stg_drained`` in the slow environment of the sign-off run in CI of 5af7706,
        with the sender and the receiver 2 ns late. The FIFO8X4 bench is open (release 2).
    * - R22
      - high
@@ -260,13 +260,13 @@ Findings
        long enough that a copy without the keeper fails; that copy is a fault.
      - ``c2_retention`` and ``c2a_retention``, and the fault ``c2_keeper_removed``, which must fail
        ``spec:c2_retention``. ``stg_retention`` reads the three core nodes of STG and the fault
-       ``stg_keeper_removed`` is caught by it, in the sign-off run in CI of f38c8ea.
+       ``stg_keeper_removed`` is caught by it, in the sign-off run in CI of 5af7706.
    * - R31
      - high
      - ``stg_words`` counts only wrong or reordered words, so a stage that never raises ROUT again drains
        one right word and passes.
      - ``stg_drained`` counts the words that arrive.
-     - ``stg_drained`` in the sign-off run in CI of f38c8ea: two words arrive in both environments at
+     - ``stg_drained`` in the sign-off run in CI of 5af7706: two words arrive in both environments at
        both corners.
    * - R32
      - high
@@ -286,7 +286,7 @@ Findings
      - medium
      - STG had no retention row, and STGF and FORK2 were missing from the keeper rule.
      - ``stg_retention`` is locked, and STGF and FORK2 follow the rule.
-     - ``stg_retention`` in the sign-off run in CI of f38c8ea: 0.00065 at typ and 0.00082 at slow (at
+     - ``stg_retention`` in the sign-off run in CI of 5af7706: 0.00058 at typ and 0.00096 at slow (at
        most 0.05), and 0.976 with the keepers removed. STGF and FORK2 are open (release 2).
    * - R35
      - low
@@ -303,22 +303,22 @@ Findings
      - ENR is EN delayed by 1 ns in the STG bench, and a fault wiring AIN's core to EN must fail
        ``stg_hold``.
      - The fault ``stg_ain_from_en`` is caught by ``spec:stg_hold`` in the sign-off run in CI of
-       f38c8ea, at -913.06 ps at typ (four values from -913.06 to -840.45 ps).
+       5af7706, at -913.88 ps at typ (four values from -913.88 to -838.38 ps).
    * - R37
      - high
      - ``stg_retention`` held only the idle states, both with RIN low.
      - The retention bench holds every kept state of the signal order.
      - ``benches/stg_retention.sp`` holds idle empty, idle full, full with the next word waiting on
        RIN, AIN high with RIN still high, and emptied towards a waiting word with AOUT still high,
-       eight kept nodes in all, in the sign-off run in CI of f38c8ea.
+       eight kept nodes in all, in the sign-off run in CI of 5af7706.
    * - R38
      - medium
      - The two-stage bench's cycle time carries the deliberate ENR delay.
      - A third run without the added delay gives the cycle time and the RIN-to-AIN delay.
-     - The cycle run of ``benches/stg.tcl`` in the sign-off run in CI of f38c8ea: 1289.98 ps a cycle
-       and 433.79 ps from RIN to AIN at typ, 2106.14 and 708.25 ps at slow. ``make stg-study`` ran the
-       same run on the schematics of both controllers and chose the semi-decoupled one (940.1 against
-       1096.8 ps at typ).
+     - The cycle run of ``benches/stg.tcl`` in the sign-off run in CI of 5af7706: 1354.61 ps a cycle
+       and 453.89 ps from RIN to AIN at typ, 2211.81 and 743.10 ps at slow. ``make stg-study`` at
+       5af7706 ran the same run on the schematics of both controllers and chose the semi-decoupled one
+       (1003.4 against 1162.3 ps at typ).
    * - R39
      - medium
      - The ring probe misses the 8 FO4 target, and the plan did not list the miss.

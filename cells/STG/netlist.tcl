@@ -31,8 +31,8 @@ netlist::subckt STG {RIN AOUT ENR RESET_B AIN ROUT EN VDD VSS} {
     #
     # Semi-decoupled rather than fully decoupled: make stg-study (benches/stg_study.tcl) runs both on
     # their schematics in the two-stage bench, and both take exactly two words, but the fully decoupled
-    # controller needs two NOR gates on the bubble path, so its cycle is 1096.8 ps against 940.1 ps at
-    # typ and 1752.9 ps against 1505.9 ps at slow (RIN to AIN 435.3 against 310.5 ps at typ), as the
+    # controller needs two NOR gates on the bubble path, so its cycle is 1162.3 ps against 1003.4 ps at
+    # typ and 1856.5 ps against 1605.8 ps at slow (RIN to AIN 457.3 against 331.5 ps at typ), as the
     # plan's ring probe found (10 to 14 %). In return a full stage reopens its latches only after RIN
     # has fallen, so a sender that holds RIN high keeps them closed that long.
 

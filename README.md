@@ -202,10 +202,11 @@ checks the pages after sign-off.
 
 `.ci/run` checks the tools, installs Tcl and tcllib where they are missing, runs `make test` with an
 empty HOME, prints the time of each stage and `signoff/pending`, and ends with the count of the
-project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone of commit f38c8ea
-took 330 s: 25 s for the own tests, 3 s for the views, 29 s for the kit's KLayout LVS, 83 s for the
-characterisation (159 CPU-seconds for C2, C2A and MUTEX2 at both corners), 1 s for its cross-checks,
-187 s for sign-off with its six faults and the STG benches, and 1 s for the tau check.
+project's own tests. On two cores (`taskset -c 0,1 .ci/run`) a fresh clone of commit 5af7706
+took 705 s: 40 s for the own tests, 3 s for the views, 55 s for the kit's KLayout LVS, 226 s for the
+characterisation (435 CPU-seconds for C2, C2A and MUTEX2 at both corners, most of it in C2's
+constraint searches with 100 fF on Q), 2 s for its cross-checks, 375 s for sign-off with its seven
+faults and the STG and C2 reset benches, and 1 s for the tau check.
 
 ## Sizing study
 
