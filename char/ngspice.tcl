@@ -190,9 +190,15 @@ proc ngspice::ports {netlist cell} {
 proc ngspice::header {title corner netlist cell} {
     dict with corner {}
     set ports [ports $netlist $cell]
+
+    # Take the models and temperature from a header file where the corner names one, as signoff's does
+    if {[info exists header]} {
+        set models [list ".include [file normalize $header]"]
+    } else {
+        set models [list ".lib cornerMOSlv.lib $section" ".temp $temp"]
+    }
     set lines [list "* $title" \
-        ".lib cornerMOSlv.lib $section" \
-        ".temp $temp" \
+        {*}$models \
         ".param vdd=$vdd" \
         ".option method=gear reltol=1e-3" \
         ".include [file normalize $netlist]" \

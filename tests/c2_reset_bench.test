@@ -5,31 +5,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches c2_reset.tcl]
 set cases [file join $root tests cases c2_reset]
 
-# Read an ngspice output of the cases
-proc case {name} {
-    global cases
-    return [ngspice::slurp [file join $cases $name]]
-}
-
-# Judge a release at 20 ps and 1 fF against a reference of 100 ps, from its delay and the end level of Q
+# Judge a release at 1 fF against a release alone of 100 ps, from its delay and the end level of Q
 proc judged {delay end} {
-    set run [dict create tag r0 slew 0.02 slew_r 0.02 load 0.001 window 1e-9]
-    set judged [c2_reset::release $run [dict create rise_r0 $delay end_r0 $end] {{0.02 0.02 0.001} 100e-12} 1.2]
+    set judged [c2_reset::release $end $delay 100e-12 0.001 1.2]
     return [list [format %.5f [dict get $judged ratio]] [format %.5f [dict get $judged share]] \
         [dict get $judged bound] [dict get $judged works]]
-}
-
-# Give the first time at which PWL points cross a level
-proc crossing {points level} {
-    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
-        if {$t1 eq ""} {
-            break
-        }
-        if {($v0 - $level) * ($v1 - $level) < 0} {
-            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
-        }
-    }
-    error "no crossing of $level"
 }
 
 puts "c2_reset_bench.test: reading the Liberty"
@@ -47,16 +27,13 @@ test liberty-missing {a missing Liberty file stops the bench} -body {
     c2_reset::liberty [file join $cases nothing.lib]
 } -returnCodes error -match glob -result {libparse: no Liberty file at *nothing.lib}
 
-puts "c2_reset_bench.test: stimulus"
-test stimulus-crossings {the pulse is its width low and the related input falls its offset after RESET_B, 50 % to 50 %} {
-    set pulse [c2_reset::pulse_run p0 {A 1 B 0 RESET_B 1 Q 1} 0.02 0.1327 0.1 1.2]
-    set reset [dict get $pulse pwl RESET_B]
-    set release [c2_reset::release_run r0 {A 1 B 1 RESET_B 0 Q 0} A 0.6 0.02 0.18848 0.001 1.2]
-    set rise [crossing [dict get $release pwl RESET_B] 0.6]
-    list [format %.3f [expr {([crossing [lrange $reset 4 end] 0.6] - [crossing $reset 0.6]) * 1e12}]] \
-        [format %.3f [expr {([crossing [dict get $release pwl A] 0.6] - $rise) * 1e12}]] \
-        [format %.3f [expr {([dict get $release stop] - $rise - [dict get $release window]) * 1e12}]]
-} {132.700 188.480 0.000}
+puts "c2_reset_bench.test: constraint grid"
+test grid-index {the Liberty's slews map to the characteriser's grid} {
+    list [c2_reset::grid_index 0.02] [c2_reset::grid_index 0.6]
+} {0 1}
+test grid-off {a Liberty slew off the characteriser's grid stops the bench} -body {
+    c2_reset::grid_index 0.08
+} -returnCodes error -result {the Liberty's slew of 0.08 ns is not on the constraint grid (0.02 0.6)}
 
 puts "c2_reset_bench.test: judging runs"
 test ratio-past {a rise 1.0101 times the reference is late} {
@@ -76,35 +53,10 @@ test share-pulse {Q just past and just under 10 % of the supply after a pulse} {
     }
     set list
 } {0.89990 0 0.90010 1}
-test no-rise {a Q that never reaches half the supply gives the run's end over the reference as a bound} {
+# A run settles 0.5 ns + 6 x (0.04 ns + 5.5 ns/pF x load) after its last ramp: 773 ps at 1 fF
+test no-rise {a Q that never reaches half the supply gives the settling time over the reference as a bound} {
     judged {} 0.0
-} {10.00000 0.00000 1 0}
-test reference-picked {the reference of the run's own slews and load is used in either order} {
-    set run [dict create tag r0 slew 0.6 slew_r 0.02 load 0.001 window 1e-9]
-    set values [dict create rise_r0 200e-12 end_r0 1.2]
-    set forward {{0.02 0.02 0.001} 1e-10 {0.6 0.6 0.001} 5e-10 {0.6 0.02 0.001} 2e-10 {0.02 0.02 0.1} 3e-10 {0.6 0.02 0.1} 4e-10}
-    set backward {{0.6 0.02 0.1} 4e-10 {0.02 0.02 0.1} 3e-10 {0.6 0.02 0.001} 2e-10 {0.6 0.6 0.001} 5e-10 {0.02 0.02 0.001} 1e-10}
-    list [dict get [c2_reset::release $run $values $forward 1.2] ratio] \
-        [dict get [c2_reset::release $run $values $backward 1.2] ratio]
-} {1.0 1.0}
-test reference-missing {a run without a reference at its slew and load stops the bench} -body {
-    c2_reset::reference {{0.02 0.02 0.001} 1e-10 {0.6 0.6 0.001} 2e-10} 0.6 0.02 0.001
-} -returnCodes error -result {no reference run at a RESET_B slew of 0.6 ns, a related slew of 0.02 ns and 0.001 pF}
-
-puts "c2_reset_bench.test: reading ngspice output"
-test measures-release {a release whose Q never reaches half the supply has no delay} {
-    set values [c2_reset::measures [case release.out] {end_f0 rise_f0 end_r0 rise_r0 end_r1 rise_r1} {rise_r0 rise_r1}]
-    list [dict get $values rise_f0] [dict get $values rise_r0] [dict get $values rise_r1] [dict get $values end_r1]
-} {1.074204e-10 1.080474e-10 {} 6.739207e-7}
-test measures-missing {a measure with no line at all stops the bench} -body {
-    c2_reset::measures [case missing_measure.out] {end_f0 rise_f0 end_r0 rise_r0 end_r1 rise_r1} {rise_r0 rise_r1}
-} -returnCodes error -result {ngspice: no result for measure end_r0}
-test measures-reference {a reference run whose Q never rises stops the bench} -body {
-    c2_reset::measures [case release.out] {end_f0 rise_f0 end_r0 rise_r0 end_r1 rise_r1} {}
-} -returnCodes error -result {ngspice: measure rise_r1 failed: trig(TARG) : out of interval}
-test measures-trigger {a delay whose RESET_B edge never came stops the bench} -body {
-    c2_reset::measures [string map {(TARG) (TRIG)} [case release.out]] {end_r1 rise_r1} {rise_r1}
-} -returnCodes error -result {ngspice: measure rise_r1 failed: trig(TRIG) : out of interval}
+} {7.73000 0.00000 1 0}
 
 puts "c2_reset_bench.test: sense checks"
 set held [list [dict create cleared 0]]

@@ -214,6 +214,14 @@ proc loads_and_stops {deck} {
 set constraint_cell {name C2 inputs {A B RESET_B} outputs {Q} inner {}}
 set constraint_corner {section mos_tt temp 25 vdd 1.2}
 set constraint_netlist [file join $root tests fixtures char_check C2.spice]
+test header-file {a corner that names a header file takes its models and temperature from it} -body {
+    set lines [split [ngspice::header T {vdd 1.2 header /models/corner.spice} $constraint_netlist C2] \n]
+    list [lindex $lines 1] [llength [lsearch -all -regexp $lines {^\.(lib|temp)}]]
+} -result {{.include /models/corner.spice} 0}
+test header-kit {a corner without a header file names the kit's section and its temperature} -body {
+    lrange [split [ngspice::header T $constraint_corner $constraint_netlist C2] \n] 1 2
+} -result {{.lib cornerMOSlv.lib mos_tt} {.temp 25}}
+
 # The release is centred at 0.4 ns + 16.7 ps and its 33.3 ps ramp ends at 0.45 ns. A run then settles
 # 0.5 ns + 6 x (0.04 ns + 5.5 ns/pF x load): 0.773 ns at 1 fF and 4.04 ns at 100 fF.
 test race-loads {a race point runs at its own load and settles for that load after its last ramp} -body {

@@ -168,7 +168,6 @@ set gate_nqk 0.60
 set pt_upper [template::upper $template::pmos_bottom]
 set wpqk [slice::transistor C2 pQK $gate_pqk $pt_upper top]
 set wnqk [slice::transistor C2 nQK $gate_nqk $ut top]
-set pqk_drain [expr {$gate_pqk + [slice::contact_distance $wpqk]}]
 set pqk_source [expr {$gate_pqk - [slice::contact_distance $wpqk]}]
 set nqk_drain [expr {$gate_nqk + [slice::contact_distance $wnqk]}]
 set nqk_source [expr {$gate_nqk - [slice::contact_distance $wnqk]}]

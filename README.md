@@ -155,8 +155,8 @@ largest distance of QN from its rail as a share of the supply (`droop_share`).
 C2's least RESET_B pulse width at each constrained slew, and its recovery time at every point of the
 recovery tables, with 1 fF and with 100 fF on Q. It prints one less Q's share of the supply after each
 pulse (`pulse_cleared_share`), Q's share after each release (`recovery_high_share`), and Q's rise after each
-release over its rise after a release alone (`recovery_rise_ratio`). Its runs take the characteriser's
-stimulus, time step and run length.
+release over its rise after a release alone (`recovery_rise_ratio`). It runs the characteriser's own
+race and pulse decks (`jobs::race_step`, `jobs::pulse_step`) at the Liberty's figures.
 
 `benches/stg_retention.sp` walks five STG instances through the signal order to each state in which a
 core's storage node is kept rather than driven (idle empty, idle full, full with the next word waiting
