@@ -552,6 +552,8 @@ MUTEX2
 MUTEX2 has two outputs and a state on two internal nodes, so its Liberty carries
 ``statetable ("R1 R2", "IG1 IG2")``, in which a tie from no grant is ``X X``. The request-to-grant arcs
 hold the other request low (``when : "!R2"``), and the hand-over arcs hold it high (``when : "R2"``).
+The hand-over arcs are characterised with 1 fF on the other grant. A larger load on the grant that
+rises slows the grant that falls, so these arcs are optimistic when both grants are loaded.
 The grants do not feed back into the latch, so ``cells/MUTEX2/char.tcl`` names the latch nodes as
 inner nodes (``inner {FB1 !G1 FB2 !G2}``). Each is pulled, like an output, to the inverse of its
 grant until 0.2 ns into a run. The pull reaches the node as ``xdut.fb1`` of the extracted netlist.

@@ -720,6 +720,13 @@ from ``make views char`` and ``signoff run signoff/ihp_async.toml`` in ``.ci/run
      - None. The cell is not changed to suit the fault. The filter NMOS is sized for a clean
        hand-over (``cells/MUTEX2/netlist.tcl``).
      - The ``faults`` check of ``signoff run signoff/ihp_async.toml``.
+   * - M6
+     - medium
+     - Hand-over arcs carry 1 fF on the other grant; a larger load there slows the falling grant, so
+       the arcs are optimistic.
+     - Stated on the characterisation page and the datasheet; a Liberty arc cannot index another
+       output's load.
+     - ``tests/datasheet.test`` (``mutex-notes``).
 
 Findings of the mutation draw
 -----------------------------

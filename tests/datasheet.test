@@ -173,6 +173,17 @@ test mutex-metastability {the bench figures are given at each corner with the ru
         [regexp {bench ``benches/mutex2.tcl`` and not by the logic} $text] \
         [regexp {each corner in ``tests/cases/datasheet/spec/mutex2``} $text]
 } -result {1 1 1 1}
+test mutex-notes {the hand-over note stands below the Delay table alone, and the overlap is told apart} -body {
+    set text [page $mutex_page]
+    set note "The hand-over arcs are characterised with 1 fF on the other grant."
+    set delay [string first "\nDelay\n-----\n" $text]
+    set slew [string first "\nOutput slew\n" $text]
+    set at [string first $note $text]
+    list [expr {$delay < $at && $at < $slew}] [regexp -all -- $note $text] \
+        [regexp {optimistic\s+when\s+both\s+grants\s+are\s+loaded\.} $text] \
+        [regexp {high\s+together\s+while\s+both\s+requests\s+rise\.\s+In\s+a\s+hand-over\s+the\s+grant\s+that\s+falls\s+overlaps} $text] \
+        [string first $note [page $page]]
+} -result {1 1 1 1 -1}
 
 puts "datasheet.test: faulty MUTEX2 inputs"
 test mutex-nodes {a statetable row with a third node value fails} -body {

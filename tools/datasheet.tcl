@@ -26,6 +26,12 @@ namespace eval datasheet {
         "The PMOS of each grant is sourced from the other latch node, so a grant rises only once the latch has resolved by more than a PMOS threshold."
     }]]
 
+    # Notes below the Delay table of a cell, for arcs whose figures hold only at the characteriser's loads
+    variable delay_notes [dict create MUTEX2 [join {
+        "The hand-over arcs are characterised with 1 fF on the other grant."
+        "A larger load on the grant that rises slows the grant that falls, so these arcs are optimistic when both grants are loaded."
+    }]]
+
     # Metastability benches and the figures shown from their logs, with head, factor and format
     variable benches {MUTEX2 benches/mutex2.tcl}
     variable measures {
@@ -431,6 +437,7 @@ proc datasheet::wrap {line} {
 # Write the page text
 proc datasheet::page {cell corners run picture {bench {}}} {
     variable about
+    variable delay_notes
     variable slew
     variable loads
     variable measures
@@ -573,6 +580,9 @@ proc datasheet::page {cell corners run picture {bench {}}} {
         }
         lappend lines "" [heading $title -] "" \
             [table [concat arc [lmap head $point_heads {string cat "$head (ps)"}]] $rows]
+        if {$key eq "delay" && [dict exists $delay_notes $cell]} {
+            lappend lines "" [dict get $delay_notes $cell]
+        }
     }
 
     # Constraints
@@ -658,7 +668,8 @@ proc datasheet::page {cell corners run picture {bench {}}} {
             of the separation on each side of the balance. The larger of the two sides is given. The\
             balance is the time by which R2 follows R1 at the tie. The exclusive share is the highest\
             level that the lower of the two grants reaches in any run, so it shows how close the grants\
-            come to being high together. The filter share is the highest level that a losing grant\
+            come to being high together while both requests rise. In a hand-over the grant that falls\
+            overlaps the grant that rises for a time set by its own load. The filter share is the highest level that a losing grant\
             reaches. Both shares are given in % of the supply of their corner." "" \
             [table $heads $rows] "" \
             "The figures are the lines [words [lmap figure [dict keys $measures] {string cat ``$figure``}]]\

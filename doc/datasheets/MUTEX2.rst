@@ -189,6 +189,9 @@ Delay
      - 159.0
      - 408.9
 
+The hand-over arcs are characterised with 1 fF on the other grant. A larger load on the grant that
+rises slows the grant that falls, so these arcs are optimistic when both grants are loaded.
+
 Output slew
 -----------
 
@@ -355,9 +358,10 @@ while the latch nodes part.
 Tau is the time constant of the resolution, fitted to the grant delay against the logarithm of the
 separation on each side of the balance. The larger of the two sides is given. The balance is the
 time by which R2 follows R1 at the tie. The exclusive share is the highest level that the lower of
-the two grants reaches in any run, so it shows how close the grants come to being high together. The
-filter share is the highest level that a losing grant reaches. Both shares are given in % of the
-supply of their corner.
+the two grants reaches in any run, so it shows how close the grants come to being high together
+while both requests rise. In a hand-over the grant that falls overlaps the grant that rises for a
+time set by its own load. The filter share is the highest level that a losing grant reaches. Both
+shares are given in % of the supply of their corner.
 
 .. list-table::
    :header-rows: 1
