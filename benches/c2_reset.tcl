@@ -5,9 +5,6 @@ namespace eval c2_reset {
     variable cell C2
     variable ports {A B RESET_B Q VDD VSS}
 
-    # Loads on Q in pF, the ends of the delay tables' range
-    variable loads {0.001 0.1}
-
     # Q must end past this share of the supply, cleared or released, and rise no later than this
     # ratio to the reference
     variable high 0.9
@@ -37,21 +34,6 @@ proc c2_reset::variables {library table} {
     return $list
 }
 
-# Find one timing group of a pin by related pin and type
-proc c2_reset::constraint {pin related type} {
-    set found {}
-    foreach timing [libparse::find $pin timing] {
-        if {[dict exists $timing attrs related_pin] && [dict get $timing attrs related_pin] eq $related
-                && [dict exists $timing attrs timing_type] && [dict get $timing attrs timing_type] eq $type} {
-            lappend found $timing
-        }
-    }
-    if {[llength $found] != 1} {
-        error "the Liberty has [llength $found] $type groups of [lindex [dict get $pin args] 0] related to $related where one belongs"
-    }
-    return [lindex $found 0]
-}
-
 # Read the RESET_B tables of C2 in ns
 proc c2_reset::liberty {path} {
     variable cell
@@ -65,7 +47,7 @@ proc c2_reset::liberty {path} {
     set reset [libparse::one $group pin RESET_B]
 
     # Least low pulse at each constrained slew
-    set table [libparse::one [constraint $reset RESET_B min_pulse_width] fall_constraint]
+    set table [libparse::one [libparse::related $reset timing RESET_B "" timing_type min_pulse_width] fall_constraint]
     if {[variables $library $table] ne "constrained_pin_transition"} {
         error "the $cell RESET_B pulse table runs over [variables $library $table]"
     }
@@ -78,7 +60,7 @@ proc c2_reset::liberty {path} {
     set recovery [dict create]
     foreach related {A B} {
         set where "$cell RESET_B recovery_falling against $related"
-        set table [libparse::one [constraint $reset $related recovery_falling] rise_constraint]
+        set table [libparse::one [libparse::related $reset timing $related "" timing_type recovery_falling] rise_constraint]
         set order [variables $library $table]
         set swapped [expr {$order eq {related_pin_transition constrained_pin_transition}}]
         if {!$swapped && $order ne {constrained_pin_transition related_pin_transition}} {
@@ -100,7 +82,11 @@ proc c2_reset::liberty {path} {
         error "the $cell RESET_B to Q rise runs over [variables $library $table]"
     }
     set reference [libparse::value $table "$cell RESET_B to Q rise" $sense_slew $sense_load]
-    return [dict create pulse $pulse recovery $recovery reference $reference]
+
+    # Loads on Q in pF, the ends of the delay table's range
+    set index [libparse::index $table 2]
+    set loads [list [lindex $index 0] [lindex $index end]]
+    return [dict create pulse $pulse recovery $recovery reference $reference loads $loads]
 }
 
 # Judge a pulse run
@@ -182,7 +168,6 @@ proc c2_reset::setup {} {
 proc c2_reset::main {} {
     variable root
     variable cell
-    variable loads
     variable sense
     variable sense_slew
     variable sense_load
@@ -192,6 +177,7 @@ proc c2_reset::main {} {
     set vdd [dict get $setup vdd]
     set corner [dict get $setup corner]
     set limits [liberty [file join $root views lib ihp_async_$corner.lib]]
+    set loads [dict get $limits loads]
     set jobs::constraint_loads $loads
     set run_corner [dict create vdd $vdd header [dict get $setup header]]
     set netlist [dict get $setup netlist]

@@ -186,20 +186,28 @@ proc libparse::index {group which} {
     return $numbers
 }
 
-# Find the one timing or power group of a pin for a related pin under a when condition, "" for none
-proc libparse::related {pin type related {when ""}} {
+# Find the one timing or power group of a pin for a related pin under a when condition, "" for none,
+# and with each further attribute and value given (timing_type recovery_falling)
+proc libparse::related {pin type related {when ""} args} {
     set found {}
     foreach group [find $pin $type] {
         set group_when [expr {[dict exists $group attrs when] ? [attr $group when] : ""}]
-        if {[dict exists $group attrs related_pin] && [attr $group related_pin] eq $related
-                && $group_when eq $when} {
+        set matches [expr {[dict exists $group attrs related_pin] && [attr $group related_pin] eq $related
+            && $group_when eq $when}]
+        foreach {name value} $args {
+            if {![dict exists $group attrs $name] || [attr $group $name] ne $value} {
+                set matches 0
+            }
+        }
+        if {$matches} {
             lappend found $group
         }
     }
     if {[llength $found] != 1} {
         set condition [expr {$when eq "" ? "" : " when \"$when\""}]
-        error "the Liberty has [llength $found] $type groups of [lindex [dict get $pin args] 0]\
-            related to $related$condition where one belongs"
+        set kinds [join [lmap {name value} $args {set value}]]
+        error "the Liberty has [llength $found] [string trim "$kinds $type"] groups of\
+            [lindex [dict get $pin args] 0] related to $related$condition where one belongs"
     }
     return [lindex $found 0]
 }

@@ -149,8 +149,9 @@ offset. At typ_1p20V_25C with 20 ps slews, recovery against A is 150.4 ps, where
 gave 99.1 ps.
 
 The sign-off bench ``benches/c2_reset.tcl`` applies the Liberty's own least pulse width and recovery
-times with 1 fF and with 100 fF on Q, at both corners and at every point of the constraint tables,
-in the characteriser's own race and pulse decks. Its rows ``c2_reset_pulse``,
+times with 1 fF and with 100 fF on Q, the ends of the load index of the Liberty's RESET_B to Q
+rise, at both corners and at every point of the constraint tables, in the characteriser's own race
+and pulse decks. Its rows ``c2_reset_pulse``,
 ``c2_recovery_level`` and ``c2_recovery_push`` require Q to end below 10% of the supply after each
 pulse, and above 90% after each release, no more than 1% later than after a release alone. It also
 checks its own sense: pulses and offsets of 0.9 times the Liberty's figures must fail at one of the

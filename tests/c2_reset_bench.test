@@ -13,13 +13,14 @@ proc judged {delay end} {
 }
 
 puts "c2_reset_bench.test: reading the Liberty"
-test liberty-tables {the pulse widths, both recovery tables and the A&B rise are read, B's with its related slew first} {
+test liberty-tables {the pulse widths, both recovery tables, the A&B rise and its load range are read, B's with its related slew first} {
     set limits [c2_reset::liberty [file join $cases c2.lib]]
-    list [dict get $limits pulse] [dict get $limits recovery A] [dict get $limits recovery B] [dict get $limits reference]
-} {{{0.02 0.1327} {0.6 0.51611}} {{0.02 0.02 0.091797} {0.02 0.6 0.53711} {0.6 0.02 0.18848} {0.6 0.6 0.60156}} {{0.02 0.02 0.090332} {0.02 0.6 0.53711} {0.6 0.02 0.18701} {0.6 0.6 0.6001}} 0.10742}
+    list [dict get $limits pulse] [dict get $limits recovery A] [dict get $limits recovery B] \
+        [dict get $limits reference] [dict get $limits loads]
+} {{{0.02 0.1327} {0.6 0.51611}} {{0.02 0.02 0.091797} {0.02 0.6 0.53711} {0.6 0.02 0.18848} {0.6 0.6 0.60156}} {{0.02 0.02 0.090332} {0.02 0.6 0.53711} {0.6 0.02 0.18701} {0.6 0.6 0.6001}} 0.10742 {0.001 0.1}}
 test liberty-no-group {a Liberty without B's recovery table stops the bench} -body {
     c2_reset::liberty [file join $cases no_recovery_b.lib]
-} -returnCodes error -result {the Liberty has 0 recovery_falling groups of RESET_B related to B where one belongs}
+} -returnCodes error -result {the Liberty has 0 recovery_falling timing groups of RESET_B related to B where one belongs}
 test liberty-garbled {a garbled pulse width stops the bench} -body {
     c2_reset::liberty [file join $cases garbled.lib]
 } -returnCodes error -result {libparse: table fall_constraint holds "0.51#611", which is not a number}

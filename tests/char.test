@@ -444,5 +444,25 @@ test related-when {the group of the asked condition is taken, in either order} -
 test related-none {a condition that no group carries fails} -body {
     libparse::related [two_whens B !B] timing A ""
 } -returnCodes error -result {the Liberty has 0 timing groups of Y related to A where one belongs}
+proc two_types {first second} {
+    set text "library (t) \{ cell (X) \{ pin (Y) \{ direction : input;"
+    foreach type [list $first $second] value {1 2} {
+        append text " timing () \{ related_pin : \"A\"; timing_type : $type;\
+            [liberty::table 0 rise_constraint c [list $value $value $value $value] {0.02 0.6} {0.02 0.6}] \}"
+    }
+    return [libparse::one [libparse::one [libparse::parse "$text \} \} \}"] cell X] pin Y]
+}
+test related-type {the group of the asked timing type is taken, in either order} -body {
+    set one [libparse::related [two_types recovery_falling removal_falling] timing A "" timing_type removal_falling]
+    set two [libparse::related [two_types removal_falling recovery_falling] timing A "" timing_type removal_falling]
+    list [libparse::value [libparse::one $one rise_constraint] one 0.02 0.6] \
+        [libparse::value [libparse::one $two rise_constraint] two 0.02 0.6]
+} -result {2 1}
+test related-type-none {a timing type that no group carries fails} -body {
+    libparse::related [two_types recovery_falling removal_falling] timing A "" timing_type min_pulse_width
+} -returnCodes error -result {the Liberty has 0 min_pulse_width timing groups of Y related to A where one belongs}
+test related-type-two {two groups of the asked type fail} -body {
+    libparse::related [two_types removal_falling removal_falling] timing A "" timing_type removal_falling
+} -returnCodes error -result {the Liberty has 2 removal_falling timing groups of Y related to A where one belongs}
 
 cleanupTests

@@ -669,8 +669,8 @@ proc datasheet::page {cell corners run picture {bench {}}} {
             balance is the time by which R2 follows R1 at the tie. The exclusive share is the highest\
             level that the lower of the two grants reaches in any run, so it shows how close the grants\
             come to being high together while both requests rise. In a hand-over the grant that falls\
-            overlaps the grant that rises for a time set by its own load. The filter share is the highest level that a losing grant\
-            reaches. Both shares are given in % of the supply of their corner." "" \
+            overlaps the grant that rises for a time set by its own load. The filter share is the\
+            highest level that a losing grant reaches. Both shares are given in % of the supply of their corner." "" \
             [table $heads $rows] "" \
             "The figures are the lines [words [lmap figure [dict keys $measures] {string cat ``$figure``}]]\
             of the ``command.log`` of each corner in ``[relative [dict get $bench folder]]``."
