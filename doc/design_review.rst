@@ -415,7 +415,9 @@ Cases from the second review
 ----------------------------
 
 A second review of the plan raised the three cases below. Each one applied to the plan as written and
-became the finding named in the table. STG, FIFO8X4 and RING8 are not built yet, so all three are open.
+became the finding named in the table. STG is built and its rows ``stg_hold`` and ``stg_capacity`` are
+run by ``signoff run signoff/ihp_async.toml``. FIFO8X4 and RING8 are not built yet, so their benches,
+and with them all three cases, are open.
 
 .. list-table::
    :header-rows: 1
